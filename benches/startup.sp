@@ -1,0 +1,122 @@
+Reference start-up from two supply ramps and an enable edge
+.param vdd=3.3
+
+* SUPPLIES AND ENABLE
+* The two power-up cases tie en to their own supply, as the always-on register does.
+vfast avdd_fast 0 pwl(0 0 10u {vdd})
+vslow avdd_slow 0 pwl(0 0 1m {vdd})
+vfull avdd_enable 0 {vdd}
+venable en_source 0 pwl(0 0 5u 0 5.01u {vdd})
+renable en_source en_enable 1k
+rfast avdd_fast en_fast 1k
+rslow avdd_slow en_slow 1k
+* FAST CASE
+xref_fast avdd_fast 0 en_fast db_fast pg_fast ng_fast rs_fast iref_fast itest_fast bias_ref
+xamp_fast avdd_fast 0 db_fast pg_fast ng_fast ref_amp
+xladder_fast rs_fast 0 avdd_fast 0 0 0 0 trim_ladder
+xload_fast iref_fast iref_fast 0 0 sg13_hv_nmos w=5.2u l=6u ng=1      ; stands in for the bias_gen diode
+xwire_fast iref_fast 0 cparasitic c=40f
+* SLOW CASE
+xref_slow avdd_slow 0 en_slow db_slow pg_slow ng_slow rs_slow iref_slow itest_slow bias_ref
+xamp_slow avdd_slow 0 db_slow pg_slow ng_slow ref_amp
+xladder_slow rs_slow 0 avdd_slow 0 0 0 0 trim_ladder
+xload_slow iref_slow iref_slow 0 0 sg13_hv_nmos w=5.2u l=6u ng=1      ; stands in for the bias_gen diode
+xwire_slow iref_slow 0 cparasitic c=40f
+* ENABLE CASE
+xref_enable avdd_enable 0 en_enable db_enable pg_enable ng_enable rs_enable iref_enable itest_enable bias_ref
+xamp_enable avdd_enable 0 db_enable pg_enable ng_enable ref_amp
+xladder_enable rs_enable 0 avdd_enable 0 0 0 0 trim_ladder
+xload_enable iref_enable iref_enable 0 0 sg13_hv_nmos w=5.2u l=6u ng=1      ; stands in for the bias_gen diode
+xwire_enable iref_enable 0 cparasitic c=40f
+* PROBES
+.save v(avdd_fast) v(avdd_slow) v(en_enable)
+.save @n.xref_fast.xm2a.nsg13_hv_nmos[ids] @n.xref_fast.xm2b.nsg13_hv_nmos[ids] @n.xref_fast.xm2c.nsg13_hv_nmos[ids] @n.xref_fast.xm2d.nsg13_hv_nmos[ids]
+.save @n.xref_fast.xmpi.nsg13_hv_pmos[ids] @n.xref_fast.xmps.nsg13_hv_pmos[ids]
+.save @n.xref_slow.xm2a.nsg13_hv_nmos[ids] @n.xref_slow.xm2b.nsg13_hv_nmos[ids] @n.xref_slow.xm2c.nsg13_hv_nmos[ids] @n.xref_slow.xm2d.nsg13_hv_nmos[ids]
+.save @n.xref_slow.xmpi.nsg13_hv_pmos[ids] @n.xref_slow.xmps.nsg13_hv_pmos[ids]
+.save @n.xref_enable.xm2a.nsg13_hv_nmos[ids] @n.xref_enable.xm2b.nsg13_hv_nmos[ids] @n.xref_enable.xm2c.nsg13_hv_nmos[ids] @n.xref_enable.xm2d.nsg13_hv_nmos[ids]
+.save @n.xref_enable.xmpi.nsg13_hv_pmos[ids] @n.xref_enable.xmps.nsg13_hv_pmos[ids]
+
+.control
+tran 20n 1.05m 0 200n uic
+
+* REFERENCE AND INJECTOR CURRENTS
+let iref_fast = @n.xref_fast.xm2a.nsg13_hv_nmos[ids]+@n.xref_fast.xm2b.nsg13_hv_nmos[ids]+@n.xref_fast.xm2c.nsg13_hv_nmos[ids]+@n.xref_fast.xm2d.nsg13_hv_nmos[ids]
+let inject_fast = abs(@n.xref_fast.xmpi.nsg13_hv_pmos[ids])
+let copy_fast = abs(@n.xref_fast.xmps.nsg13_hv_pmos[ids])
+let iref_slow = @n.xref_slow.xm2a.nsg13_hv_nmos[ids]+@n.xref_slow.xm2b.nsg13_hv_nmos[ids]+@n.xref_slow.xm2c.nsg13_hv_nmos[ids]+@n.xref_slow.xm2d.nsg13_hv_nmos[ids]
+let inject_slow = abs(@n.xref_slow.xmpi.nsg13_hv_pmos[ids])
+let copy_slow = abs(@n.xref_slow.xmps.nsg13_hv_pmos[ids])
+let iref_enable = @n.xref_enable.xm2a.nsg13_hv_nmos[ids]+@n.xref_enable.xm2b.nsg13_hv_nmos[ids]+@n.xref_enable.xm2c.nsg13_hv_nmos[ids]+@n.xref_enable.xm2d.nsg13_hv_nmos[ids]
+let inject_enable = abs(@n.xref_enable.xmpi.nsg13_hv_pmos[ids])
+let copy_enable = abs(@n.xref_enable.xmps.nsg13_hv_pmos[ids])
+
+* TIME ORIGINS
+meas tran start_fast when v(avdd_fast)=2.7 rise=1
+meas tran start_slow when v(avdd_slow)=2.7 rise=1
+meas tran start_enable when v(en_enable)=1.65 rise=1
+
+* FINAL VALUES
+meas tran final_fast find iref_fast at=1.05m
+meas tran inject_end_fast find inject_fast at=1.05m
+meas tran final_slow find iref_slow at=1.05m
+meas tran inject_end_slow find inject_slow at=1.05m
+meas tran final_enable find iref_enable at=1.05m
+meas tran inject_end_enable find inject_enable at=1.05m
+
+* LAST EXIT FROM THE 1% BAND
+let error_fast = abs(iref_fast/final_fast-1)
+meas tran exit_fast when error_fast=0.01 cross=last
+let error_slow = abs(iref_slow/final_slow-1)
+meas tran exit_slow when error_slow=0.01 cross=last
+let error_enable = abs(iref_enable/final_enable-1)
+meas tran exit_enable when error_enable=0.01 cross=last
+
+* INJECTOR RELEASE
+meas tran inject_peak_fast max inject_fast
+meas tran release_fast when inject_fast=0.1*inject_peak_fast fall=last
+meas tran release_copy_fast find copy_fast at=release_fast
+meas tran inject_peak_slow max inject_slow
+meas tran release_slow when inject_slow=0.1*inject_peak_slow fall=last
+meas tran release_copy_slow find copy_slow at=release_slow
+meas tran inject_peak_enable max inject_enable
+meas tran release_enable when inject_enable=0.1*inject_peak_enable fall=last
+meas tran release_copy_enable find copy_enable at=release_enable
+
+* FIGURES
+* A case that ends away from the other two never reached the operating point, so the
+* whole run length is reported for it.
+let settle = vector(3)
+let settle[0] = exit_fast - start_fast
+let settle[1] = exit_slow - start_slow
+let settle[2] = exit_enable - start_enable
+let finals = vector(3)
+let finals[0] = final_fast
+let finals[1] = final_slow
+let finals[2] = final_enable
+let middle = mean(finals)
+let spread = vecmax(abs(finals/middle-1))
+let settle_us = vecmax(settle)*1e6
+if settle_us < 0
+  let settle_us = 0
+end
+if spread > 0.01
+  let settle_us = 1050
+end
+let shares = vector(3)
+let shares[0] = inject_end_fast/final_fast
+let shares[1] = inject_end_slow/final_slow
+let shares[2] = inject_end_enable/final_enable
+let inject_pct = vecmax(shares)*100
+let iref_ua = final_enable*1e6
+echo "settle_us = $&settle_us"
+echo "inject_pct = $&inject_pct"
+echo "iref_ua = $&iref_ua"
+let copy_fast_ua = release_copy_fast*1e6
+let copy_slow_ua = release_copy_slow*1e6
+let copy_enable_ua = release_copy_enable*1e6
+echo "release_copy_fast_ua = $&copy_fast_ua"
+echo "release_copy_slow_ua = $&copy_slow_ua"
+echo "release_copy_enable_ua = $&copy_enable_ua"
+.endc
+.end

@@ -1,0 +1,48 @@
+.subckt bias_ref avdd avss en db pg ng rs iref itest
+
+* ENABLE
+xmeninvp enb en avdd avdd sg13_hv_pmos w=1u l=0.5u
+xmeninvn enb en avss avss sg13_hv_nmos w=0.5u l=0.5u
+xmoffp pg en avdd avdd sg13_hv_pmos w=2u l=0.5u
+xmoffn ng enb avss avss sg13_hv_nmos w=2u l=0.5u
+
+* BETA MULTIPLIER
+xm1 ng ng avss avss sg13_hv_nmos w=5.2u l=6u               ; 10 uA at 0.4 V overdrive
+xm2a db ng rs avss sg13_hv_nmos w=5.2u l=6u                ; K = 4, one unit each
+xm2b db ng rs avss sg13_hv_nmos w=5.2u l=6u
+xm2c db ng rs avss sg13_hv_nmos w=5.2u l=6u
+xm2d db ng rs avss sg13_hv_nmos w=5.2u l=6u
+
+* MIRROR
+xmpa pa pg avdd avdd sg13_hv_pmos w=26u l=8u ng=2           ; matching, 208 um2
+xmca ng vpc pa avdd sg13_hv_pmos w=32u l=1u ng=4            ; cascode, low overdrive
+xmpb pb pg avdd avdd sg13_hv_pmos w=26u l=8u ng=2
+xmcb db vpc pb avdd sg13_hv_pmos w=32u l=1u ng=4
+
+* COMPENSATION
+xcc pg zero cap_cmim w=26u l=26u
+xrz zero db avss rppd w=0.5u l=400u
+
+* CASCODE BIAS
+xmnc vpc ng avss avss sg13_hv_nmos w=1.3u l=6u             ; 2.5 uA
+xmpd vpc vpc avdd avdd sg13_hv_pmos w=1u l=8u               ; mirror drains 0.75 V below avdd
+
+* COPIES
+xmpr pr pg avdd avdd sg13_hv_pmos w=26u l=8u ng=2
+xmcr iref vpc pr avdd sg13_hv_pmos w=32u l=1u ng=4
+xmpt pt pg avdd avdd sg13_hv_pmos w=26u l=8u ng=2
+xmct itest vpc pt avdd sg13_hv_pmos w=32u l=1u ng=4
+
+* START-UP
+xmps sense pg avdd avdd sg13_hv_pmos w=6.5u l=8u            ; quarter copy, 2.5 uA
+xmns sense ng avss avss sg13_hv_nmos w=0.4u l=6u            ; 30% of the copy
+xmpe inject enb avdd avdd sg13_hv_pmos w=1u l=0.5u
+xmpi ng sense inject avdd sg13_hv_pmos w=1u l=20u           ; limits the kick to a few uA
+
+* IDLE DETECTOR
+* Clears sense while ng is low. Without it, a copy that conducts briefly during a fast
+* supply ramp leaves sense floating high and the injector off in the zero state.
+xmip idle ng avdd avdd sg13_hv_pmos w=0.3u l=50u            ; weak pull-up, 0.2 uA
+xmin idle ng avss avss sg13_hv_nmos w=1u l=1u
+xmclear sense idle avss avss sg13_hv_nmos w=1u l=1u
+.ends bias_ref
