@@ -43,13 +43,13 @@ tran 20n 1.05m 0 200n uic
 * REFERENCE AND INJECTOR CURRENTS
 let iref_fast = @n.xref_fast.xm2a.nsg13_hv_nmos[ids]+@n.xref_fast.xm2b.nsg13_hv_nmos[ids]+@n.xref_fast.xm2c.nsg13_hv_nmos[ids]+@n.xref_fast.xm2d.nsg13_hv_nmos[ids]
 let inject_fast = abs(@n.xref_fast.xmpi.nsg13_hv_pmos[ids])
-let copy_fast = abs(@n.xref_fast.xmps.nsg13_hv_pmos[ids])
+let copy_fast_ua = abs(@n.xref_fast.xmps.nsg13_hv_pmos[ids])*1e6
 let iref_slow = @n.xref_slow.xm2a.nsg13_hv_nmos[ids]+@n.xref_slow.xm2b.nsg13_hv_nmos[ids]+@n.xref_slow.xm2c.nsg13_hv_nmos[ids]+@n.xref_slow.xm2d.nsg13_hv_nmos[ids]
 let inject_slow = abs(@n.xref_slow.xmpi.nsg13_hv_pmos[ids])
-let copy_slow = abs(@n.xref_slow.xmps.nsg13_hv_pmos[ids])
+let copy_slow_ua = abs(@n.xref_slow.xmps.nsg13_hv_pmos[ids])*1e6
 let iref_enable = @n.xref_enable.xm2a.nsg13_hv_nmos[ids]+@n.xref_enable.xm2b.nsg13_hv_nmos[ids]+@n.xref_enable.xm2c.nsg13_hv_nmos[ids]+@n.xref_enable.xm2d.nsg13_hv_nmos[ids]
 let inject_enable = abs(@n.xref_enable.xmpi.nsg13_hv_pmos[ids])
-let copy_enable = abs(@n.xref_enable.xmps.nsg13_hv_pmos[ids])
+let copy_enable_ua = abs(@n.xref_enable.xmps.nsg13_hv_pmos[ids])*1e6
 
 * TIME ORIGINS
 meas tran start_fast when v(avdd_fast)=2.7 rise=1
@@ -73,15 +73,14 @@ let error_enable = abs(iref_enable/final_enable-1)
 meas tran exit_enable when error_enable=0.01 cross=last
 
 * INJECTOR RELEASE
+* The PMOS copy's current as the injector falls through a tenth of its peak. Nothing is
+* computed from these, because they fail when the injector never lets go.
 meas tran inject_peak_fast max inject_fast
-meas tran release_fast when inject_fast=0.1*inject_peak_fast fall=last
-meas tran release_copy_fast find copy_fast at=release_fast
+meas tran release_copy_fast_ua find copy_fast_ua when inject_fast=0.1*inject_peak_fast fall=last
 meas tran inject_peak_slow max inject_slow
-meas tran release_slow when inject_slow=0.1*inject_peak_slow fall=last
-meas tran release_copy_slow find copy_slow at=release_slow
+meas tran release_copy_slow_ua find copy_slow_ua when inject_slow=0.1*inject_peak_slow fall=last
 meas tran inject_peak_enable max inject_enable
-meas tran release_enable when inject_enable=0.1*inject_peak_enable fall=last
-meas tran release_copy_enable find copy_enable at=release_enable
+meas tran release_copy_enable_ua find copy_enable_ua when inject_enable=0.1*inject_peak_enable fall=last
 
 * FIGURES
 * A case that ends away from the other two never reached the operating point, so the
@@ -112,11 +111,5 @@ let iref_ua = final_enable*1e6
 echo "settle_us = $&settle_us"
 echo "inject_pct = $&inject_pct"
 echo "iref_ua = $&iref_ua"
-let copy_fast_ua = release_copy_fast*1e6
-let copy_slow_ua = release_copy_slow*1e6
-let copy_enable_ua = release_copy_enable*1e6
-echo "release_copy_fast_ua = $&copy_fast_ua"
-echo "release_copy_slow_ua = $&copy_slow_ua"
-echo "release_copy_enable_ua = $&copy_enable_ua"
 .endc
 .end

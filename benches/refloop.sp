@@ -1,0 +1,63 @@
+Regulation loop of the reference, broken at pg by a Tian probe
+.param vdd=3.3
+
+* SUPPLY AND STATIC INPUTS
+vsupply avdd 0 {vdd}
+renable avdd en 1k
+rtrim avdd trim4 1k
+
+* REFERENCE
+* The probe sits between ref_amp's output (pg_amp) and the PMOS gates of bias_ref (pg).
+xref avdd 0 en db pg ng rs iref itest bias_ref
+xamp avdd 0 db pg_amp ng ref_amp
+xladder rs 0 trim4 0 0 0 0 trim_ladder
+xload iref iref 0 0 sg13_hv_nmos w=5.2u l=6u ng=1      ; stands in for the bias_gen diode
+xwire iref 0 cparasitic c=40f
+
+* TIAN PROBE
+vprobe pg pg_amp dc 0 ac 0
+iprobe 0 pg_amp dc 0 ac 0
+
+.control
+op
+let iref_ua = (@n.xref.xm2a.nsg13_hv_nmos[ids]+@n.xref.xm2b.nsg13_hv_nmos[ids]+@n.xref.xm2c.nsg13_hv_nmos[ids]+@n.xref.xm2d.nsg13_hv_nmos[ids])*1e6
+echo "iref_ua = $&iref_ua"
+
+* VOLTAGE AND CURRENT INJECTION
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 20 0.01 1g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 0.01 1g
+
+* LOOP GAIN
+let voltage_gain = -ac1.v(pg_amp)/ac1.v(pg)
+let current_gain = -(1+ac2.i(vprobe))/ac2.i(vprobe)
+let loop = (voltage_gain*current_gain-1)/(voltage_gain+current_gain+2)
+let loop_db = db(loop)
+let loop_phase = 180*cph(loop)/pi
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_at_ugf find loop_phase at=ugf
+meas ac dc_gain_db find loop_db at=0.01
+let loop_real = real(loop)
+meas ac dc_real find loop_real at=0.01
+
+* FIGURES
+* A self-biased loop can settle in its zero state, and a loop of the wrong sign has no
+* margin to speak of, so either case is reported as no margin at all.
+let pm_deg = 180 + phase_at_ugf
+if op1.iref_ua < 5
+  echo "operating point in the zero state"
+  let pm_deg = 0
+end
+if dc_real < 0
+  echo "positive feedback at DC"
+  let pm_deg = 0
+end
+let ugf_khz = ugf/1e3
+echo "pm_deg = $&pm_deg"
+echo "ugf_khz = $&ugf_khz"
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+.end
