@@ -1,0 +1,111 @@
+purediff-ota input-referred noise at 100 kHz
+
+.include ../cells/purediff_ota.spice
+
+.param vicm=0.9
+
+* SUPPLY AND STATIC INPUTS
+vdd avdd 0 {vdd}
+ven en 0 {vdd}
+vt4 t4 0 {vdd}
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vocm vocm 0 1.35
+vcm cmref 0 {vicm}
+
+* INPUT DRIVE
+* The correction loop cancels the differential output offset at DC only. It moves the
+* two inputs in opposite directions around vicm, so the pair's gate common mode stays put.
+vid vid 0 dc 0 ac 1
+ediff odiff 0 outp outn 1
+rlow odiff corr 1meg noisy=0
+clow corr 0 1
+bsrcp srcp 0 v = v(cmref) + 0.5*v(vid) - 0.5*v(corr)
+bsrcn srcn 0 v = v(cmref) - 0.5*v(vid) + 0.5*v(corr)
+* Source and loop resistors are written noisy=0 so that only the macro is counted.
+rsp srcp inp 100 noisy=0
+rsn srcn inn 100 noisy=0
+
+* DEVICE UNDER TEST
+xdut avdd 0 inp inn outp outn vocm en t4 t3 t2 t1 t0 itest purediff_ota
+xloadp outp 0 cap_cmim w=36.5u l=36.5u
+xloadn outn 0 cap_cmim w=36.5u l=36.5u
+
+.control
+op
+
+* OPERATING POINT CHECK
+let vicm_seen = (v(inp) + v(inn))/2
+let vicm_err_mv = abs(vicm_seen - v(cmref))*1000
+let vocm_err = abs((v(outp) + v(outn))/2 - v(vocm))
+let vod = abs(v(outp) - v(outn))
+if vocm_err > 0.05 | vod > 0.05
+  echo "operating point check failed: output common mode or offset out of range"
+  print v(outp) v(outn) v(vocm)
+  quit 1
+end
+echo "vicm_seen = $&vicm_seen"
+echo "vicm_err_mv = $&vicm_err_mv"
+
+* NOISE AT 100 KHZ
+* The summary point (last argument) is needed for ngspice to keep each device's share.
+noise v(outp,outn) vid lin 1 100k 100k 1
+setplot noise1
+let vn_nv = inoise_spectrum*1e9
+echo "vn_nv = $&vn_nv"
+
+* LARGEST CONTRIBUTORS
+let total = onoise_spectrum^2
+let listed = 0
+let share1 = 0
+let share2 = 0
+let share3 = 0
+set top1 = none
+set top2 = none
+set top3 = none
+foreach name xcore.xm1.nsg13_hv_pmos xcore.xm2.nsg13_hv_pmos xcore.xm3.nsg13_hv_pmos xcore.xm4.nsg13_hv_nmos xcore.xm5.nsg13_hv_nmos xcore.xm6.nsg13_hv_nmos xcore.xm7.nsg13_hv_nmos xcore.xm8.nsg13_hv_nmos xcore.xm9.nsg13_hv_nmos xcore.xm10.nsg13_hv_pmos xcore.xm11.nsg13_hv_pmos xcore.xm12.nsg13_hv_pmos xcore.xm13.nsg13_hv_pmos xcmfb.xm1.nsg13_hv_pmos xcmfb.xm2.nsg13_hv_pmos xcmfb.xm3.nsg13_hv_pmos xcmfb.xm4.nsg13_hv_nmos xcmfb.xm5.nsg13_hv_nmos xcmfb.xr1.nr1 xcmfb.xr2.nr1 xcmfb.xr3.nr1 xcmfb.xr4.nr1 xcmfb.xr5.nr1 xcmfb.xr6.nr1 xcmfb.xr7.nr1 xcmfb.xr8.nr1 xcmfb.xr9.nr1 xcmfb.xr10.nr1 xcmfb.xr11.nr1 xcmfb.xr12.nr1 xcmfb.xr13.nr1 xcmfb.xr14.nr1 xcmfb.xr15.nr1 xcmfb.xr16.nr1 xcmfb.xr17.nr1 xcmfb.xr18.nr1 xbias.xm1.nsg13_hv_nmos xbias.xm2.nsg13_hv_nmos xbias.xm3.nsg13_hv_nmos xbias.xm4.nsg13_hv_pmos xbias.xm5.nsg13_hv_pmos xbias.xm6.nsg13_hv_nmos xbias.xm7.nsg13_hv_pmos xbias.xm8.nsg13_hv_pmos xbias.xm9.nsg13_hv_nmos xbias.xm10.nsg13_hv_nmos xbias.xm11.nsg13_hv_pmos xbias.xr1.nr1
+  let share = 100*onoise_n.xdut.$name^2/total
+  let listed = listed + share
+  if share > share1
+    let share3 = share2
+    set top3 = "$top2"
+    let share2 = share1
+    set top2 = "$top1"
+    let share1 = share
+    set top1 = "$name"
+  else
+    if share > share2
+      let share3 = share2
+      set top3 = "$top2"
+      let share2 = share
+      set top2 = "$name"
+    else
+      if share > share3
+        let share3 = share
+        set top3 = "$name"
+      end
+    end
+  end
+end
+echo "noise_top1_pct = $&share1"
+echo "noise_top2_pct = $&share2"
+echo "noise_top3_pct = $&share3"
+echo "noise contributor 1: $top1"
+echo "noise contributor 2: $top2"
+echo "noise contributor 3: $top3"
+echo "noise_listed_pct = $&listed"
+
+* SHARE BY DEVICE CLASS
+let pair = 100*(onoise_n.xdut.xcore.xm2.nsg13_hv_pmos^2 + onoise_n.xdut.xcore.xm3.nsg13_hv_pmos^2)/total
+let sinks = 100*(onoise_n.xdut.xcore.xm4.nsg13_hv_nmos^2 + onoise_n.xdut.xcore.xm5.nsg13_hv_nmos^2 + onoise_n.xdut.xcore.xm6.nsg13_hv_nmos^2 + onoise_n.xdut.xcore.xm7.nsg13_hv_nmos^2)/total
+let top = 100*(onoise_n.xdut.xcore.xm12.nsg13_hv_pmos^2 + onoise_n.xdut.xcore.xm13.nsg13_hv_pmos^2)/total
+let sense = 100*(onoise_n.xdut.xcmfb.xr1.nr1^2 + onoise_n.xdut.xcmfb.xr10.nr1^2)/total
+echo "noise_pair_pct = $&pair"
+echo "noise_sinks_pct = $&sinks"
+echo "noise_top_pct = $&top"
+echo "noise_sense_segment_pct = $&sense"
+.endc
+
+.end
