@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and worked
+concrete cases through it by hand, without simulation. Each finding below changed the plan.
+The last column names the bench, row or run that covers it now, or says that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A bench loop from each output to the opposite input sits the pair at 1.35 V, so the
+       rows at vicm 0.6 and 1.2 V measure one wrong point.
+     - high
+     - The ac bench cancels the differential output offset at DC only, around inputs held
+       at vicm. Every deck that biases the pair prints ``vicm_seen``.
+     - Own rows ``vicm_ac``, ``vicm_cmfb``, ``vicm_noise``, ``vicm_psrr`` and
+       ``vicm_offset`` hold the gate common mode within 10 mV of vicm.
+   * - R2
+     - An injector released on the NMOS gate voltage lets go while the loop is still in weak
+       inversion, and a ref_amp tail mirrored from pg has no current before start-up.
+     - high
+     - The injector watches a small PMOS copy of the pg current and releases at about 30% of
+       the reference current. The ref_amp tail is mirrored from the NMOS gate line.
+     - Rows ``startup_time`` and ``startup_release``. The startup deck prints the copy's
+       current at release. The planted fault of an injector that never releases.
+   * - R3
+     - Copies to itest and bias_gen sit at other drain voltages than the core, so they move
+       by about 1.8% from 3.3 to 2.7 V.
+     - high
+     - Both core branches are cascoded with the copies' bias.
+     - Row ``trim`` (code chosen at 3.3 V, held at 2.7 and 3.6 V) and the recorded itest
+       supply sweep in the reference notes.
+   * - R4
+     - Start-up time from the start of a 1 ms ramp fails by twenty times, and from its end it
+       comes out negative.
+     - medium
+     - Power-up is timed from avdd crossing 2.7 V and enable from the en edge, to the last
+       exit from 1% of the final current, as max(0, t), held within 1% to the end.
+     - Row ``startup_time``.
+   * - R5
+     - A slip in the OTA is refitted into the model, so ``model_ugf`` cannot catch it, and a
+       halved tail still meets ugf and pm.
+     - medium
+     - The planted OTA fault starves the folding cascodes so pm falls under 60 degrees and
+       the model's second pole moves.
+     - Open. The fault waits for the Verilog-A model.
+   * - R6
+     - Flicker of the current sources was left out of the noise budget, which reaches
+       15.7 nV/rtHz at ss_hot.
+     - high
+     - Every flicker source is budgeted, with sinks of at least 200 um2 and top sources of
+       at least 60 um2, made long rather than at high overdrive.
+     - Row ``noise`` at every corner. The noise deck prints its three largest contributors.
+   * - R7
+     - CI runs about 300 decks, not 170, and takes about an hour on 2 cores.
+     - medium
+     - The trim checks its three supplies in one deck with alterparam, small-signal decks
+       stay .op, .ac and .noise, and transients stay short.
+     - The deck-time table and the whole CI time in the README.
+   * - R8
+     - At the 15 to 16 carry four closed switches become one, and a 20 Ohm switch takes the
+       quantisation error to 1.3%.
+     - medium
+     - Each switch stays under 5 Ohm at 2.7 V, and the itest mirror has at least 200 um2 a
+       device at 0.5 V overdrive.
+     - Row ``trim`` with mismatch at three corners. The run at the slow-transistor,
+       low-resistance crossing is still open.
+   * - R9
+     - The sensing resistors cap the gain at gm times Rsense, 59.4 dB at ff_hot with 2 MOhm.
+     - medium
+     - Rsense of at least 4 MOhm a side, cascodes at least 1 um long.
+     - Row ``gain`` at every corner.
+   * - R10
+     - Swing, noise and headroom budgets contradicted each other, and no bench drove the
+       full swing.
+     - high
+     - A noise factor of 2.1 with 0.35 V sinks and 0.4 V top sources, and pga steps of
+       0.5 V differential so each output reaches both ends of vocm +- 0.5 V.
+     - Rows ``function_tt`` and ``function``.
