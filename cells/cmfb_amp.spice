@@ -25,11 +25,14 @@ XC1 outp sense cap_cmim w=25.5u l=25.5u                   ; 1 pF
 XC2 outn sense cap_cmim w=25.5u l=25.5u                   ; 1 pF
 
 * ERROR AMPLIFIER
-XM1 ctail vbcm avdd avdd sg13_hv_pmos w=80u l=2u ng=4     ; 40 uA, low overdrive for headroom
-XM2 dump sense ctail ctail sg13_hv_pmos w=60u l=2u ng=4   ; gm 0.2 mS at 20 uA
-XM3 cmc vocm ctail ctail sg13_hv_pmos w=60u l=2u ng=4     ; gm 0.2 mS at 20 uA
-XM4 dump dump avss avss sg13_hv_nmos w=10.4u l=3u ng=1    ; matches XM5
-XM5 cmc cmc avss avss sg13_hv_nmos w=10.4u l=3u ng=1      ; sink density at 20 uA
+* Half of the current feeds the cmc diode directly, so the diode's gm is raised and the
+* pair's gm lowered. That moves the cmc pole up and the loop's crossing down.
+XM1 ctail vbcm avdd avdd sg13_hv_pmos w=40u l=2u ng=2     ; 20 uA tail, low overdrive for headroom
+XM2 dump sense ctail ctail sg13_hv_pmos w=30u l=2u ng=2   ; 10 uA
+XM3 cmc vocm ctail ctail sg13_hv_pmos w=30u l=2u ng=2     ; 10 uA
+XM4 cmc vbcm avdd avdd sg13_hv_pmos w=40u l=2u ng=2       ; 20 uA fixed share of the cmc diode
+XM5 dump dump avss avss sg13_hv_nmos w=6.9u l=4u ng=1     ; same Vgs as XM6 at 10 uA
+XM6 cmc cmc avss avss sg13_hv_nmos w=20.8u l=4u ng=2      ; sink density at 30 uA
 
 * WIRE LOADS
 xwire_sense sense avss cparasitic c=10f

@@ -2,14 +2,14 @@
 
 * TAIL AND INPUT PAIR
 XM1 tail vbp avdd avdd sg13_hv_pmos w=128u l=2u ng=16     ; 160 uA, 3.2 x top source
-XM2 foldn inp tail tail sg13_hv_pmos w=240u l=0.8u ng=12  ; flicker 192 um2, gm 0.95 mS at 80 uA
-XM3 foldp inn tail tail sg13_hv_pmos w=240u l=0.8u ng=12  ; flicker 192 um2, gm 0.95 mS at 80 uA
+XM2 foldn inp tail tail sg13_hv_pmos w=300u l=0.8u ng=15  ; flicker 240 um2, gm 1 mS at 80 uA
+XM3 foldp inn tail tail sg13_hv_pmos w=300u l=0.8u ng=15  ; flicker 240 um2, gm 1 mS at 80 uA
 
 * NMOS SINKS
-XM4 foldn vbn avss avss sg13_hv_nmos w=34u l=3u ng=4      ; fixed half, 0.35 V overdrive
-XM5 foldn cmc avss avss sg13_hv_nmos w=34u l=3u ng=4      ; CMFB half
-XM6 foldp vbn avss avss sg13_hv_nmos w=34u l=3u ng=4      ; fixed half, 0.35 V overdrive
-XM7 foldp cmc avss avss sg13_hv_nmos w=34u l=3u ng=4      ; CMFB half
+XM4 foldn vbn avss avss sg13_hv_nmos w=45u l=4u ng=4      ; fixed half, 0.35 V overdrive, 180 um2
+XM5 foldn cmc avss avss sg13_hv_nmos w=45u l=4u ng=4      ; CMFB half, 180 um2
+XM6 foldp vbn avss avss sg13_hv_nmos w=45u l=4u ng=4      ; fixed half, 0.35 V overdrive, 180 um2
+XM7 foldp cmc avss avss sg13_hv_nmos w=45u l=4u ng=4      ; CMFB half, 180 um2
 
 * NMOS CASCODES
 XM8 outn vbnc foldn avss sg13_hv_nmos w=40u l=1u ng=4     ; 50 uA, 0.15 V overdrive
