@@ -7,6 +7,11 @@ purediff-ota as a switched-capacitor gain-of-two stage from power-up
 .param t_reset2={t_reset+t_hold}
 .param t_open2={t_reset2+t_rearm}
 .param t_step2={t_open2+t_gap}
+.csparam t_reset={t_reset}
+.csparam t_step1={t_step1}
+.csparam t_open2={t_open2}
+.csparam t_step2={t_step2}
+.csparam t_settle={t_settle}
 
 * TRANSMISSION-GATE SWITCH
 * The bench's own reset switch, drawn from the kit's hv devices as the next stage would be.
@@ -77,24 +82,33 @@ xdut avdd avss gp gn outp outn vocm en trim4 trim3 trim2 trim1 trim0 itest pured
 save v(outp) v(outn) v(vinp) v(vinn) v(gp) v(gn) v(avdd)
 run
 
+* Measure times come from the parameters above through .csparam, because .control
+* lines do not evaluate {expressions}.
 let vout = v(outp) - v(outn)
 let vin = v(vinp) - v(vinn)
-meas tran vout_reset1 find vout at={t_reset-10n}
-meas tran vin_reset1 find vin at={t_reset-10n}
-meas tran vout_step1 find vout at={t_step1+t_settle}
-meas tran vin_step1 find vin at={t_step1+t_settle}
-meas tran vin_reset2 find vin at={t_open2-10n}
-meas tran vout_step2 find vout at={t_step2+t_settle}
-meas tran vin_step2 find vin at={t_step2+t_settle}
-meas tran outp_high max v(outp) from={t_step2} to={t_step2+1u}
-meas tran outp_low min v(outp) from={t_step1} to={t_step1+1u}
-meas tran vgate_cm find par('(v(gp)+v(gn))/2') at={t_reset-10n}
+let vgate = (v(gp) + v(gn)) / 2
+let t_before1 = t_reset - 10n
+let t_read1 = t_step1 + t_settle
+let t_before2 = t_open2 - 10n
+let t_read2 = t_step2 + t_settle
+let t_end1 = t_step1 + 1u
+let t_end2 = t_step2 + 1u
+meas tran vout_reset1 find vout at=$&t_before1
+meas tran vin_reset1 find vin at=$&t_before1
+meas tran vgate_cm find vgate at=$&t_before1
+meas tran vout_read1 find vout at=$&t_read1
+meas tran vin_read1 find vin at=$&t_read1
+meas tran vin_reset2 find vin at=$&t_before2
+meas tran vout_read2 find vout at=$&t_read2
+meas tran vin_read2 find vin at=$&t_read2
+meas tran outp_min min v(outp) from=$&t_step1 to=$&t_end1
+meas tran outp_max max v(outp) from=$&t_step2 to=$&t_end2
 
 * Gain of minus two about a zero differential output, which the reset leaves.
-let ideal1 = -2 * (vin_step1 - vin_reset1)
-let ideal2 = -2 * (vin_step2 - vin_reset2)
-let error1 = 100 * abs(vout_step1 - ideal1) / abs(ideal1)
-let error2 = 100 * abs(vout_step2 - ideal2) / abs(ideal2)
+let ideal1 = -2 * (vin_read1 - vin_reset1)
+let ideal2 = -2 * (vin_read2 - vin_reset2)
+let error1 = 100 * abs(vout_read1 - ideal1) / abs(ideal1)
+let error2 = 100 * abs(vout_read2 - ideal2) / abs(ideal2)
 let error_pct = error1
 if error2 > error1
   let error_pct = error2
@@ -102,11 +116,6 @@ end
 
 echo "step1_error_pct = $&error1"
 echo "step2_error_pct = $&error2"
-echo "vout_step1 = $&vout_step1"
-echo "vout_step2 = $&vout_step2"
-echo "outp_high = $&outp_high"
-echo "outp_low = $&outp_low"
-echo "vgate_cm = $&vgate_cm"
 echo "error_pct = $&error_pct"
 .endc
 .end
