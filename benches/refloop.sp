@@ -8,10 +8,10 @@ rtrim avdd trim4 1k
 
 * REFERENCE
 * The probe sits between ref_amp's output (pg_amp) and the PMOS gates of bias_ref (pg).
-xref avdd 0 en db pg ng rs iref itest bias_ref
-xamp avdd 0 db pg_amp ng ref_amp
+xref avdd 0 en da db pg ng rs iref itest bias_ref
+xamp avdd 0 da db pg_amp ng ref_amp
 xladder rs 0 trim4 0 0 0 0 trim_ladder
-xload iref iref 0 0 sg13_hv_nmos w=5.2u l=6u ng=1      ; stands in for the bias_gen diode
+xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen
 xwire iref 0 cparasitic c=40f
 
 * TIAN PROBE

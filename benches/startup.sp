@@ -1,5 +1,7 @@
-Reference start-up from two supply ramps and an enable edge
-.param vdd=3.3
+Reference start-up from two supply ramps and an enable edge, whole macro
+.include ../cells/purediff_ota.spice
+
+.param vdd=3.3 vicm=0.9 vocm=1.35
 
 * SUPPLIES AND ENABLE
 * The two power-up cases tie en to their own supply, as the always-on register does.
@@ -10,46 +12,60 @@ venable en_source 0 pwl(0 0 5u 0 5.01u {vdd})
 renable en_source en_enable 1k
 rfast avdd_fast en_fast 1k
 rslow avdd_slow en_slow 1k
+
+* SHARED PINS
+vocm vocm 0 {vocm}
+vicm vicm 0 {vicm}
+
 * FAST CASE
-xref_fast avdd_fast 0 en_fast db_fast pg_fast ng_fast rs_fast iref_fast itest_fast bias_ref
-xamp_fast avdd_fast 0 db_fast pg_fast ng_fast ref_amp
-xladder_fast rs_fast 0 avdd_fast 0 0 0 0 trim_ladder
-xload_fast iref_fast iref_fast 0 0 sg13_hv_nmos w=5.2u l=6u ng=1      ; stands in for the bias_gen diode
-xwire_fast iref_fast 0 cparasitic c=40f
+rtrim4_fast avdd_fast trim4_fast 10k
+rtrim_fast trim_fast 0 10k
+rinp_fast vicm inp_fast 100
+rinn_fast vicm inn_fast 100
+xloadp_fast outp_fast 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
+xloadn_fast outn_fast 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
+xdut_fast avdd_fast 0 inp_fast inn_fast outp_fast outn_fast vocm en_fast trim4_fast trim_fast trim_fast trim_fast trim_fast itest_fast purediff_ota
+
 * SLOW CASE
-xref_slow avdd_slow 0 en_slow db_slow pg_slow ng_slow rs_slow iref_slow itest_slow bias_ref
-xamp_slow avdd_slow 0 db_slow pg_slow ng_slow ref_amp
-xladder_slow rs_slow 0 avdd_slow 0 0 0 0 trim_ladder
-xload_slow iref_slow iref_slow 0 0 sg13_hv_nmos w=5.2u l=6u ng=1      ; stands in for the bias_gen diode
-xwire_slow iref_slow 0 cparasitic c=40f
+rtrim4_slow avdd_slow trim4_slow 10k
+rtrim_slow trim_slow 0 10k
+rinp_slow vicm inp_slow 100
+rinn_slow vicm inn_slow 100
+xloadp_slow outp_slow 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
+xloadn_slow outn_slow 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
+xdut_slow avdd_slow 0 inp_slow inn_slow outp_slow outn_slow vocm en_slow trim4_slow trim_slow trim_slow trim_slow trim_slow itest_slow purediff_ota
+
 * ENABLE CASE
-xref_enable avdd_enable 0 en_enable db_enable pg_enable ng_enable rs_enable iref_enable itest_enable bias_ref
-xamp_enable avdd_enable 0 db_enable pg_enable ng_enable ref_amp
-xladder_enable rs_enable 0 avdd_enable 0 0 0 0 trim_ladder
-xload_enable iref_enable iref_enable 0 0 sg13_hv_nmos w=5.2u l=6u ng=1      ; stands in for the bias_gen diode
-xwire_enable iref_enable 0 cparasitic c=40f
+rtrim4_enable avdd_enable trim4_enable 10k
+rtrim_enable trim_enable 0 10k
+rinp_enable vicm inp_enable 100
+rinn_enable vicm inn_enable 100
+xloadp_enable outp_enable 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
+xloadn_enable outn_enable 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
+xdut_enable avdd_enable 0 inp_enable inn_enable outp_enable outn_enable vocm en_enable trim4_enable trim_enable trim_enable trim_enable trim_enable itest_enable purediff_ota
+
 * PROBES
 .save v(avdd_fast) v(avdd_slow) v(en_enable)
-.save @n.xref_fast.xm2a.nsg13_hv_nmos[ids] @n.xref_fast.xm2b.nsg13_hv_nmos[ids] @n.xref_fast.xm2c.nsg13_hv_nmos[ids] @n.xref_fast.xm2d.nsg13_hv_nmos[ids]
-.save @n.xref_fast.xmpi.nsg13_hv_pmos[ids] @n.xref_fast.xmps.nsg13_hv_pmos[ids]
-.save @n.xref_slow.xm2a.nsg13_hv_nmos[ids] @n.xref_slow.xm2b.nsg13_hv_nmos[ids] @n.xref_slow.xm2c.nsg13_hv_nmos[ids] @n.xref_slow.xm2d.nsg13_hv_nmos[ids]
-.save @n.xref_slow.xmpi.nsg13_hv_pmos[ids] @n.xref_slow.xmps.nsg13_hv_pmos[ids]
-.save @n.xref_enable.xm2a.nsg13_hv_nmos[ids] @n.xref_enable.xm2b.nsg13_hv_nmos[ids] @n.xref_enable.xm2c.nsg13_hv_nmos[ids] @n.xref_enable.xm2d.nsg13_hv_nmos[ids]
-.save @n.xref_enable.xmpi.nsg13_hv_pmos[ids] @n.xref_enable.xmps.nsg13_hv_pmos[ids]
+.save @n.xdut_fast.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_fast.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_fast.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_fast.xref.xm2d.nsg13_hv_nmos[ids]
+.save @n.xdut_fast.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_fast.xref.xmps.nsg13_hv_pmos[ids]
+.save @n.xdut_slow.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_slow.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_slow.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_slow.xref.xm2d.nsg13_hv_nmos[ids]
+.save @n.xdut_slow.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_slow.xref.xmps.nsg13_hv_pmos[ids]
+.save @n.xdut_enable.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_enable.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_enable.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_enable.xref.xm2d.nsg13_hv_nmos[ids]
+.save @n.xdut_enable.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_enable.xref.xmps.nsg13_hv_pmos[ids]
 
 .control
 tran 20n 1.05m 0 200n uic
 
 * REFERENCE AND INJECTOR CURRENTS
-let iref_fast = @n.xref_fast.xm2a.nsg13_hv_nmos[ids]+@n.xref_fast.xm2b.nsg13_hv_nmos[ids]+@n.xref_fast.xm2c.nsg13_hv_nmos[ids]+@n.xref_fast.xm2d.nsg13_hv_nmos[ids]
-let inject_fast = abs(@n.xref_fast.xmpi.nsg13_hv_pmos[ids])
-let copy_fast_ua = abs(@n.xref_fast.xmps.nsg13_hv_pmos[ids])*1e6
-let iref_slow = @n.xref_slow.xm2a.nsg13_hv_nmos[ids]+@n.xref_slow.xm2b.nsg13_hv_nmos[ids]+@n.xref_slow.xm2c.nsg13_hv_nmos[ids]+@n.xref_slow.xm2d.nsg13_hv_nmos[ids]
-let inject_slow = abs(@n.xref_slow.xmpi.nsg13_hv_pmos[ids])
-let copy_slow_ua = abs(@n.xref_slow.xmps.nsg13_hv_pmos[ids])*1e6
-let iref_enable = @n.xref_enable.xm2a.nsg13_hv_nmos[ids]+@n.xref_enable.xm2b.nsg13_hv_nmos[ids]+@n.xref_enable.xm2c.nsg13_hv_nmos[ids]+@n.xref_enable.xm2d.nsg13_hv_nmos[ids]
-let inject_enable = abs(@n.xref_enable.xmpi.nsg13_hv_pmos[ids])
-let copy_enable_ua = abs(@n.xref_enable.xmps.nsg13_hv_pmos[ids])*1e6
+let iref_fast = @n.xdut_fast.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_fast.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_fast.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_fast.xref.xm2d.nsg13_hv_nmos[ids]
+let inject_fast = abs(@n.xdut_fast.xref.xmpi.nsg13_hv_pmos[ids])
+let copy_fast_ua = abs(@n.xdut_fast.xref.xmps.nsg13_hv_pmos[ids])*1e6
+let iref_slow = @n.xdut_slow.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_slow.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_slow.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_slow.xref.xm2d.nsg13_hv_nmos[ids]
+let inject_slow = abs(@n.xdut_slow.xref.xmpi.nsg13_hv_pmos[ids])
+let copy_slow_ua = abs(@n.xdut_slow.xref.xmps.nsg13_hv_pmos[ids])*1e6
+let iref_enable = @n.xdut_enable.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_enable.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_enable.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_enable.xref.xm2d.nsg13_hv_nmos[ids]
+let inject_enable = abs(@n.xdut_enable.xref.xmpi.nsg13_hv_pmos[ids])
+let copy_enable_ua = abs(@n.xdut_enable.xref.xmps.nsg13_hv_pmos[ids])*1e6
 
 * TIME ORIGINS
 meas tran start_fast when v(avdd_fast)=2.7 rise=1

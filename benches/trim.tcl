@@ -46,8 +46,8 @@ proc circuit {code} {
         "vtrim2 trim2 0 {bit2*supply}\n" \
         "vtrim1 trim1 0 {bit1*supply}\n" \
         "vtrim0 trim0 0 {bit0*supply}\n" \
-        "xref avdd 0 en db pg ng rs iref itest bias_ref\n" \
-        "xamp avdd 0 db pg ng ref_amp\n" \
+        "xref avdd 0 en da db pg ng rs iref itest bias_ref\n" \
+        "xamp avdd 0 da db pg ng ref_amp\n" \
         "xladder rs 0 trim4 trim3 trim2 trim1 trim0 trim_ladder\n" \
         "$load\n" \
         "xwire iref 0 cparasitic c=40f\n" \

@@ -1,4 +1,4 @@
-.subckt bias_ref avdd avss en db pg ng rs iref itest
+.subckt bias_ref avdd avss en da db pg ng rs iref itest
 
 * ENABLE
 xmeninvp enb en avdd avdd sg13_hv_pmos w=1u l=0.5u
@@ -7,7 +7,10 @@ xmoffp pg en avdd avdd sg13_hv_pmos w=2u l=0.5u
 xmoffn ng enb avss avss sg13_hv_nmos w=2u l=0.5u
 
 * BETA MULTIPLIER
-xm1 ng ng avss avss sg13_hv_nmos w=5.2u l=6u               ; 10 uA at 0.4 V overdrive
+* M1's diode connection runs through an enable switch that carries no DC current, so da
+* equals ng while enabled and ng can be pulled to avss alone while disabled.
+xm1 da ng avss avss sg13_hv_nmos w=5.2u l=6u               ; 10 uA at 0.4 V overdrive
+xmdiode da en ng avss sg13_hv_nmos w=2u l=0.5u
 xm2a db ng rs avss sg13_hv_nmos w=5.2u l=6u                ; K = 4, one unit each
 xm2b db ng rs avss sg13_hv_nmos w=5.2u l=6u
 xm2c db ng rs avss sg13_hv_nmos w=5.2u l=6u
@@ -15,7 +18,7 @@ xm2d db ng rs avss sg13_hv_nmos w=5.2u l=6u
 
 * MIRROR
 xmpa pa pg avdd avdd sg13_hv_pmos w=26u l=8u ng=2           ; matching, 208 um2
-xmca ng vpc pa avdd sg13_hv_pmos w=32u l=1u ng=4            ; cascode, low overdrive
+xmca da vpc pa avdd sg13_hv_pmos w=32u l=1u ng=4            ; cascode, low overdrive
 xmpb pb pg avdd avdd sg13_hv_pmos w=26u l=8u ng=2
 xmcb db vpc pb avdd sg13_hv_pmos w=32u l=1u ng=4
 

@@ -1,8 +1,8 @@
 .subckt purediff_ota avdd avss inp inn outp outn vocm en trim4 trim3 trim2 trim1 trim0 itest
 
 * REFERENCE
-xref avdd avss en db pg ng rs iref itest bias_ref
-xregulator avdd avss db pg ng ref_amp
+xref avdd avss en da db pg ng rs iref itest bias_ref
+xregulator avdd avss da db pg ng ref_amp
 xladder rs avss trim4 trim3 trim2 trim1 trim0 trim_ladder
 
 * AMPLIFIER

@@ -1,4 +1,4 @@
-.subckt ref_amp avdd avss db pg ng
+.subckt ref_amp avdd avss da db pg ng
 
 * TAIL BIAS FROM THE NMOS GATE LINE
 xmna bias ng avss avss sg13_hv_nmos w=0.52u l=6u          ; 1 uA
@@ -9,7 +9,7 @@ xmtail tail tailbias avss avss sg13_hv_nmos w=8u l=4u
 
 * PAIR AND LOAD
 xmi1 mirror db tail avss sg13_hv_nmos w=1u l=8u
-xmi2 pg ng tail avss sg13_hv_nmos w=1u l=8u
+xmi2 pg da tail avss sg13_hv_nmos w=1u l=8u
 xml1 mirror mirror avdd avdd sg13_hv_pmos w=2.4u l=4u       ; same overdrive as the mirror on pg
 xml2 pg mirror avdd avdd sg13_hv_pmos w=2.4u l=4u
 .ends ref_amp

@@ -26,8 +26,8 @@ set deck [string cat \
     ".temp 27\n" \
     "vsupply avdd 0 3.3\n" \
     "renable avdd en 1k\n" \
-    "xref avdd 0 en db pg ng rs iref itest bias_ref\n" \
-    "xamp avdd 0 db pg ng ref_amp\n" \
+    "xref avdd 0 en da db pg ng rs iref itest bias_ref\n" \
+    "xamp avdd 0 da db pg ng ref_amp\n" \
     "xladder rs 0 $bits trim_ladder\n" \
     "xload iref iref 0 0 sg13_hv_nmos w=5.2u l=6u ng=1\n" \
     "vitest itest 0 1.0\n" \
