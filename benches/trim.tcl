@@ -14,16 +14,6 @@ proc fail {message} {
     exit 1
 }
 
-# LOAD ON IREF
-set handle [open $netlist r]
-set cells [read $handle]
-close $handle
-if {[regexp -nocase -line {^\s*\.subckt\s+bias_gen\s} $cells]} {
-    set load "xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen"
-} else {
-    set load "xload iref iref 0 0 sg13_hv_nmos w=5.2u l=6u ng=1"
-}
-
 proc bits_of {code} {
     set bits {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
@@ -33,7 +23,7 @@ proc bits_of {code} {
 }
 
 proc circuit {code} {
-    global header netlist load
+    global header netlist
     lassign [bits_of $code] bit4 bit3 bit2 bit1 bit0
     return [string cat \
         ".include $header\n" \
@@ -49,7 +39,7 @@ proc circuit {code} {
         "xref avdd 0 en da db pg ng rs iref itest bias_ref\n" \
         "xamp avdd 0 da db pg ng ref_amp\n" \
         "xladder rs 0 trim4 trim3 trim2 trim1 trim0 trim_ladder\n" \
-        "$load\n" \
+        "xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen\n" \
         "xwire iref 0 cparasitic c=40f\n" \
         "vitest itest 0 1.0\n"]
 }

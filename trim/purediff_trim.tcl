@@ -4,13 +4,14 @@ namespace eval ::purediff_trim {
     namespace export choose_code parse_reading predicted_current ladder_resistance
 
     # LADDER AND REFERENCE
-    # Drawn values of trim_ladder and the exponent of I ~ R^-alpha from the reference's
-    # transistor runs at the typical corner. A set bit shorts its segment, so the
+    # Drawn values of trim_ladder at the kit's typical sheet resistance, and the exponent
+    # of I ~ R^-alpha fitted over all 32 codes at tt, 3.3 V, 27 C by
+    # `tclsh scripts/reference_runs.tcl alpha`. A set bit shorts its segment, so the
     # resistance falls by one Ru for each step of the code.
     variable ladder [dict create \
-        r0_ohm       17000.0 \
-        ru_ohm       200.0 \
-        alpha        2.0 \
+        r0_ohm       16963.0 \
+        ru_ohm       198.96 \
+        alpha        1.70 \
         target_a     10.0e-6 \
         read_code    16 \
         bits         5]
