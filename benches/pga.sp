@@ -76,7 +76,7 @@ xload_n2 outn avss unit_cap
 xdut avdd avss gp gn outp outn vocm en trim4 trim3 trim2 trim1 trim0 itest purediff_ota
 
 .options method=gear reltol=1e-4
-.tran 2n {t_step2+1u} 0 10n
+.tran 2n {t_step2+1u} 0 10n uic
 
 .control
 save v(outp) v(outn) v(vinp) v(vinn) v(gp) v(gn) v(avdd)
