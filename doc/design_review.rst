@@ -29,14 +29,17 @@ The last column names the bench, row or run that covers it now, or says that it 
      - The injector watches a small PMOS copy of the pg current and releases at about 30% of
        the reference current. The ref_amp tail is mirrored from the NMOS gate line.
      - Rows ``startup_time`` and ``startup_release``. The startup deck prints the copy's
-       current at release. The planted fault of an injector that never releases.
+       current at release. The planted fault of an injector that never releases. On the
+       1 ms ramp the copy carries only 0.012 uA when the injector lets go at about 1.1 V of
+       supply, well under the planned 30%. The loop then starts by itself and settles in
+       3 to 6 us at every corner, so no row fails, but the release point is not the plan's.
    * - R3
      - Copies to itest and bias_gen sit at other drain voltages than the core, so they move
        by about 1.8% from 3.3 to 2.7 V.
      - high
      - Both core branches are cascoded with the copies' bias.
      - Row ``trim`` (code chosen at 3.3 V, held at 2.7 and 3.6 V) and the recorded itest
-       supply sweep in the reference notes.
+       supply sweep, which moves under 0.001% from 2.7 to 3.6 V at code 16.
    * - R4
      - Start-up time from the start of a 1 ms ramp fails by twenty times, and from its end it
        comes out negative.
@@ -63,7 +66,8 @@ The last column names the bench, row or run that covers it now, or says that it 
      - medium
      - The trim checks its three supplies in one deck with alterparam, small-signal decks
        stay .op, .ac and .noise, and transients stay short.
-     - The deck-time table and the whole CI time in the README.
+     - The deck-time table and the whole CI time in the README. 153 runs took 80 s on
+       8 cores.
    * - R8
      - At the 15 to 16 carry four closed switches become one, and a 20 Ohm switch takes the
        quantisation error to 1.3%.
