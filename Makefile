@@ -7,7 +7,7 @@ all: test
 # MAIN JOB AT TYPICAL
 sim:
 	signoff sim $(CONFIG) pga --corner tt
-	@cat spec/table.md
+	@cat build/signoff/purediff_ota.sim.pga/spec/table.md
 
 # OWN TESTS, THEN SIGN-OFF
 # The open items are printed whatever the verdict, and the verdict's status is kept.
