@@ -1,5 +1,7 @@
 purediff-ota common-mode feedback loop gain and phase margin
 
+.include ../cells/purediff_ota.spice
+
 .param vicm=0.9
 
 * SUPPLY AND STATIC INPUTS
@@ -24,27 +26,7 @@ rsp srcp inp 100
 rsn srcn inn 100
 
 * MACRO WITH THE CMFB LOOP OPENED AT CMC
-* Wiring and wire loads follow the purediff_ota subcircuit, with cmc split into the
-* amplifier side (cmc_amp) and the core side (cmc_core).
-xref avdd 0 en da db pg ng rs iref itest bias_ref
-xregulator avdd 0 da db pg ng ref_amp
-xladder rs 0 t4 t3 t2 t1 t0 trim_ladder
-xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen
-xcore avdd 0 inp inn outp outn vbp vbpc vbnc vbn cmc_core ota_core
-xcmfb avdd 0 outp outn vocm cmc_amp vbcm cmfb_amp
-xwire_iref iref 0 cparasitic c=40f
-xwire_vbp vbp 0 cparasitic c=60f
-xwire_vbpc vbpc 0 cparasitic c=60f
-xwire_vbnc vbnc 0 cparasitic c=60f
-xwire_vbn vbn 0 cparasitic c=60f
-xwire_vbcm vbcm 0 cparasitic c=30f
-xwire_cmc_amp cmc_amp 0 cparasitic c=15f
-xwire_cmc_core cmc_core 0 cparasitic c=15f
-xwire_outp outp 0 cparasitic c=50f
-xwire_outn outn 0 cparasitic c=50f
-xwire_inp inp 0 cparasitic c=20f
-xwire_inn inn 0 cparasitic c=20f
-xwire_itest itest 0 cparasitic c=80f
+xdut avdd 0 inp inn outp outn vocm en t4 t3 t2 t1 t0 itest cmc_amp cmc_core purediff_ota_split
 xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 

@@ -46,26 +46,26 @@ xdut_enable avdd_enable 0 inp_enable inn_enable outp_enable outn_enable vocm en_
 
 * PROBES
 .save v(avdd_fast) v(avdd_slow) v(en_enable)
-.save @n.xdut_fast.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_fast.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_fast.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_fast.xref.xm2d.nsg13_hv_nmos[ids]
-.save @n.xdut_fast.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_fast.xref.xmps.nsg13_hv_pmos[ids]
-.save @n.xdut_slow.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_slow.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_slow.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_slow.xref.xm2d.nsg13_hv_nmos[ids]
-.save @n.xdut_slow.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_slow.xref.xmps.nsg13_hv_pmos[ids]
-.save @n.xdut_enable.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_enable.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_enable.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_enable.xref.xm2d.nsg13_hv_nmos[ids]
-.save @n.xdut_enable.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_enable.xref.xmps.nsg13_hv_pmos[ids]
+.save @n.xdut_fast.xmacro.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_fast.xmacro.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_fast.xmacro.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_fast.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
+.save @n.xdut_fast.xmacro.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_fast.xmacro.xref.xmps.nsg13_hv_pmos[ids]
+.save @n.xdut_slow.xmacro.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_slow.xmacro.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_slow.xmacro.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_slow.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
+.save @n.xdut_slow.xmacro.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_slow.xmacro.xref.xmps.nsg13_hv_pmos[ids]
+.save @n.xdut_enable.xmacro.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_enable.xmacro.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_enable.xmacro.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_enable.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
+.save @n.xdut_enable.xmacro.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_enable.xmacro.xref.xmps.nsg13_hv_pmos[ids]
 
 .control
 tran 20n 1.05m 0 200n uic
 
 * REFERENCE AND INJECTOR CURRENTS
-let iref_fast = @n.xdut_fast.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_fast.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_fast.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_fast.xref.xm2d.nsg13_hv_nmos[ids]
-let inject_fast = abs(@n.xdut_fast.xref.xmpi.nsg13_hv_pmos[ids])
-let copy_fast_ua = abs(@n.xdut_fast.xref.xmps.nsg13_hv_pmos[ids])*1e6
-let iref_slow = @n.xdut_slow.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_slow.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_slow.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_slow.xref.xm2d.nsg13_hv_nmos[ids]
-let inject_slow = abs(@n.xdut_slow.xref.xmpi.nsg13_hv_pmos[ids])
-let copy_slow_ua = abs(@n.xdut_slow.xref.xmps.nsg13_hv_pmos[ids])*1e6
-let iref_enable = @n.xdut_enable.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_enable.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_enable.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_enable.xref.xm2d.nsg13_hv_nmos[ids]
-let inject_enable = abs(@n.xdut_enable.xref.xmpi.nsg13_hv_pmos[ids])
-let copy_enable_ua = abs(@n.xdut_enable.xref.xmps.nsg13_hv_pmos[ids])*1e6
+let iref_fast = @n.xdut_fast.xmacro.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_fast.xmacro.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_fast.xmacro.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_fast.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
+let inject_fast = abs(@n.xdut_fast.xmacro.xref.xmpi.nsg13_hv_pmos[ids])
+let copy_fast_ua = abs(@n.xdut_fast.xmacro.xref.xmps.nsg13_hv_pmos[ids])*1e6
+let iref_slow = @n.xdut_slow.xmacro.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_slow.xmacro.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_slow.xmacro.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_slow.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
+let inject_slow = abs(@n.xdut_slow.xmacro.xref.xmpi.nsg13_hv_pmos[ids])
+let copy_slow_ua = abs(@n.xdut_slow.xmacro.xref.xmps.nsg13_hv_pmos[ids])*1e6
+let iref_enable = @n.xdut_enable.xmacro.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_enable.xmacro.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_enable.xmacro.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_enable.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
+let inject_enable = abs(@n.xdut_enable.xmacro.xref.xmpi.nsg13_hv_pmos[ids])
+let copy_enable_ua = abs(@n.xdut_enable.xmacro.xref.xmps.nsg13_hv_pmos[ids])*1e6
 
 * TIME ORIGINS
 meas tran start_fast when v(avdd_fast)=2.7 rise=1
