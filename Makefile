@@ -1,6 +1,12 @@
 CONFIG := signoff/purediff_ota.toml
+PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all sim test unit signoff pending clean
+# One KLayout script a drawn cell, layout/CELL.py, writing build/gds/CELL.gds
+LAYOUT_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
+
+.PHONY: all sim test unit layout signoff pending clean
 
 all: test
 
@@ -9,9 +15,17 @@ sim:
 	signoff sim $(CONFIG) pga --corner tt
 	@cat build/signoff/purediff_ota.sim.pga/spec/table.md
 
+# LAYOUT
+# GDS is always built from the scripts, never committed.
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
+
 # OWN TESTS, THEN SIGN-OFF
 # The open items are printed whatever the verdict, and the verdict's status is kept.
-test: unit
+test: unit layout
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
