@@ -1,28 +1,24 @@
 .subckt cmfb_amp avdd avss outp outn vocm cmc vbcm
 
 * SENSE RESISTORS
-XR1 outp sp1 avss rppd w=0.5u l=1000u                     ; 9 x 514 kOhm, 4.6 MOhm a side
-XR2 sp1 sp2 avss rppd w=0.5u l=1000u
-XR3 sp2 sp3 avss rppd w=0.5u l=1000u
-XR4 sp3 sp4 avss rppd w=0.5u l=1000u
-XR5 sp4 sp5 avss rppd w=0.5u l=1000u
-XR6 sp5 sp6 avss rppd w=0.5u l=1000u
-XR7 sp6 sp7 avss rppd w=0.5u l=1000u
-XR8 sp7 sp8 avss rppd w=0.5u l=1000u
-XR9 sp8 sense avss rppd w=0.5u l=1000u
-XR10 outn sn1 avss rppd w=0.5u l=1000u                    ; 9 x 514 kOhm, 4.6 MOhm a side
-XR11 sn1 sn2 avss rppd w=0.5u l=1000u
-XR12 sn2 sn3 avss rppd w=0.5u l=1000u
-XR13 sn3 sn4 avss rppd w=0.5u l=1000u
-XR14 sn4 sn5 avss rppd w=0.5u l=1000u
-XR15 sn5 sn6 avss rppd w=0.5u l=1000u
-XR16 sn6 sn7 avss rppd w=0.5u l=1000u
-XR17 sn7 sn8 avss rppd w=0.5u l=1000u
-XR18 sn8 sense avss rppd w=0.5u l=1000u
+* Each string carries about 0.38 pF to the substrate in the kit's model, so the common-mode
+* path to the sense node is an RC line. The bypass must swamp that capacitance, or the loop
+* settles with a slow pole-zero doublet that cmfb_pm cannot see. A longer string adds gain
+* (the gain cannot pass gm x Rsense) but also capacitance, so the string is kept at 2 MOhm.
+XR1 outp sp1 avss rppd w=0.5u l=100u b=9 ps=0.18u   ; 518 kOhm, 10 legs, one of 4 a side
+XR2 sp1 sp2 avss rppd w=0.5u l=100u b=9 ps=0.18u
+XR3 sp2 sp3 avss rppd w=0.5u l=100u b=9 ps=0.18u
+XR4 sp3 sense avss rppd w=0.5u l=100u b=9 ps=0.18u  ; 2.07 MOhm a side, 65 dB gain at tt
+XR5 outn sn1 avss rppd w=0.5u l=100u b=9 ps=0.18u   ; mirror of XR1 to XR4
+XR6 sn1 sn2 avss rppd w=0.5u l=100u b=9 ps=0.18u
+XR7 sn2 sn3 avss rppd w=0.5u l=100u b=9 ps=0.18u
+XR8 sn3 sense avss rppd w=0.5u l=100u b=9 ps=0.18u
 
 * BYPASS
-XC1 outp sense cap_cmim w=25.5u l=25.5u                   ; 1 pF
-XC2 outn sense cap_cmim w=25.5u l=25.5u                   ; 1 pF
+* The top plate faces the sense node, so the bottom plate's load to the substrate falls on
+* the driven output. Each bypass also loads its output differentially, which sets the UGF.
+XC1 sense outp cap_cmim w=49u l=49u                 ; 3.6 pF, ten times the string's capacitance
+XC2 sense outn cap_cmim w=49u l=49u                 ; 3.6 pF
 
 * ERROR AMPLIFIER
 * Half of the current feeds the cmc diode directly, so the diode's gm is raised and the
