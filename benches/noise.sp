@@ -35,7 +35,7 @@ let share3 = 0
 set top1 = none
 set top2 = none
 set top3 = none
-foreach name xcore.xm1.nsg13_hv_pmos xcore.xm2.nsg13_hv_pmos xcore.xm3.nsg13_hv_pmos xcore.xm4.nsg13_hv_nmos xcore.xm5.nsg13_hv_nmos xcore.xm6.nsg13_hv_nmos xcore.xm7.nsg13_hv_nmos xcore.xm8.nsg13_hv_nmos xcore.xm9.nsg13_hv_nmos xcore.xm10.nsg13_hv_pmos xcore.xm11.nsg13_hv_pmos xcore.xm12.nsg13_hv_pmos xcore.xm13.nsg13_hv_pmos xcmfb.xm1.nsg13_hv_pmos xcmfb.xm2.nsg13_hv_pmos xcmfb.xm3.nsg13_hv_pmos xcmfb.xm4.nsg13_hv_pmos xcmfb.xm5.nsg13_hv_nmos xcmfb.xm6.nsg13_hv_nmos xcmfb.xr1.nr1 xcmfb.xr2.nr1 xcmfb.xr3.nr1 xcmfb.xr4.nr1 xcmfb.xr5.nr1 xcmfb.xr6.nr1 xcmfb.xr7.nr1 xcmfb.xr8.nr1 xbias.xm1.nsg13_hv_nmos xbias.xm2.nsg13_hv_nmos xbias.xm3.nsg13_hv_nmos xbias.xm4.nsg13_hv_pmos xbias.xm5.nsg13_hv_pmos xbias.xm6.nsg13_hv_nmos xbias.xm7.nsg13_hv_nmos xbias.xm8.nsg13_hv_nmos xbias.xm9.nsg13_hv_pmos xbias.xm10.nsg13_hv_pmos xbias.xm11.nsg13_hv_nmos xbias.xm12.nsg13_hv_nmos xbias.xm13.nsg13_hv_pmos xbias.xr1.nr1
+foreach name xcore.xm1.nsg13_hv_pmos xcore.xm2.nsg13_hv_pmos xcore.xm3.nsg13_hv_pmos xcore.xm4.nsg13_hv_nmos xcore.xm5.nsg13_hv_nmos xcore.xm6.nsg13_hv_nmos xcore.xm7.nsg13_hv_nmos xcore.xm8.nsg13_hv_nmos xcore.xm9.nsg13_hv_nmos xcore.xm10.nsg13_hv_pmos xcore.xm11.nsg13_hv_pmos xcore.xm12.nsg13_hv_pmos xcore.xm13.nsg13_hv_pmos xbias.xm1.nsg13_hv_nmos xbias.xm2.nsg13_hv_nmos xbias.xm3.nsg13_hv_nmos xbias.xm4.nsg13_hv_pmos xbias.xm5.nsg13_hv_pmos xbias.xm6.nsg13_hv_nmos xbias.xm7.nsg13_hv_nmos xbias.xm8.nsg13_hv_nmos xbias.xm9.nsg13_hv_pmos xbias.xm10.nsg13_hv_pmos xbias.xm11.nsg13_hv_nmos xbias.xm12.nsg13_hv_nmos xbias.xm13.nsg13_hv_pmos xbias.xr1.nr1
   let share = 100*onoise_n.xdut.xmacro.$name^2/total
   let listed = listed + share
   if share > share1
@@ -71,11 +71,9 @@ echo "noise_listed_pct = $&listed"
 let pair = 100*(onoise_n.xdut.xmacro.xcore.xm2.nsg13_hv_pmos^2 + onoise_n.xdut.xmacro.xcore.xm3.nsg13_hv_pmos^2)/total
 let sinks = 100*(onoise_n.xdut.xmacro.xcore.xm4.nsg13_hv_nmos^2 + onoise_n.xdut.xmacro.xcore.xm5.nsg13_hv_nmos^2 + onoise_n.xdut.xmacro.xcore.xm6.nsg13_hv_nmos^2 + onoise_n.xdut.xmacro.xcore.xm7.nsg13_hv_nmos^2)/total
 let top = 100*(onoise_n.xdut.xmacro.xcore.xm12.nsg13_hv_pmos^2 + onoise_n.xdut.xmacro.xcore.xm13.nsg13_hv_pmos^2)/total
-let sense = 100*(onoise_n.xdut.xmacro.xcmfb.xr1.nr1^2 + onoise_n.xdut.xmacro.xcmfb.xr5.nr1^2)/total
 echo "noise_pair_pct = $&pair"
 echo "noise_sinks_pct = $&sinks"
 echo "noise_top_pct = $&top"
-echo "noise_sense_segment_pct = $&sense"
 .endc
 
 .end

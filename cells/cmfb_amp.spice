@@ -29,7 +29,4 @@ XM3 cmc vocm ctail ctail sg13_hv_pmos w=30u l=2u ng=2     ; 10 uA
 XM4 cmc vbcm avdd avdd sg13_hv_pmos w=40u l=2u ng=2       ; 20 uA fixed share of the cmc diode
 XM5 dump dump avss avss sg13_hv_nmos w=6.9u l=4u ng=1     ; same Vgs as XM6 at 10 uA
 XM6 cmc cmc avss avss sg13_hv_nmos w=20.8u l=4u ng=2      ; sink density at 30 uA
-
-* WIRE LOADS
-xwire_sense sense avss cparasitic c=10f
 .ends cmfb_amp
