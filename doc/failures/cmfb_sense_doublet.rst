@@ -12,7 +12,9 @@ crossing. cmfb_pm reads the phase at the crossing and does not see it.
 The cmstep testbench drives 1 uA with a 2 ns edge into each output of the whole macro, with
 2 pF cap_cmim loads and the inputs held at vicm through 100 Ohm. It prints ``settle_pct``,
 the shift of the output common mode 1 us after the step against its shift 80 us after it.
-The row cm_settle holds it at 10 % or less. On the first cut at tt the common mode jumped
+The row cm_settle holds it at 10 % or less. The figures in this note up to the layout were
+made with the deck's first form, which started from a DC operating point and stepped 2 us
+into the transient. On the first cut at tt the common mode jumped
 12.45 mV within 50 ns, rose to 16.63 mV at 1 us and came back to 11.62 mV, so
 ``settle_pct`` was 43.1 %.
 
@@ -82,3 +84,20 @@ psrr was run at tt and ss_hot only (79.7 dB at ss_hot, sample 1) and offset at t
 0.01 %. The gain-of-two stage now settles to its static error within about 500 ns, and its
 error at 500 ns rose from 0.205 % to 0.256 % at tt, because the UGF is lower and the gain is
 lower. The settling of that stage has its own note.
+
+Extracted cell
+--------------
+
+Once cmfb_amp was drawn, the first form of the deck failed at ss_cold (vicm 0.6 V) and at
+ss_hot (vicm 1.2 V). The extracted netlist keeps each rppd body as a floating net, which made
+the DC matrix singular, and ngspice fell back to a transient operating point that had not
+settled. The deck now ramps the supply from zero, as the pga testbench does, steps at 100 us
+and fails if the common mode moves by more than 0.1 mV in the microsecond before the step.
+The common mode needs about 70 us from power-up, because it settles through the small
+doublet that remains (about 7 us). With the first cut the new form gives the same 43.1 % at
+tt.
+
+With ``signoff sim signoff/purediff_ota.toml cmstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3``
+on the extracted cmfb_amp (the other blocks schematic), cm_settle is 5.80 to 6.82 %, worst
+at ff_cold, and cmfb_pm is 69.9 to 74.9 degrees with the cmfb deck. The schematic gives
+5.58 to 6.58 % with the same deck.
