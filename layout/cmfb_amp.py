@@ -98,12 +98,12 @@ m5 = Mos("nmosHV", 6.9, 4, 1, -8.56, 4)
 m6 = Mos("nmosHV", 20.8, 4, 2, -0.5, 4)
 ring("ptap1", -14, 0, 14, 18)
 for device in (m5, m6):
+    drain = device.strips[1]
     yc = device.gate_bar("bottom")
-    device.extend(len(device.strips) // 2 if device is m6 else 1, yc - 0.13)
-    box(M1, device.gates[0] - 0.13, yc - 0.13, device.strips[-2 if device is m6 else 1] + 0.08, yc + 0.13)
-for device in (m5, m6):
-    for index in (0, -1) if device is m6 else (0,):
-        device.extend(index, 15.4)
+    device.extend(1, yc - 0.13)
+    box(M1, device.gates[0] - 0.13, yc - 0.13, drain + 0.08, yc + 0.13)  # diode
+    for source in range(0, len(device.strips), 2):
+        device.extend(source, 15.4)
 box(M1, -13.5, 15.0, 13.5, 15.4)
 via1(-4.03, m5.bottom - 0.39)
 via1(4.03, m6.bottom - 0.39)
