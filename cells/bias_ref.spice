@@ -1,16 +1,24 @@
 .subckt bias_ref avdd avss en da db pg ng rs iref itest
 
-* ENABLE
-xmeninvp enb en avdd avdd sg13_hv_pmos w=1u l=0.5u
-xmeninvn enb en avss avss sg13_hv_nmos w=0.5u l=0.5u
-xmoffp pg en avdd avdd sg13_hv_pmos w=2u l=0.5u
+* ENABLE BUFFER
+* Only the first inverter sees the pin, so it alone sets the threshold and the enable
+* devices below switch rail to rail even when en arrives at a partial level.
+xmthp en_n en avdd avdd sg13_hv_pmos w=8u l=2u             ; threshold near avdd/2
+xmthn en_n en avss avss sg13_hv_nmos w=2u l=2u             ; long pair, little crossbar current
+xmbufp en_on en_n avdd avdd sg13_hv_pmos w=1u l=0.5u           ; small logic, static load only
+xmbufn en_on en_n avss avss sg13_hv_nmos w=0.5u l=0.5u
+xmeninvp enb en_on avdd avdd sg13_hv_pmos w=1u l=0.5u
+xmeninvn enb en_on avss avss sg13_hv_nmos w=0.5u l=0.5u
+
+* ENABLE SWITCHES
+xmoffp pg en_on avdd avdd sg13_hv_pmos w=2u l=0.5u
 xmoffn ng enb avss avss sg13_hv_nmos w=2u l=0.5u
 
 * BETA MULTIPLIER
 * M1's diode connection runs through an enable switch that carries no DC current, so da
 * equals ng while enabled and ng can be pulled to avss alone while disabled.
 xm1 da ng avss avss sg13_hv_nmos w=5.2u l=6u               ; 10 uA at 0.4 V overdrive
-xmdiode da en ng avss sg13_hv_nmos w=2u l=0.5u
+xmdiode da en_on ng avss sg13_hv_nmos w=2u l=0.5u
 xm2a db ng rs avss sg13_hv_nmos w=5.2u l=6u                ; K = 4, one unit each
 xm2b db ng rs avss sg13_hv_nmos w=5.2u l=6u
 xm2c db ng rs avss sg13_hv_nmos w=5.2u l=6u
