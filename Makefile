@@ -31,6 +31,7 @@ test: unit layout
 
 unit:
 	tclsh tests/trim.test
+	$(PYTHON) -m unittest tests/test_layout_rules.py
 
 signoff:
 	signoff run $(CONFIG)
