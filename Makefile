@@ -6,7 +6,7 @@ export KLAYOUT_PATH
 # One KLayout script a drawn cell, layout/CELL.py, writing build/gds/CELL.gds
 LAYOUT_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 
-.PHONY: all sim test unit layout signoff pending clean
+.PHONY: all sim test unit layout plots signoff pending clean
 
 all: test
 
@@ -22,6 +22,15 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
+
+# LAYOUT PLOTS
+# Committed beside the script that makes them, from the GDS that the layout scripts build.
+PLOTTED_CELLS := ota_core cmfb_amp
+
+plots: $(PLOTTED_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds scripts/layout_plot.py
+	$(PYTHON) scripts/layout_plot.py $< $@ --cell $*
 
 # OWN TESTS, THEN SIGN-OFF
 # The open items are printed whatever the verdict, and the verdict's status is kept.
