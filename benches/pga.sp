@@ -76,7 +76,7 @@ xload_n2 outn avss unit_cap
 xdut avdd avss gp gn outp outn vocm en trim4 trim3 trim2 trim1 trim0 itest purediff_ota
 
 .options method=gear reltol=1e-4
-.tran 2n {t_step2+1u} 0 10n uic
+.tran 2n {t_step2+1.2u} 0 10n uic
 
 .control
 save v(outp) v(outn) v(vinp) v(vinn) v(gp) v(gn) v(avdd)
@@ -117,5 +117,33 @@ end
 echo "step1_error_pct = $&error1"
 echo "step2_error_pct = $&error2"
 echo "error_pct = $&error_pct"
+
+* SETTLING CURVE
+* The worse of the two steps 200 ns, 500 ns and 1 us after each, printed with no row.
+let t_early1 = t_step1 + 200n
+let t_early2 = t_step2 + 200n
+meas tran vout_early1 find vout at=$&t_early1
+meas tran vin_early1 find vin at=$&t_early1
+meas tran vout_early2 find vout at=$&t_early2
+meas tran vin_early2 find vin at=$&t_early2
+meas tran vout_late1 find vout at=$&t_end1
+meas tran vin_late1 find vin at=$&t_end1
+meas tran vout_late2 find vout at=$&t_end2
+meas tran vin_late2 find vin at=$&t_end2
+let early1 = 100 * abs(vout_early1 + 2 * (vin_early1 - vin_reset1)) / abs(2 * (vin_early1 - vin_reset1))
+let early2 = 100 * abs(vout_early2 + 2 * (vin_early2 - vin_reset2)) / abs(2 * (vin_early2 - vin_reset2))
+let late1 = 100 * abs(vout_late1 + 2 * (vin_late1 - vin_reset1)) / abs(2 * (vin_late1 - vin_reset1))
+let late2 = 100 * abs(vout_late2 + 2 * (vin_late2 - vin_reset2)) / abs(2 * (vin_late2 - vin_reset2))
+let error_200ns_pct = early1
+if early2 > early1
+  let error_200ns_pct = early2
+end
+let error_1us_pct = late1
+if late2 > late1
+  let error_1us_pct = late2
+end
+echo "error_200ns_pct = $&error_200ns_pct"
+echo "error_500ns_pct = $&error_pct"
+echo "error_1us_pct = $&error_1us_pct"
 .endc
 .end
