@@ -6,7 +6,7 @@ export KLAYOUT_PATH
 # One KLayout script a drawn cell, layout/CELL.py, writing build/gds/CELL.gds
 LAYOUT_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
 
-.PHONY: all sim test unit layout plots signoff pending clean
+.PHONY: all sim test unit layout plots crossings signoff pending clean
 
 all: test
 
@@ -31,6 +31,16 @@ plots: $(PLOTTED_CELLS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds scripts/layout_plot.py
 	$(PYTHON) scripts/layout_plot.py $< $@ --cell $*
+
+# CROSSINGS, OUTSIDE CI
+# The document is written whatever the verdict, so that misses are recorded too.
+crossings:
+	@mkdir -p build
+	git describe --always --dirty > build/crossings.commit
+	@status=0; signoff run crossings/purediff_ota_crossings.toml -j 2 --out build/crossings || status=$$?; \
+	$(PYTHON) scripts/crossings_doc.py crossings/purediff_ota_crossings.toml build/crossings build/crossings.commit \
+		> build/crossings.rst || exit 1; \
+	mv build/crossings.rst doc/crossings.rst; exit $$status
 
 # OWN TESTS, THEN SIGN-OFF
 # The open items are printed whatever the verdict, and the verdict's status is kept.
