@@ -21,8 +21,8 @@ The last four crossings run at 2.7 V and 85 C. The low supply leaves the least h
 the cascodes, the reference's mirror and the output swing of 1.35 V +- 0.5 V, and the hot end
 gives the lowest mobility, so the largest overdrives and the lowest output resistance. On the
 locked corners the worst gain, unity-gain frequency, noise, closed-loop error, start-up time
-and reference loop margin all fell at the hot end. Only the two phase margins of the
-amplifier were worst cold (ff_cold), with 16 and 27 degrees to spare, and those crossings
+and reference loop margin all fell at the hot end. Only the amplifier's two phase margins
+were worst cold (ff_cold), where both had more than 15 degrees to spare, and these crossings
 were not rerun cold.
 """
 
@@ -34,6 +34,14 @@ CORNER_ABOUT = {
     "sf": "slow NMOS sinks against a fast PMOS pair",
     "fs": "fast NMOS sinks against a slow PMOS pair",
 }
+
+
+PASSIVES = {"wcs": "high (wcs)", "bcs": "low (bcs)", "typical": "typical"}
+
+NOT_RUN = """\
+The noise, psrr, offset and supply testbenches were not run at the crossings, and trim ran
+without mismatch. No figure here comes from an extracted layout or from the model.
+"""
 
 
 def fail(message):
@@ -57,12 +65,12 @@ def read_values(path):
 
 
 def limit_text(spec):
-    parts = []
+    unit = spec.get("unit", "")
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g} {unit}".rstrip()
     if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    return " and ".join(parts)
+        return f"at least {spec['min']:g} {unit}".rstrip()
+    return f"at most {spec['max']:g} {unit}".rstrip()
 
 
 def outside(spec, value):
@@ -116,7 +124,7 @@ def main():
     # CORNERS
     corner_lines = []
     for corner in corners:
-        passives = corner.get("res", "typical")
+        passives = PASSIVES[corner.get("res", "typical")]
         corner_lines.append([corner["name"], corner["process"], passives, f"{corner['vdd']:g} V",
                              f"{corner['temp']:g} C", CORNER_ABOUT.get(corner["name"], "")])
 
@@ -160,8 +168,9 @@ def main():
         "",
         "    make crossings",
         "",
-        f"which runs ``signoff run {options.config} -j 2 --out {options.run}``. Each cell holds",
-        "the worst figure at that corner over both input common modes where the row has them.",
+        f"which runs ``signoff run {options.config} -j 2 --out {options.run}``.",
+        "Each cell holds the worst figure at that corner over both input common modes where the",
+        "row has them, and trim is read at 27 C at each corner's process and passives.",
         f"The run ended with SIGNOFF {verdict}.",
         "",
         table(["Row", "Limit"] + names, result_lines),
@@ -172,6 +181,7 @@ def main():
         text += [f"- {miss}" for miss in misses]
     else:
         text.append("Every row is met at every crossing.")
+    text += ["", NOT_RUN.rstrip()]
     print("\n".join(text))
     return 0
 
