@@ -8,7 +8,7 @@
 * enable buffer").
 xmthp en_n en avdd avdd sg13_hv_pmos w=8u l=2u             ; threshold near avdd/2
 xmthn en_n en avss avss sg13_hv_nmos w=2u l=2u             ; long pair, little crossbar current
-xmbufp en_on en_n avdd avdd sg13_hv_pmos w=4u l=0.5u           ; 4:2 kept for DC convergence
+xmbufp en_on en_n avdd avdd sg13_hv_pmos w=4u l=0.5u           ; size kept for DC convergence
 xmbufn en_on en_n avss avss sg13_hv_nmos w=2u l=0.5u
 xmeninvp enb en_on avdd avdd sg13_hv_pmos w=1u l=0.5u
 xmeninvn enb en_on avss avss sg13_hv_nmos w=0.5u l=0.5u
