@@ -74,12 +74,14 @@ The last column names the bench, row or run that covers it now, or says that it 
      - medium
      - Each switch stays under 5 Ohm at 2.7 V, and the itest mirror has at least 200 um2 a
        device at 0.5 V overdrive.
-     - Row ``trim`` with mismatch at three corners. The run at the slow-transistor,
-       low-resistance crossing is still open.
+     - Row ``trim`` with mismatch at three corners, and trim without mismatch at the
+       crossings of ``make crossings`` (see "Crossing runs"), slow transistors with low
+       resistance among them.
    * - R9
      - The sensing resistors cap the gain at gm times Rsense, 59.4 dB at ff_hot with 2 MOhm.
      - medium
-     - Rsense of at least 4 MOhm a side, cascodes at least 1 um long.
+     - Rsense of at least 4 MOhm a side, cascodes at least 1 um long. F1 later took the
+       strings to 2.07 MOhm a side, and the gain stayed above 65 dB at every corner.
      - Row ``gain`` at every corner.
    * - R10
      - Swing, noise and headroom budgets contradicted each other, and no bench drove the
@@ -88,3 +90,59 @@ The last column names the bench, row or run that covers it now, or says that it 
      - A noise factor of 2.1 with 0.35 V sinks and 0.4 V top sources, and pga steps of
        0.5 V differential so each output reaches both ends of vocm +- 0.5 V.
      - Rows ``function_tt`` and ``function``.
+
+Review of the first circuit
+---------------------------
+
+The landed macro, with every binding row met on the schematic at five corners, was read as
+netlists and testbenches and run through extra cases. The findings below were measured, not
+worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Each 4.6 MOhm sense string carried about 0.85 pF to the substrate against a 1 pF
+       bypass. A 1 uA step into each output overshot the final common-mode shift by 43% and
+       settled only after 30 to 50 us, which cmfb_pm cannot see.
+     - high
+     - Strings of 2.07 MOhm a side (four rppd of ten 100 um legs) under a 3.6 pF bypass,
+       about ten times the strings' capacitance. Five attempts are in "Slow doublet in the
+       CMFB sense strings".
+     - The cmstep testbench and the own row ``cm_settle`` (at most 10% at 1 us) at every
+       corner and both input common modes.
+   * - F2
+     - The gain-of-two error fell from 0.25% at 300 ns to 0.157% at 1.4 us, a slow tail
+       of about 0.1%.
+     - low
+     - The tail was the sense strings' own capacitance and went with F1. What remains is
+       the static error of the stage, as "Settling of the gain-of-two stage" shows.
+     - The pga testbench prints the error at 200 ns, 500 ns and 1 us after each step.
+   * - F3
+     - With avdd at 3.3 V an en held at 2.0 V kept the reference off, because en drove
+       the pull-up on pg directly.
+     - low
+     - en drives one threshold inverter inside bias_ref, followed by a restoring one, so
+       every enable device switches rail to rail. The threshold is 49 to 50% of avdd at
+       every corner ("Enable threshold").
+     - Rows ``startup_time`` and ``startup_release``, and the recorded threshold sweep.
+   * - F4
+     - The start-up injector lets go at about 0.012 uA of copy current, not at 30% of the
+       reference current.
+     - info
+     - None. The loop then starts by itself and settles within 7 us at every corner and
+       crossing.
+     - Rows ``startup_time`` and ``startup_release``, and startup at each crossing.
+   * - F5
+     - The cmfb testbench repeated the top's wiring and wire loads to open the
+       common-mode loop.
+     - aesthetics
+     - ``purediff_ota`` wraps ``purediff_ota_split``, which brings cmc out on two ports,
+       so the wiring and wire loads are written once.
+     - The cmfb testbench instantiates ``purediff_ota_split``.
