@@ -1,0 +1,90 @@
+Noise attempt on the OTA core
+=============================
+
+The core's noise at 100 kHz was 9.19 nV/rtHz at tt and 10.82 at ss_hot, against the
+specification's 12 at every corner and its stretch row of 8 at tt. At tt the input pair gave
+49% of the noise power, the NMOS sinks 38% and the top sources 13%. The supply current was
+0.366 mA at tt against 1.1 mA, so most of the budget was unspent. We made one attempt at the
+stretch row while the core was still a schematic.
+
+Design
+------
+
+The attempt spends current on the pair. Both the pair's thermal noise and the noise of the
+devices after it, referred to the input, fall with the pair's gm, so the pair was taken from
+80 to 136 uA a side. Every other device was scaled to keep its current density, so each
+overdrive, and with it the output swing, stays as it was. The sinks carry the pair's current
+and the cascode branch's, which keeps the folding nodes' bias ratio.
+
+========================== ======================= ===========================
+Device                     Before (072b5b9)        Attempt (05cc333)
+========================== ======================= ===========================
+XM1 tail                   128/2 um, ng 16         224/2 um, ng 14
+XM2, XM3 pair              300/0.8 um, ng 15       400/0.8 um, ng 16
+XM4, XM6 sinks, vbn        45/4 um, ng 4           85.6/4 um, ng 4
+XM5, XM7 sinks, cmc        45/4 um, ng 4           58.4/4 um, ng 4
+XM8, XM9 NMOS cascodes     40/1 um, ng 4           56/1 um, ng 4
+XM10, XM11 PMOS cascodes   100/1 um, ng 8          140/1 um, ng 14
+XM12, XM13 top sources     40/2 um, ng 5           56/2 um, ng 7
+========================== ======================= ===========================
+
+The operating point at tt of the attempt, printed from the PSP instances in the noise deck's
+netlist: the pair carries 136 uA at a gm of 1.62 mS, the sinks 123 and 81 uA at 0.36 V of
+overdrive, the cascodes and top sources 68 uA.
+
+The CMFB half of the sinks must grow with the sink current. A variant that kept it at 45 um
+and put all the extra current in the vbn half left the output common mode 55 mV off vocm in
+mismatch sample 3 at every corner, because the loop then has too little gm to correct with.
+
+Results
+-------
+
+Each figure is the worst over vicm 0.6 and 1.2 V at its corner (psrr: over six mismatch
+samples at vicm 0.9 V), on the schematic. They were
+made by ``signoff sim signoff/purediff_ota.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3``
+for the benches ac, noise, cmfb, cmstep, pga and psrr, and with ``--corner tt`` for supply,
+on commit 072b5b9 (before) and on commit 05cc333 (attempt).
+
+============== ========= ========= ========= ========= ========= =========
+Figure         Version   tt        ss_cold   ss_hot    ff_cold   ff_hot
+============== ========= ========= ========= ========= ========= =========
+noise, nV/rtHz before    9.19      8.11      10.82     7.37      9.82
+\              attempt   7.44      6.57      8.73      6.00      7.98
+gain, dB       before    65.29     65.58     65.08     65.67     65.16
+\              attempt   68.74     69.01     68.54     69.08     68.52
+ugf, MHz       before    27.95     24.20     22.43     36.40     34.10
+\              attempt   44.11     38.14     35.54     57.02     53.68
+pm, deg        before    83.76     84.19     84.58     82.45     82.92
+\              attempt   80.40     81.06     81.65     78.44     79.15
+cmfb_pm, deg   before    72.37     73.44     74.41     69.33     70.33
+\              attempt   62.93     64.29     65.56     59.15     60.46
+cm_settle, %   before    6.17      5.72      5.71      6.70      6.68
+\              attempt   6.14      5.69      5.67      6.66      6.65
+pga error, %   before    0.257     0.236     0.267     0.258     0.306
+\              attempt   0.214     0.192     0.223     0.220     0.280
+psrr, dB       before    82.0      81.7      79.7      84.8      82.9
+\              attempt   85.8      no value  no value  89.1      86.6
+============== ========= ========= ========= ========= ========= =========
+
+The supply current at tt rose from 0.366 to 0.521 mA. At tt the attempt's noise splits as
+51.6% pair, 37.6% sinks and 10.8% top sources.
+
+The psrr row failed to run with the attempt. Its deck solves the whole macro's DC operating
+point, with a 1 F offset loop, from zero. For the attempt ngspice's gmin and source stepping
+failed in three of the 30 mismatch runs (ss_cold samples 2 and 5, ss_hot sample 6), each time
+at a different node, and the transient fallback cannot settle a 1 F loop, so the deck stopped
+at its operating-point check. With the old sizes the same runs stepped through without a
+single failed gmin step. With ``rshunt=1e12`` added to the ngspice options, in a scratch copy
+of the configuration, all 30 runs of the attempt converged and the worst psrr was 83.3 dB
+(ss_hot, sample 2), with 85.9 dB at ss_cold. The psrr figures in the table come from the
+project's own options, so two corners have none.
+
+Verdict
+-------
+
+The attempt reaches the stretch row (7.44 nV/rtHz at tt) and widens the worst-corner margin
+from 10.82 to 8.73 nV/rtHz, and every figure it measured meets its row. It still costs the
+psrr row, which cannot run to a figure with the project's present ngspice options. We
+therefore keep the old sizes (commit 072b5b9) and draw the layout for them. The attempt can be
+taken up again, as commit 05cc333, once the macro's decks converge without help, for example
+with a 1e12 Ohm shunt on every node in the ngspice options of the models configuration.
