@@ -2,8 +2,8 @@
 
 * TAIL AND INPUT PAIR
 XM1 tail vbp avdd avdd sg13_hv_pmos w=128u l=2u ng=16     ; 160 uA, 3.2 x top source
-XM2 foldn inp tail tail sg13_hv_pmos w=300u l=0.8u ng=15  ; flicker 240 um2, gm 1 mS at 80 uA
-XM3 foldp inn tail tail sg13_hv_pmos w=300u l=0.8u ng=15  ; flicker 240 um2, gm 1 mS at 80 uA
+XM2 foldn inp tail tail sg13_hv_pmos w=300u l=0.8u ng=16  ; flicker 240 um2, gm 1 mS at 80 uA
+XM3 foldp inn tail tail sg13_hv_pmos w=300u l=0.8u ng=16  ; flicker 240 um2, gm 1 mS at 80 uA
 
 * NMOS SINKS
 XM4 foldn vbn avss avss sg13_hv_nmos w=45u l=4u ng=4      ; fixed half, 0.35 V overdrive, 180 um2
@@ -23,8 +23,4 @@ XM11 outp vbpc topp topp sg13_hv_pmos w=100u l=1u ng=8    ; 50 uA, 0.15 V overdr
 XM12 topn vbp avdd avdd sg13_hv_pmos w=40u l=2u ng=5      ; flicker 80 um2, 0.4 V overdrive
 XM13 topp vbp avdd avdd sg13_hv_pmos w=40u l=2u ng=5      ; flicker 80 um2, 0.4 V overdrive
 
-* WIRE LOADS
-xwire_foldn foldn avss cparasitic c=15f
-xwire_foldp foldp avss cparasitic c=15f
-xwire_tail tail avss cparasitic c=10f
 .ends ota_core

@@ -1,0 +1,250 @@
+import os
+import sys
+
+import klayout.db as db
+
+TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.insert(0, os.path.join(TECH, "python"))
+sys.path.insert(0, os.path.join(TECH, "python/pycell4klayout-api/source/python"))
+import pya  # noqa: E402,F401  the kit's library code imports pya by name
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ota_core")
+
+POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
+M1, M2, M3 = (8, 0), (10, 0), (30, 0)
+VIA1, VIA2 = (19, 0), (29, 0)
+SIDES = (-1, 1)
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(layer, x1, y1, x2, y2):
+    shape = db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+    top.shapes(layout.layer(*layer)).insert(shape)
+
+
+def place(name, params, x, y, mirror=False):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, um(x), um(y))
+    top.insert(db.CellInstArray(cell.cell_index(), trans))
+
+
+def wire(layer, points, width=0.39):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(layer, x1 - width / 2, y1 - width / 2, x2 + width / 2, y2 + width / 2)
+
+
+def via(cut, below, above, x, y):
+    box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for layer in (below, above):
+        box(layer, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+def via1(x, y):
+    via(VIA1, M1, M2, x, y)
+
+
+def via2(x, y):
+    via(VIA2, M2, M3, x, y)
+
+
+def drop(x, y_from, y_to):
+    """Metal3 line between two Metal2 buses."""
+    via2(x, y_from)
+    via2(x, y_to)
+    wire(M3, [(x, y_from), (x, y_to)])
+
+
+def label(layer, text, x, y):
+    box((layer[0], 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.shapes(layout.layer(layer[0], 25)).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+# MOS DEVICES
+# A device is placed by the distance of its inner edge from the centre line, on side -1 (left,
+# mirrored) or +1 (right), so the two halves are exact mirror images. The kit's cells put source
+# and drain strips on Metal1 at 0.15 um and then every l + 0.38 um, with the gate fingers
+# between them. The gate has no contact of its own, so a poly bar with one contact a finger is
+# drawn on the side away from the buses.
+class Mos:
+    def __init__(self, kind, w, l, ng, inner, y, side=1):
+        place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, side * inner, y, side < 0)
+        pitch = l + 0.38
+        self.strips = [side * (inner + 0.15 + k * pitch) for k in range(ng + 1)]
+        self.gates = [side * (inner + 0.34 + l / 2 + k * pitch) for k in range(ng)]
+        self.bottom, self.top, self.l = y, y + w / ng, l
+
+    def gate_bar(self, where):
+        yc = self.bottom - 0.39 if where == "bottom" else self.top + 0.39
+        left, right = min(self.gates) - self.l / 2, max(self.gates) + self.l / 2
+        box(POLY, left, yc - 0.21, right, yc + 0.21)
+        for xc in self.gates:
+            box(CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+        box(M1, min(self.gates) - 0.13, yc - 0.13, max(self.gates) + 0.13, yc + 0.13)
+        self.bar = yc
+        return yc
+
+    def gate_to(self, bus_y, index=0):
+        xc = self.gates[index]
+        wire(M1, [(xc, self.bar), (xc, bus_y)], 0.26)
+        via1(xc, bus_y)
+        return xc
+
+    def strip_to(self, index, bus_y):
+        xc = self.strips[index]
+        edge = self.top if bus_y > self.top else self.bottom
+        box(M1, xc - 0.08, edge, xc + 0.08, bus_y)
+        via1(xc, bus_y)
+        return xc
+
+
+def ring(kind, x1, y1, x2, y2):
+    place(kind, {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y1)
+    place(kind, {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y2 - 1)
+    for x in (x1, x2 - 1):
+        place(kind, {"w": "1u", "l": f"{round(y2 - y1 - 2.8, 3)}u"}, x, y1 + 1.4)
+        box(M1, x + 0.1, y1 + 0.5, x + 0.9, y1 + 2.0)
+        box(M1, x + 0.1, y2 - 2.0, x + 0.9, y2 - 0.5)
+    if kind == "ntap1":
+        box(NWELL, x1 - 0.24, y1 - 0.24, x2 + 0.24, y2 + 0.24)
+
+
+def ring_tie(x1, x2, bus_y):
+    """Joins a bus to both sides of a ring."""
+    for x in (x1 + 0.5, x2 - 0.5):
+        via1(x, bus_y)
+    wire(M2, [(x1 + 0.5, bus_y), (x2 - 0.5, bus_y)])
+
+
+# NMOS ROW IN A PTAP RING ON AVSS
+# From the centre outwards on each side: the CMFB sink, the fixed sink and the cascode.
+# Sink sources are the even strips, the odd strips drain into the folding node. The cascode's
+# odd strips are the output, so the output sees the smaller drain.
+nmos_y = 5.6
+y_vbnc, y_vbn, y_cmc = 2.2, 3.2, 4.2
+y_avss, y_fold, y_out = 17.8, 18.8, 19.8
+ring("ptap1", -50, 0, 50, 22)
+ring_tie(-50, 50, y_avss)
+label(M2, "avss", 0, y_avss)
+
+nmos_fold, nmos_out, gate_x = {}, {}, {"cmc": [], "vbn": [], "vbnc": []}
+for side in SIDES:
+    cmfb_sink = Mos("nmosHV", 45, 4, 4, 1.5, nmos_y, side)
+    fixed_sink = Mos("nmosHV", 45, 4, 4, 21.5, nmos_y, side)
+    cascode = Mos("nmosHV", 40, 1, 4, 41.5, nmos_y, side)
+    for device, bus, net in ((cmfb_sink, y_cmc, "cmc"), (fixed_sink, y_vbn, "vbn"), (cascode, y_vbnc, "vbnc")):
+        device.gate_bar("bottom")
+        gate_x[net].append(device.gate_to(bus, 1))
+    fold = []
+    for sink in (cmfb_sink, fixed_sink):
+        for k in (0, 2, 4):
+            sink.strip_to(k, y_avss)
+        fold += [sink.strip_to(k, y_fold) for k in (1, 3)]
+    fold += [cascode.strip_to(k, y_fold) for k in (0, 2, 4)]
+    out = [cascode.strip_to(k, y_out) for k in (1, 3)]
+    wire(M2, [(min(fold), y_fold), (max(fold), y_fold)])
+    wire(M2, [(min(out), y_out), (max(out), y_out)])
+    nmos_fold[side] = side * 12.0
+    nmos_out[side] = cascode.strips[2]
+for net, bus in (("cmc", y_cmc), ("vbn", y_vbn), ("vbnc", y_vbnc)):
+    wire(M2, [(min(gate_x[net]), bus), (max(gate_x[net]), bus)])
+    label(M2, net, 0, bus)
+
+# INPUT PAIR, COMMON CENTROID
+# One row of eight four-finger units, A B B A A B B A, with XM2 on A (inp, foldn) and XM3 on
+# B (inn, foldp), and a two-finger dummy at each end. The row is drawn half by half, so the
+# right half mirrors the left. The well and its ntap ring are on tail, the pair's body.
+pair_y = 30.0
+y_foldp, y_foldn, y_tail = 26.9, 27.9, 28.9
+y_inn, y_inp = 50.3, 51.3
+unit_pitch = 5.82
+ring("ntap1", -30, 25, 30, 53.4)
+ring_tie(-30, 30, y_tail)
+
+pair_gates = {"inp": [], "inn": []}
+pair_drains = {"foldn": [], "foldp": []}
+for side in SIDES:
+    for position, role in enumerate("ABBA"):
+        unit = Mos("pmosHV", 75, 0.8, 4, 0.4 + position * unit_pitch, pair_y, side)
+        gate, drain = ("inp", "foldn") if role == "A" else ("inn", "foldp")
+        unit.gate_bar("top")
+        pair_gates[gate].append(unit.gate_to(y_inp if gate == "inp" else y_inn, 1))
+        for k in (0, 2, 4):
+            unit.strip_to(k, y_tail)
+        for k in (1, 3):
+            pair_drains[drain].append(unit.strip_to(k, y_foldn if drain == "foldn" else y_foldp))
+    dummy = Mos("pmosHV", 37.5, 0.8, 2, 0.4 + 4 * unit_pitch, pair_y, side)
+    dummy.gate_bar("top")
+    outer = dummy.strips[2]
+    box(M1, min(outer, dummy.gates[-1]) - 0.13, dummy.bar - 0.13, max(outer, dummy.gates[-1]) + 0.13, dummy.bar + 0.13)
+    box(M1, outer - 0.08, dummy.top, outer + 0.08, dummy.bar)
+    for k in (0, 1, 2):
+        dummy.strip_to(k, y_tail)
+for net, bus in (("inp", y_inp), ("inn", y_inn)):
+    wire(M2, [(min(pair_gates[net]), bus), (max(pair_gates[net]), bus)])
+    label(M2, net, 0, bus)
+for net, bus in (("foldn", y_foldn), ("foldp", y_foldp)):
+    wire(M2, [(min(pair_drains[net]), bus), (max(pair_drains[net]), bus)])
+drop(nmos_fold[-1], y_foldn, y_fold)
+drop(nmos_fold[1], y_foldp, y_fold)
+
+# PMOS CASCODES, EACH IN ITS OWN WELL
+# The body of each cascode is its source (topn, topp), so each sits in an ntap ring on that
+# node. Sources are the even strips, the outputs the odd ones.
+y_out_pmos, y_top_pmos, y_vbpc = 27.9, 28.9, 54.9
+cascode_gate, top_drop = {}, {}
+for side in SIDES:
+    left, right = sorted((side * 34, side * 50.5))
+    ring("ntap1", left, 25, right, 53.4)
+    ring_tie(left, right, y_top_pmos)
+    cascode = Mos("pmosHV", 100, 1, 8, 36.8, pair_y, side)
+    cascode.gate_bar("top")
+    xc = cascode.gates[7]
+    via1(xc, cascode.bar)
+    wire(M2, [(xc, cascode.bar), (xc, y_vbpc)])
+    cascode_gate[side] = xc
+    for k in (0, 2, 4, 6, 8):
+        cascode.strip_to(k, y_top_pmos)
+    out = [cascode.strip_to(k, y_out_pmos) for k in (1, 3, 5, 7)]
+    wire(M2, [(min(out), y_out_pmos), (max(out), y_out_pmos)])
+    drop(nmos_out[side], y_out_pmos, y_out)
+    label(M2, "outn" if side < 0 else "outp", nmos_out[side], y_out)
+    top_drop[side] = side * 42.0
+wire(M2, [(cascode_gate[-1], y_vbpc), (cascode_gate[1], y_vbpc)])
+label(M2, "vbpc", 0, y_vbpc)
+
+# TOP ROW IN AN NTAP RING ON AVDD
+# The tail source sits on the centre line with a top source mirrored on either side.
+top_y = 60.5
+y_drain, y_avdd, y_vbp = 58.3, 59.3, 70.2
+ring("ntap1", -36.5, 56.5, 36.5, 72.3)
+ring_tie(-36.5, 36.5, y_avdd)
+label(M2, "avdd", 0, y_avdd)
+
+tail = Mos("pmosHV", 128, 2, 16, -19.19, top_y)
+tail.gate_bar("top")
+vbp_x = [tail.gate_to(y_vbp, 7), tail.gate_to(y_vbp, 8)]
+for k in range(0, 17, 2):
+    tail.strip_to(k, y_avdd)
+drains = [tail.strip_to(k, y_drain) for k in range(1, 16, 2)]
+wire(M2, [(min(drains), y_drain), (max(drains), y_drain)])
+drop(0.0, y_drain, y_tail)
+
+for side in SIDES:
+    source = Mos("pmosHV", 40, 2, 5, 21.5, top_y, side)
+    source.gate_bar("top")
+    vbp_x.append(source.gate_to(y_vbp, 2))
+    for k in (0, 2, 4):
+        source.strip_to(k, y_avdd)
+    drains = [source.strip_to(k, y_drain) for k in (1, 3, 5)]
+    wire(M2, [(min(drains + [top_drop[side]]), y_drain), (max(drains + [top_drop[side]]), y_drain)])
+    drop(top_drop[side], y_drain, y_top_pmos)
+wire(M2, [(min(vbp_x), y_vbp), (max(vbp_x), y_vbp)])
+label(M2, "vbp", 0, y_vbp)
+
+layout.write(sys.argv[1])
