@@ -65,6 +65,27 @@ def label(layer, text, x, y):
     top.shapes(layout.layer(layer[0], 25)).insert(db.Text(text, db.Trans(um(x), um(y))))
 
 
+# SIZES
+# Width and length in um and fingers, as in the schematic. The pair is drawn as four units a
+# device and a half-width dummy at each end.
+PAIR_UNIT = (75, 0.8, 4)
+PAIR_DUMMY = (37.5, 0.8, 2)
+SINK_CMFB = (45, 4, 4)
+SINK_FIXED = (45, 4, 4)
+NMOS_CASCODE = (40, 1, 4)
+PMOS_CASCODE = (100, 1, 8)
+TAIL = (128, 2, 16)
+TOP_SOURCE = (40, 2, 5)
+
+
+def width(size):
+    return round(size[2] * (size[1] + 0.38) + 0.3, 3)
+
+
+def height(size):
+    return round(size[0] / size[2], 3)
+
+
 # MOS DEVICES
 # A device is placed by the distance of its inner edge from the centre line, on side -1 (left,
 # mirrored) or +1 (right), so the two halves are exact mirror images. The kit's cells put source
@@ -72,12 +93,20 @@ def label(layer, text, x, y):
 # between them. The gate has no contact of its own, so a poly bar with one contact a finger is
 # drawn on the side away from the buses.
 class Mos:
-    def __init__(self, kind, w, l, ng, inner, y, side=1):
+    def __init__(self, kind, size, inner, y, side=1):
+        w, l, ng = size
         place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, side * inner, y, side < 0)
         pitch = l + 0.38
         self.strips = [side * (inner + 0.15 + k * pitch) for k in range(ng + 1)]
         self.gates = [side * (inner + 0.34 + l / 2 + k * pitch) for k in range(ng)]
-        self.bottom, self.top, self.l = y, y + w / ng, l
+        self.bottom, self.top, self.l, self.ng = y, y + height(size), l, ng
+        self.outer = inner + width(size)
+
+    def even(self):
+        return range(0, self.ng + 1, 2)
+
+    def odd(self):
+        return range(1, self.ng + 1, 2)
 
     def gate_bar(self, where):
         yc = self.bottom - 0.39 if where == "bottom" else self.top + 0.39
@@ -127,121 +156,133 @@ def ring_tie(x1, x2, bus_y):
 # odd strips are the output, so the output sees the smaller drain.
 nmos_y = 5.6
 y_vbnc, y_vbn, y_cmc = 2.2, 3.2, 4.2
-y_avss, y_fold, y_out = 17.8, 18.8, 19.8
-ring("ptap1", -50, 0, 50, 22)
-ring_tie(-50, 50, y_avss)
+nmos_top = nmos_y + max(height(SINK_CMFB), height(SINK_FIXED), height(NMOS_CASCODE))
+y_avss, y_fold, y_out = nmos_top + 0.95, nmos_top + 1.95, nmos_top + 2.95
+nmos_ring = y_out + 2.2
+nmos_edge = 1.5 + width(SINK_CMFB) + width(SINK_FIXED) + width(NMOS_CASCODE) + 4.0 + 2.7
+ring("ptap1", -nmos_edge, 0, nmos_edge, nmos_ring)
+ring_tie(-nmos_edge, nmos_edge, y_avss)
 label(M2, "avss", 0, y_avss)
 
-nmos_fold, nmos_out, gate_x = {}, {}, {"cmc": [], "vbn": [], "vbnc": []}
+nmos_out, gate_x = {}, {"cmc": [], "vbn": [], "vbnc": []}
 for side in SIDES:
-    cmfb_sink = Mos("nmosHV", 45, 4, 4, 1.5, nmos_y, side)
-    fixed_sink = Mos("nmosHV", 45, 4, 4, 21.5, nmos_y, side)
-    cascode = Mos("nmosHV", 40, 1, 4, 41.5, nmos_y, side)
+    cmfb_sink = Mos("nmosHV", SINK_CMFB, 1.5, nmos_y, side)
+    fixed_sink = Mos("nmosHV", SINK_FIXED, cmfb_sink.outer + 2.0, nmos_y, side)
+    cascode = Mos("nmosHV", NMOS_CASCODE, fixed_sink.outer + 2.0, nmos_y, side)
     for device, bus, net in ((cmfb_sink, y_cmc, "cmc"), (fixed_sink, y_vbn, "vbn"), (cascode, y_vbnc, "vbnc")):
         device.gate_bar("bottom")
-        gate_x[net].append(device.gate_to(bus, 1))
+        gate_x[net].append(device.gate_to(bus, device.ng // 2))
     fold = []
     for sink in (cmfb_sink, fixed_sink):
-        for k in (0, 2, 4):
+        for k in sink.even():
             sink.strip_to(k, y_avss)
-        fold += [sink.strip_to(k, y_fold) for k in (1, 3)]
-    fold += [cascode.strip_to(k, y_fold) for k in (0, 2, 4)]
-    out = [cascode.strip_to(k, y_out) for k in (1, 3)]
+        fold += [sink.strip_to(k, y_fold) for k in sink.odd()]
+    fold += [cascode.strip_to(k, y_fold) for k in cascode.even()]
+    nmos_out[side] = [cascode.strip_to(k, y_out) for k in cascode.odd()]
     wire(M2, [(min(fold), y_fold), (max(fold), y_fold)])
-    wire(M2, [(min(out), y_out), (max(out), y_out)])
-    nmos_fold[side] = side * 12.0
-    nmos_out[side] = cascode.strips[2]
 for net, bus in (("cmc", y_cmc), ("vbn", y_vbn), ("vbnc", y_vbnc)):
     wire(M2, [(min(gate_x[net]), bus), (max(gate_x[net]), bus)])
     label(M2, net, 0, bus)
 
 # INPUT PAIR, COMMON CENTROID
-# One row of eight four-finger units, A B B A A B B A, with XM2 on A (inp, foldn) and XM3 on
-# B (inn, foldp), and a two-finger dummy at each end. The row is drawn half by half, so the
-# right half mirrors the left. The well and its ntap ring are on tail, the pair's body.
-pair_y = 30.0
-y_foldp, y_foldn, y_tail = 26.9, 27.9, 28.9
-y_inn, y_inp = 50.3, 51.3
-unit_pitch = 5.82
-ring("ntap1", -30, 25, 30, 53.4)
-ring_tie(-30, 30, y_tail)
+# One row of eight units, A B B A A B B A, with XM2 on A (inp, foldn) and XM3 on B (inn,
+# foldp), and a dummy at each end. The row is drawn half by half, so the right half mirrors
+# the left. The well and its ntap ring are on tail, the pair's body.
+mid_ring = nmos_ring + 3.0
+y_foldp, y_foldn, y_tail = mid_ring + 1.9, mid_ring + 2.9, mid_ring + 3.9
+pair_y = mid_ring + 5.0
+mid_top = pair_y + max(height(PAIR_UNIT), height(PMOS_CASCODE))
+y_inn, y_inp = mid_top + 1.55, mid_top + 2.55
+mid_ring_top = y_inp + 2.1
+unit_pitch = width(PAIR_UNIT) + 0.8
+pair_edge = 0.4 + 4 * unit_pitch + width(PAIR_DUMMY) + 3.66
+ring("ntap1", -pair_edge, mid_ring, pair_edge, mid_ring_top)
+ring_tie(-pair_edge, pair_edge, y_tail)
 
 pair_gates = {"inp": [], "inn": []}
 pair_drains = {"foldn": [], "foldp": []}
 for side in SIDES:
     for position, role in enumerate("ABBA"):
-        unit = Mos("pmosHV", 75, 0.8, 4, 0.4 + position * unit_pitch, pair_y, side)
+        unit = Mos("pmosHV", PAIR_UNIT, 0.4 + position * unit_pitch, pair_y, side)
         gate, drain = ("inp", "foldn") if role == "A" else ("inn", "foldp")
         unit.gate_bar("top")
         pair_gates[gate].append(unit.gate_to(y_inp if gate == "inp" else y_inn, 1))
-        for k in (0, 2, 4):
+        for k in unit.even():
             unit.strip_to(k, y_tail)
-        for k in (1, 3):
+        for k in unit.odd():
             pair_drains[drain].append(unit.strip_to(k, y_foldn if drain == "foldn" else y_foldp))
-    dummy = Mos("pmosHV", 37.5, 0.8, 2, 0.4 + 4 * unit_pitch, pair_y, side)
+    dummy = Mos("pmosHV", PAIR_DUMMY, 0.4 + 4 * unit_pitch, pair_y, side)
     dummy.gate_bar("top")
-    outer = dummy.strips[2]
+    outer = dummy.strips[-1]
     box(M1, min(outer, dummy.gates[-1]) - 0.13, dummy.bar - 0.13, max(outer, dummy.gates[-1]) + 0.13, dummy.bar + 0.13)
     box(M1, outer - 0.08, dummy.top, outer + 0.08, dummy.bar)
-    for k in (0, 1, 2):
+    for k in range(dummy.ng + 1):
         dummy.strip_to(k, y_tail)
 for net, bus in (("inp", y_inp), ("inn", y_inn)):
     wire(M2, [(min(pair_gates[net]), bus), (max(pair_gates[net]), bus)])
     label(M2, net, 0, bus)
 for net, bus in (("foldn", y_foldn), ("foldp", y_foldp)):
     wire(M2, [(min(pair_drains[net]), bus), (max(pair_drains[net]), bus)])
-drop(nmos_fold[-1], y_foldn, y_fold)
-drop(nmos_fold[1], y_foldp, y_fold)
+drop(-2 * unit_pitch, y_foldn, y_fold)
+drop(2 * unit_pitch, y_foldp, y_fold)
 
 # PMOS CASCODES, EACH IN ITS OWN WELL
 # The body of each cascode is its source (topn, topp), so each sits in an ntap ring on that
 # node. Sources are the even strips, the outputs the odd ones.
-y_out_pmos, y_top_pmos, y_vbpc = 27.9, 28.9, 54.9
+y_out_pmos, y_top_pmos, y_vbpc = y_foldn, y_tail, mid_ring_top + 1.5
+cascode_edge = pair_edge + 4.0 + width(PMOS_CASCODE) + 5.16
 cascode_gate, top_drop = {}, {}
 for side in SIDES:
-    left, right = sorted((side * 34, side * 50.5))
-    ring("ntap1", left, 25, right, 53.4)
+    left, right = sorted((side * (pair_edge + 4.0), side * cascode_edge))
+    ring("ntap1", left, mid_ring, right, mid_ring_top)
     ring_tie(left, right, y_top_pmos)
-    cascode = Mos("pmosHV", 100, 1, 8, 36.8, pair_y, side)
+    cascode = Mos("pmosHV", PMOS_CASCODE, pair_edge + 6.8, pair_y, side)
     cascode.gate_bar("top")
-    xc = cascode.gates[7]
+    xc = cascode.gates[-1]
     via1(xc, cascode.bar)
     wire(M2, [(xc, cascode.bar), (xc, y_vbpc)])
     cascode_gate[side] = xc
-    for k in (0, 2, 4, 6, 8):
+    for k in cascode.even():
         cascode.strip_to(k, y_top_pmos)
-    out = [cascode.strip_to(k, y_out_pmos) for k in (1, 3, 5, 7)]
+    out = [cascode.strip_to(k, y_out_pmos) for k in cascode.odd()]
     wire(M2, [(min(out), y_out_pmos), (max(out), y_out_pmos)])
-    drop(nmos_out[side], y_out_pmos, y_out)
-    label(M2, "outn" if side < 0 else "outp", nmos_out[side], y_out)
-    top_drop[side] = side * 42.0
+    out_x = cascode.gates[2]
+    drop(out_x, y_out_pmos, y_out)
+    ends = nmos_out[side] + [out_x]
+    wire(M2, [(min(ends), y_out), (max(ends), y_out)])
+    label(M2, "outn" if side < 0 else "outp", out_x, y_out)
+    top_drop[side] = cascode.gates[-3]
 wire(M2, [(cascode_gate[-1], y_vbpc), (cascode_gate[1], y_vbpc)])
 label(M2, "vbpc", 0, y_vbpc)
 
 # TOP ROW IN AN NTAP RING ON AVDD
 # The tail source sits on the centre line with a top source mirrored on either side.
-top_y = 60.5
-y_drain, y_avdd, y_vbp = 58.3, 59.3, 70.2
-ring("ntap1", -36.5, 56.5, 36.5, 72.3)
-ring_tie(-36.5, 36.5, y_avdd)
+top_ring = y_vbpc + 1.6
+y_drain, y_avdd = top_ring + 1.8, top_ring + 2.8
+top_y = top_ring + 4.0
+y_vbp = top_y + max(height(TAIL), height(TOP_SOURCE)) + 1.7
+top_edge = width(TAIL) / 2 + 2.3 + width(TOP_SOURCE) + 2.8
+ring("ntap1", -top_edge, top_ring, top_edge, y_vbp + 2.1)
+ring_tie(-top_edge, top_edge, y_avdd)
 label(M2, "avdd", 0, y_avdd)
 
-tail = Mos("pmosHV", 128, 2, 16, -19.19, top_y)
+tail = Mos("pmosHV", TAIL, -width(TAIL) / 2, top_y)
 tail.gate_bar("top")
-vbp_x = [tail.gate_to(y_vbp, 7), tail.gate_to(y_vbp, 8)]
-for k in range(0, 17, 2):
+middle = tail.ng // 2
+vbp_x = [tail.gate_to(y_vbp, middle - 1), tail.gate_to(y_vbp, middle)]
+for k in tail.even():
     tail.strip_to(k, y_avdd)
-drains = [tail.strip_to(k, y_drain) for k in range(1, 16, 2)]
+drains = [tail.strip_to(k, y_drain) for k in tail.odd()]
 wire(M2, [(min(drains), y_drain), (max(drains), y_drain)])
-drop(0.0, y_drain, y_tail)
+drop(tail.gates[middle], y_drain, y_tail)
 
 for side in SIDES:
-    source = Mos("pmosHV", 40, 2, 5, 21.5, top_y, side)
+    source = Mos("pmosHV", TOP_SOURCE, width(TAIL) / 2 + 2.3, top_y, side)
     source.gate_bar("top")
-    vbp_x.append(source.gate_to(y_vbp, 2))
-    for k in (0, 2, 4):
+    vbp_x.append(source.gate_to(y_vbp, source.ng // 2))
+    for k in source.even():
         source.strip_to(k, y_avdd)
-    drains = [source.strip_to(k, y_drain) for k in (1, 3, 5)]
+    drains = [source.strip_to(k, y_drain) for k in source.odd()]
     wire(M2, [(min(drains + [top_drop[side]]), y_drain), (max(drains + [top_drop[side]]), y_drain)])
     drop(top_drop[side], y_drain, y_top_pmos)
 wire(M2, [(min(vbp_x), y_vbp), (max(vbp_x), y_vbp)])
