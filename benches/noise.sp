@@ -26,7 +26,10 @@ setplot noise1
 let vn_nv = inoise_spectrum*1e9
 echo "vn_nv = $&vn_nv"
 
-* LARGEST CONTRIBUTORS
+* LARGEST CONTRIBUTORS IN BIAS_GEN
+* Drawn cells are simulated as extracted, where every finger is a device with a new name, so
+* only bias_gen, which is never drawn, is listed by name. The core, the CMFB amplifier and the
+* reference are given together, as the rest of the power.
 let total = onoise_spectrum^2
 let listed = 0
 let share1 = 0
@@ -35,7 +38,7 @@ let share3 = 0
 set top1 = none
 set top2 = none
 set top3 = none
-foreach name xcore.xm1.nsg13_hv_pmos xcore.xm2.nsg13_hv_pmos xcore.xm3.nsg13_hv_pmos xcore.xm4.nsg13_hv_nmos xcore.xm5.nsg13_hv_nmos xcore.xm6.nsg13_hv_nmos xcore.xm7.nsg13_hv_nmos xcore.xm8.nsg13_hv_nmos xcore.xm9.nsg13_hv_nmos xcore.xm10.nsg13_hv_pmos xcore.xm11.nsg13_hv_pmos xcore.xm12.nsg13_hv_pmos xcore.xm13.nsg13_hv_pmos xcmfb.xm1.nsg13_hv_pmos xcmfb.xm2.nsg13_hv_pmos xcmfb.xm3.nsg13_hv_pmos xcmfb.xm4.nsg13_hv_pmos xcmfb.xm5.nsg13_hv_nmos xcmfb.xm6.nsg13_hv_nmos xcmfb.xr1.nr1 xcmfb.xr2.nr1 xcmfb.xr3.nr1 xcmfb.xr4.nr1 xcmfb.xr5.nr1 xcmfb.xr6.nr1 xcmfb.xr7.nr1 xcmfb.xr8.nr1 xbias.xm1.nsg13_hv_nmos xbias.xm2.nsg13_hv_nmos xbias.xm3.nsg13_hv_nmos xbias.xm4.nsg13_hv_pmos xbias.xm5.nsg13_hv_pmos xbias.xm6.nsg13_hv_nmos xbias.xm7.nsg13_hv_nmos xbias.xm8.nsg13_hv_nmos xbias.xm9.nsg13_hv_pmos xbias.xm10.nsg13_hv_pmos xbias.xm11.nsg13_hv_nmos xbias.xm12.nsg13_hv_nmos xbias.xm13.nsg13_hv_pmos xbias.xr1.nr1
+foreach name xbias.xm1.nsg13_hv_nmos xbias.xm2.nsg13_hv_nmos xbias.xm3.nsg13_hv_nmos xbias.xm4.nsg13_hv_pmos xbias.xm5.nsg13_hv_pmos xbias.xm6.nsg13_hv_nmos xbias.xm7.nsg13_hv_nmos xbias.xm8.nsg13_hv_nmos xbias.xm9.nsg13_hv_pmos xbias.xm10.nsg13_hv_pmos xbias.xm11.nsg13_hv_nmos xbias.xm12.nsg13_hv_nmos xbias.xm13.nsg13_hv_pmos xbias.xr1.nr1
   let share = 100*onoise_n.xdut.xmacro.$name^2/total
   let listed = listed + share
   if share > share1
@@ -59,23 +62,15 @@ foreach name xcore.xm1.nsg13_hv_pmos xcore.xm2.nsg13_hv_pmos xcore.xm3.nsg13_hv_
     end
   end
 end
-echo "noise_top1_pct = $&share1"
-echo "noise_top2_pct = $&share2"
-echo "noise_top3_pct = $&share3"
-echo "noise contributor 1: $top1"
-echo "noise contributor 2: $top2"
-echo "noise contributor 3: $top3"
-echo "noise_listed_pct = $&listed"
-
-* SHARE BY DEVICE CLASS
-let pair = 100*(onoise_n.xdut.xmacro.xcore.xm2.nsg13_hv_pmos^2 + onoise_n.xdut.xmacro.xcore.xm3.nsg13_hv_pmos^2)/total
-let sinks = 100*(onoise_n.xdut.xmacro.xcore.xm4.nsg13_hv_nmos^2 + onoise_n.xdut.xmacro.xcore.xm5.nsg13_hv_nmos^2 + onoise_n.xdut.xmacro.xcore.xm6.nsg13_hv_nmos^2 + onoise_n.xdut.xmacro.xcore.xm7.nsg13_hv_nmos^2)/total
-let top = 100*(onoise_n.xdut.xmacro.xcore.xm12.nsg13_hv_pmos^2 + onoise_n.xdut.xmacro.xcore.xm13.nsg13_hv_pmos^2)/total
-let sense = 100*(onoise_n.xdut.xmacro.xcmfb.xr1.nr1^2 + onoise_n.xdut.xmacro.xcmfb.xr5.nr1^2)/total
-echo "noise_pair_pct = $&pair"
-echo "noise_sinks_pct = $&sinks"
-echo "noise_top_pct = $&top"
-echo "noise_sense_segment_pct = $&sense"
+let rest = 100 - listed
+echo "noise_bias_top1_pct = $&share1"
+echo "noise_bias_top2_pct = $&share2"
+echo "noise_bias_top3_pct = $&share3"
+echo "bias_gen noise contributor 1: $top1"
+echo "bias_gen noise contributor 2: $top2"
+echo "bias_gen noise contributor 3: $top3"
+echo "noise_bias_pct = $&listed"
+echo "noise_rest_pct = $&rest"
 .endc
 
 .end
