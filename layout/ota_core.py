@@ -68,14 +68,14 @@ def label(layer, text, x, y):
 # SIZES
 # Width and length in um and fingers, as in the schematic. The pair is drawn as four units a
 # device and a half-width dummy at each end.
-PAIR_UNIT = (75, 0.8, 4)
-PAIR_DUMMY = (37.5, 0.8, 2)
-SINK_CMFB = (45, 4, 4)
-SINK_FIXED = (45, 4, 4)
-NMOS_CASCODE = (40, 1, 4)
-PMOS_CASCODE = (100, 1, 8)
-TAIL = (128, 2, 16)
-TOP_SOURCE = (40, 2, 5)
+PAIR_UNIT = (100, 0.8, 4)
+PAIR_DUMMY = (50, 0.8, 2)
+SINK_CMFB = (58.4, 4, 4)
+SINK_FIXED = (85.6, 4, 4)
+NMOS_CASCODE = (56, 1, 4)
+PMOS_CASCODE = (140, 1, 14)
+TAIL = (224, 2, 14)
+TOP_SOURCE = (56, 2, 7)
 
 
 def width(size):
