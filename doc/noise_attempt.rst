@@ -69,22 +69,61 @@ psrr, dB       before    82.0      81.7      79.7      84.8      82.9
 The supply current at tt rose from 0.366 to 0.521 mA. At tt the attempt's noise splits as
 51.6% pair, 37.6% sinks and 10.8% top sources.
 
-The psrr row failed to run with the attempt. Its deck solves the whole macro's DC operating
-point, with a 1 F offset loop, from zero. For the attempt ngspice's gmin and source stepping
-failed in three of the 30 mismatch runs (ss_cold samples 2 and 5, ss_hot sample 6), each time
-at a different node, and the transient fallback cannot settle a 1 F loop, so the deck stopped
-at its operating-point check. With the old sizes the same runs stepped through without a
-single failed gmin step. With ``rshunt=1e12`` added to the ngspice options, in a scratch copy
-of the configuration, all 30 runs of the attempt converged and the worst psrr was 83.3 dB
-(ss_hot, sample 2), with 85.9 dB at ss_cold. The psrr figures in the table come from the
-project's own options, so two corners have none.
+On the schematic the psrr row failed to run with the attempt. Its deck solves the whole
+macro's DC operating point, with a 1 F offset loop, from zero. For the attempt ngspice's gmin
+and source stepping failed in three of the 30 mismatch runs (ss_cold samples 2 and 5, ss_hot
+sample 6), each time at a different node, and the transient fallback cannot settle a 1 F loop,
+so the deck stopped at its operating-point check. With the old sizes the same runs stepped
+through without a single failed gmin step. With ``rshunt=1e12`` added to the ngspice options,
+in a scratch copy of the configuration, all 30 runs of the attempt converged and the worst
+psrr was 83.3 dB (ss_hot, sample 2), with 85.9 dB at ss_cold. The psrr figures in the table
+come from the project's own options, so two corners have none.
+
+Extracted core
+--------------
+
+We first kept the old sizes (commit c4febaa) and drew the core for them. Once every row ran on
+the extracted core, the old sizes lost the psrr row in turn: mismatch sample 5 at ss_cold
+failed to converge in the same way, while the attempt, drawn from the same script with its own
+sizes, converged in all 30 runs. The extracted netlist has one device a finger, so its
+mismatch draws differ from the schematic's. The psrr deck's operating point is fragile with
+either set of sizes, and the attempt costs no row on the extracted core, which is what the rows
+judge. We therefore took the attempt's sizes (commit 50ba43a).
+
+The figures below come from the extracted core, with every other block as schematic, made by
+the same commands on commit fa1732d (old sizes, drawn) and on commit 50ba43a (attempt, drawn).
+psrr ran at all five corners.
+
+============== ========= ========= ========= ========= ========= =========
+Figure         Version   tt        ss_cold   ss_hot    ff_cold   ff_hot
+============== ========= ========= ========= ========= ========= =========
+noise, nV/rtHz old       9.07      8.01      10.69     7.27      9.68
+\              attempt   7.32      6.46      8.60      5.89      7.84
+gain, dB       old       65.29     65.58     65.08     65.68     65.17
+\              attempt   68.74     69.01     68.54     69.08     68.52
+ugf, MHz       old       28.00     24.24     22.47     36.48     34.17
+\              attempt   44.22     38.22     35.62     57.19     53.83
+pm, deg        old       84.51     84.88     85.22     83.37     83.78
+\              attempt   81.48     82.04     82.55     79.79     80.40
+cmfb_pm, deg   old       72.18     73.26     74.22     69.14     70.11
+\              attempt   62.71     64.07     65.32     58.97     60.22
+cm_settle, %   old       6.17      5.72      5.71      6.70      6.69
+\              attempt   6.14      5.69      5.67      6.66      6.65
+pga error, %   old       0.224     0.210     0.235     0.222     0.254
+\              attempt   0.174     0.160     0.183     0.175     0.213
+psrr, dB       old       99.3      no value  96.6      100.7     100.0
+\              attempt   92.4      91.7      90.4      95.0      93.7
+============== ========= ========= ========= ========= ========= =========
+
+The supply current at tt is 0.521 mA with the attempt (supply bench at tt, commit 50ba43a).
 
 Verdict
 -------
 
-The attempt reaches the stretch row (7.44 nV/rtHz at tt) and widens the worst-corner margin
-from 10.82 to 8.73 nV/rtHz, and every figure it measured meets its row. It still costs the
-psrr row, which cannot run to a figure with the project's present ngspice options. We
-therefore keep the old sizes (commit 072b5b9) and draw the layout for them. The attempt can be
-taken up again, as commit 05cc333, once the macro's decks converge without help, for example
-with a 1e12 Ohm shunt on every node in the ngspice options of the models configuration.
+The attempt reaches the stretch row, with 7.32 nV/rtHz at tt on the extracted core, and
+widens the worst-corner margin from 10.69 to 8.60 nV/rtHz (ss_hot). Every row is met on the
+extracted core at every corner it runs at. The costs are 0.155 mA of supply current and a
+lower common-mode loop margin (59 degrees at ff_cold against 69), both well inside their
+limits. The psrr deck still needs a sturdier operating point, for example a 1e12 Ohm shunt on
+every node (``rshunt=1e12``) in the ngspice options of the models configuration, since any
+change of sizes or extraction can move a mismatch sample onto a failed gmin step.
