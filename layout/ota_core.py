@@ -34,6 +34,8 @@ def place(name, params, x, y, mirror=False):
     top.insert(db.CellInstArray(cell.cell_index(), trans))
 
 
+# Buses are as wide as a via pad, so that no notch under 0.21 um forms where a pad sits on one.
+# 0.39 um is still not wide metal, which starts above 0.39 um on Metal2 and Metal3.
 def wire(layer, points, width=0.39):
     for (x1, y1), (x2, y2) in zip(points, points[1:]):
         box(layer, x1 - width / 2, y1 - width / 2, x2 + width / 2, y2 + width / 2)
