@@ -117,13 +117,48 @@ psrr, dB       old       99.3      no value  96.6      100.7     100.0
 
 The supply current at tt is 0.521 mA with the attempt (supply bench at tt, commit 50ba43a).
 
+Output common mode with mismatch
+--------------------------------
+
+The offset deck stops when the output common mode is more than 50 mV from vocm. With the
+attempt it stopped in mismatch sample 26 at tt, ss_hot and ff_hot (3 of 150 runs, commit
+50ba43a), and with the old sizes, drawn, in sample 3 at ss_cold (1 of 150 runs, commit
+fa1732d). We measured the error itself with a scratch deck that prints the output common mode
+at the operating point of the open-loop testbench, 30 mismatch samples a corner, on the
+extracted core. It was not committed.
+
+========= ============================ ============================
+Corner    Old sizes: sigma, worst (mV) Attempt: sigma, worst (mV)
+========= ============================ ============================
+tt        13.5, -37.1                  16.2, -51.6
+ss_cold   15.1, +53.6                  16.2, -44.0
+ss_hot    13.4, -40.9                  16.3, -56.1
+ff_cold   14.3, +37.0                  15.9, -47.4
+ff_hot    13.4, -44.1                  16.1, -60.3
+========= ============================ ============================
+
+The error is large with either set of sizes, because the common-mode loop has little DC gain:
+1 uA into each output moves the output common mode by 8.9 mV at tt (cm_final_mv of the
+cmstep bench, commit 50ba43a). The attempt makes it
+about 20% worse, since the mismatch currents grow with the branch currents while the CMFB
+half of the sinks grows less. Giving the CMFB half as much width as the fixed half (72 um
+each) brought sigma at tt down to 14.1 mV but cut cmfb_pm to 50.1 degrees at ff_cold, so it was
+not taken. Doubling W and L of every device in bias_gen lowered sigma to 11 mV but moved the
+common mode by about 90 mV, so the bias lines' own mismatch is part of the error, not all of it.
+
 Verdict
 -------
 
 The attempt reaches the stretch row, with 7.32 nV/rtHz at tt on the extracted core, and
 widens the worst-corner margin from 10.69 to 8.60 nV/rtHz (ss_hot). Every row is met on the
-extracted core at every corner it runs at. The costs are 0.155 mA of supply current and a
-lower common-mode loop margin (59 degrees at ff_cold against 69), both well inside their
-limits. The psrr deck still needs a sturdier operating point, for example a 1e12 Ohm shunt on
-every node (``rshunt=1e12``) in the ngspice options of the models configuration, since any
-change of sizes or extraction can move a mismatch sample onto a failed gmin step.
+extracted core at every corner it runs at, and we keep the attempt's sizes. The offset row,
+which is only reported, lost three of its 150 runs, as described above. The costs are
+0.155 mA of supply current, a lower common-mode loop margin (59 degrees at ff_cold against 69)
+and about 20% more output common-mode error with mismatch. Two open points remain with either
+set of sizes:
+
+- The output common-mode error reaches the decks' 50 mV check in some mismatch samples, so the
+  offset row loses runs. The common-mode loop needs more DC gain, or bias_gen better matching.
+- The psrr deck's operating point is fragile. Any change of sizes or extraction can move a
+  mismatch sample onto a failed gmin step, and neither ``rshunt=1e12`` nor a nodeset on the
+  outputs cured every case in scratch runs with both drawn cells extracted.
