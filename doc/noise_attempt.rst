@@ -34,14 +34,14 @@ overdrive, the cascodes and top sources 68 uA.
 
 The CMFB half of the sinks must grow with the sink current. A variant that kept it at 45 um
 and put all the extra current in the vbn half left the output common mode 55 mV off vocm in
-mismatch sample 3 at every corner, because the loop then has too little gm to correct with.
+mismatch sample 3 at every corner (psrr deck, run with ``rshunt=1e12`` in a scratch copy of the
+configuration), because the loop then has too little gm to correct with.
 
 Results
 -------
 
 Each figure is the worst over vicm 0.6 and 1.2 V at its corner (psrr: over six mismatch
-samples at vicm 0.9 V), on the schematic. They were
-made by ``signoff sim signoff/purediff_ota.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3``
+samples at vicm 0.9 V), on the schematic. They were made by ``signoff sim signoff/purediff_ota.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3``
 for the benches ac, noise, cmfb, cmstep, pga and psrr, and with ``--corner tt`` for supply,
 on commit 072b5b9 (before) and on commit 05cc333 (attempt).
 
