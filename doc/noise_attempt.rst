@@ -160,5 +160,7 @@ set of sizes:
 - The output common-mode error reaches the decks' 50 mV check in some mismatch samples, so the
   offset row loses runs. The common-mode loop needs more DC gain, or bias_gen better matching.
 - The psrr deck's operating point is fragile. Any change of sizes or extraction can move a
-  mismatch sample onto a failed gmin step, and neither ``rshunt=1e12`` nor a nodeset on the
-  outputs cured every case in scratch runs with both drawn cells extracted.
+  mismatch sample onto a failed gmin step. In a scratch copy with cmfb_amp drawn and extracted
+  as well, neither ``rshunt=1e12`` nor a nodeset on the outputs alone cured every run, while
+  the ngspice options ``noopiter rshunt=1e12`` together let all 30 psrr runs converge, and
+  every other row kept its figure to three digits.
