@@ -163,4 +163,4 @@ set of sizes:
   mismatch sample onto a failed gmin step. In a scratch copy with cmfb_amp drawn and extracted
   as well, neither ``rshunt=1e12`` nor a nodeset on the outputs alone cured every run, while
   the ngspice options ``noopiter rshunt=1e12`` together let all 30 psrr runs converge, and
-  every other row kept its figure to three digits.
+  every other figure moved by less than 0.2%.
