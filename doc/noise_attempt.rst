@@ -162,5 +162,5 @@ set of sizes:
 - The psrr deck's operating point is fragile. Any change of sizes or extraction can move a
   mismatch sample onto a failed gmin step. In a scratch copy with cmfb_amp drawn and extracted
   as well, neither ``rshunt=1e12`` nor a nodeset on the outputs alone cured every run, while
-  the ngspice options ``noopiter rshunt=1e12`` together let all 30 psrr runs converge, and
-  every other figure moved by less than 0.2%.
+  the ngspice options ``noopiter rshunt=1e12`` together let all 30 psrr runs converge. The
+  figures of the ac, noise, cmfb, cmstep, pga and supply benches moved by less than 0.2%.
