@@ -51,19 +51,31 @@ proc simulate {name text} {
     global work_dir
     set deck [file join $work_dir $name.sp]
     set log [file join $work_dir $name.log]
+    set errors [file join $work_dir $name.err]
     set handle [open $deck w]
     puts $handle $text
     close $handle
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+
+    # The two streams go to two files. Written to one, ngspice's notes on gmin stepping
+    # were seen to land inside an echoed figure and split it.
+    if {[catch {exec ngspice -b $deck > $log 2> $errors} message]} {
         fail "ngspice failed on $name.sp: $message"
     }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    if {[regexp -line {^.*[Ee]rror.*$} $output line]} {
-        fail "ngspice reported on $name.sp: $line"
+    set output [read_file $log]
+    set messages [read_file $errors]
+    foreach text [list $output $messages] {
+        if {[regexp -line {^.*[Ee]rror.*$} $text line]} {
+            fail "ngspice reported on $name.sp: $line"
+        }
     }
     return $output
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 proc value_of {output name} {
