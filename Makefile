@@ -1,4 +1,5 @@
 CONFIG := signoff/purediff_ota.toml
+CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(sort $(wildcard signoff/*.toml))) $(CONFIG)
 PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -34,7 +35,7 @@ doc/%_layout.png: build/gds/%.gds scripts/layout_plot.py
 
 # CROSSINGS, OUTSIDE CI
 # The document is written whatever the verdict, so that misses are recorded too.
-crossings:
+crossings: layout
 	@mkdir -p build
 	git describe --always --dirty > build/crossings.commit
 	@status=0; signoff run crossings/purediff_ota_crossings.toml -j 2 --out build/crossings || status=$$?; \
@@ -44,8 +45,9 @@ crossings:
 
 # OWN TESTS, THEN SIGN-OFF
 # The open items are printed whatever the verdict, and the verdict's status is kept.
+# Every configuration in signoff/ is run: the drawn cells' own ones first, the macro last.
 test: unit layout
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:

@@ -30,6 +30,12 @@ xdut avdd 0 inp inn outp outn vocm en t4 t3 t2 t1 t0 itest cmc_amp cmc_core pure
 xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
+* STARTING GUESS
+* Typical levels of the bias lines, as in the other small-signal testbenches.
+.nodeset v(xdut.ng)=1.08 v(xdut.pg)={vdd-1.13} v(xdut.vbn)=0.94 v(xdut.vbnc)=1.38
+.nodeset v(xdut.vbp)={vdd-1.07} v(xdut.vbpc)={vdd-1.5} v(xdut.vbcm)={vdd-0.9}
+.nodeset v(cmc_amp)=0.93 v(cmc_core)=0.93 v(outp)=1.35 v(outn)=1.35 v(corr)=0
+
 * TIAN PROBE
 vprobe cmc_amp cmc_core dc 0 ac 1
 iprobe 0 cmc_amp dc 0 ac 0

@@ -18,6 +18,10 @@ end
 echo "vicm_seen = $&vicm_seen"
 echo "vicm_err_mv = $&vicm_err_mv"
 
+* OUTPUT COMMON-MODE ERROR
+let cm_err_mv = ((v(outp) + v(outn))/2 - v(vocm))*1000
+echo "cm_err_mv = $&cm_err_mv"
+
 * INPUT OFFSET
 * With unity DC feedback the inputs settle at minus the offset, within offset/gain.
 let vos_mv = (v(inn) - v(inp))*1000

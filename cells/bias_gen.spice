@@ -14,10 +14,12 @@ XM5 vbnc vbpc avdd avdd sg13_hv_pmos w=2u l=2u ng=1       ; 10 uA, copy of XM4
 XM6 vbnc vbnc avss avss sg13_hv_nmos w=1u l=3u ng=1       ; sets sink Vds near 0.5 V
 
 * PMOS SOURCE LINE
-XM7 nbp iref avss avss sg13_hv_nmos w=6.9u l=4u ng=1      ; 10 uA
-XM8 vbp vbnc nbp avss sg13_hv_nmos w=8u l=1u ng=1         ; holds XM7 at the sink Vds
-XM9 pbp vbp avdd avdd sg13_hv_pmos w=8u l=2u ng=1         ; top source density
-XM10 vbp vbpc pbp pbp sg13_hv_pmos w=20u l=1u ng=2        ; PMOS cascode density
+* The line runs at four times iref. Its diode sets the tail and both top sources, so its
+* mismatch moves the output common mode, and at 16 um2 it gave 18.7 mV sigma of that.
+XM7 nbp iref avss avss sg13_hv_nmos w=27.6u l=4u ng=4     ; 40 uA, four copies of XM1
+XM8 vbp vbnc nbp avss sg13_hv_nmos w=32u l=1u ng=4        ; holds XM7 at the sink Vds
+XM9 pbp vbp avdd avdd sg13_hv_pmos w=32u l=2u ng=4        ; top source density, 64 um2
+XM10 vbp vbpc pbp pbp sg13_hv_pmos w=80u l=1u ng=8        ; PMOS cascode density
 
 * CMFB TAIL LINE
 XM11 nbcm iref avss avss sg13_hv_nmos w=6.9u l=4u ng=1    ; 10 uA

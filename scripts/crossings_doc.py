@@ -9,8 +9,7 @@ INTRODUCTION = """\
 The locked corners of the specification pair slow transistors with high resistance and
 capacitance, and fast transistors with low, each at its own end of the supply and
 temperature ranges. The crossings below take the same ranges the other way round. Each
-block's shortest testbench was run once at each crossing, outside CI, on the schematic
-netlists with their estimated wire loads: refloop and startup for the reference, ac for
+block's shortest testbench was run once at each crossing, outside CI, {netlists}: refloop and startup for the reference, ac for
 ota_core with bias_gen, cmfb for cmfb_amp, pga for the whole macro, and trim at 27 C without
 mismatch. The rows and limits are those of the specification's locked file, unchanged, and
 the two bias-point rows of the ac and cmfb testbenches.
@@ -40,7 +39,7 @@ PASSIVES = {"wcs": "high (wcs)", "bcs": "low (bcs)", "typical": "typical"}
 
 NOT_RUN = """\
 The noise, psrr, offset and supply testbenches were not run at the crossings, and trim ran
-without mismatch. No figure here comes from an extracted layout or from the model.
+without mismatch. No figure here comes from the model.
 """
 
 
@@ -120,6 +119,12 @@ def main():
 
     corners = config["corner"]
     names = [corner["name"] for corner in corners]
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if drawn:
+        netlists = (f"with {' and '.join(drawn)} extracted from their layouts and the other "
+                    "blocks on their schematic netlists with estimated wire loads")
+    else:
+        netlists = "on the schematic netlists with their estimated wire loads"
 
     # CORNERS
     corner_lines = []
@@ -154,7 +159,7 @@ def main():
         "Crossing runs",
         "=============",
         "",
-        INTRODUCTION,
+        INTRODUCTION.format(netlists=netlists),
         "Corners",
         "-------",
         "",
