@@ -3,6 +3,7 @@ import csv
 import json
 import os
 import sys
+import textwrap
 import tomllib
 
 INTRODUCTION = """\
@@ -159,7 +160,7 @@ def main():
         "Crossing runs",
         "=============",
         "",
-        INTRODUCTION.format(netlists=netlists),
+        textwrap.fill(INTRODUCTION.format(netlists=netlists).replace("\n", " ").strip(), 92) + "\n",
         "Corners",
         "-------",
         "",
