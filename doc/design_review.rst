@@ -66,8 +66,9 @@ The last column names the bench, row or run that covers it now, or says that it 
      - medium
      - The trim checks its three supplies in one deck with alterparam, small-signal decks
        stay .op, .ac and .noise, and transients stay short.
-     - The deck-time table and the whole CI time in the README. 153 runs took 80 s on
-       8 cores.
+     - The deck-time table and the whole CI time in the README. With ota_core and cmfb_amp
+       drawn, the whole of CI (168 bench runs, DRC, LVS and extraction of both cells, and
+       two planted faults) took 174 s on 8 cores.
    * - R8
      - At the 15 to 16 carry four closed switches become one, and a 20 Ohm switch takes the
        quantisation error to 1.3%.

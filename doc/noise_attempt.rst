@@ -164,3 +164,10 @@ set of sizes:
   as well, neither ``rshunt=1e12`` nor a nodeset on the outputs alone cured every run, while
   the ngspice options ``noopiter rshunt=1e12`` together let all 30 psrr runs converge. The
   figures of the ac, noise, cmfb, cmstep, pga and supply benches moved by less than 0.2%.
+
+Both points were taken up after the attempt was kept, as the note "Output common mode with
+mismatch" describes. The PMOS line of bias_gen now runs at four times iref, which brought the
+output common-mode error to 13.4 mV sigma at tt (cm_error row), and the small-signal
+testbenches start from a nodeset of the bias lines, with which every psrr and offset sample
+found its operating point in the CI run of commit 3c224fb. The supply current there is
+0.550 mA at tt.

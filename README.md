@@ -1,6 +1,6 @@
 # purediff-ota
 
-purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2, built from sg13_hv devices, rppd resistors and cap_cmim capacitors for a 2.7 to 3.6 V supply over -40 to 85 C. It drives the switched-capacitor ADC input and the programmable-gain stage of a mixed-signal microcontroller. The macro owns its bias. A beta-multiplier reference, whose branch drains are held equal by a small differential amplifier, sets every gm through one rppd resistor, and a 5-bit ladder trims that resistor in production.
+purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2, built from sg13_hv devices, rppd resistors and cap_cmim capacitors for a 2.7 to 3.6 V supply over -40 to 85 C. It drives the switched-capacitor ADC input and the programmable-gain stage of a mixed-signal microcontroller. The macro owns its bias. A beta-multiplier reference, whose branch drains are held equal by a small differential amplifier, sets every gm through one rppd resistor, and a 5-bit ladder trims that resistor in production. The OTA core and its CMFB amplifier are drawn and simulated extracted.
 
 ```
               trim4..0  en                              vocm
@@ -23,74 +23,99 @@ purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2
 
 ## Results
 
-Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. All come from the schematic netlists, with estimated wire loads. None comes from an extracted layout or from the model, neither of which exists yet. They were made by `.ci/run` (`make test`, which runs `signoff run signoff/purediff_ota.toml`) in a clean clone of commit 6406e69, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run.
+Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. ota_core and cmfb_amp are drawn, and every deck simulates their netlists extracted from the layout (capacitance only). The reference, the ladder and bias_gen are still schematic netlists with estimated wire loads. No figure comes from the model, which does not exist yet. signoff labels these figures "schematic" because part of the macro is, which is listed in `signoff/pending`. The figures were made by `.ci/run` (`make test`) in a clean clone of commit 3c224fb, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Differential DC gain | at least 60 dB | 70.9 dB | ff_hot, vicm 0.6 V | met, schematic |
-| Unity-gain frequency | at least 15 MHz | 41.3 MHz | ss_hot, vicm 0.6 V | met, schematic |
-| Differential phase margin | at least 60 deg | 76.1 deg | ff_cold, vicm 0.6 V | met, schematic |
-| CMFB loop phase margin | at least 45 deg | 72.5 deg | ff_cold, vicm 1.2 V | met, schematic |
-| Input-referred noise at 100 kHz | at most 12 nV/rtHz | 10.8 nV/rtHz | ss_hot, vicm 0.6 V | met, schematic |
-| Noise at 100 kHz, typical (stretch) | at most 8 nV/rtHz | 9.19 nV/rtHz | tt | missed, schematic |
-| Differential PSRR at 100 kHz (stretch, 6 mismatch samples a corner) | at least 50 dB | 79.7 dB | ss_hot, sample 1 | met, schematic |
-| Gain-of-two stage error, typical | at most 0.5% | 0.205% | tt | met, schematic |
-| Gain-of-two stage error | at most 1% | 0.248% | ff_hot, vicm 0.6 V | met, schematic |
-| Supply current at 3.3 V | at most 1.1 mA | 0.366 mA | tt | met, schematic |
-| Reference settling after power-up or enable | at most 20 us | 5.58 us | ss_hot | met, schematic |
-| Injector current once settled | at most 0.1% | 2.2e-6 % | ff_hot | met, schematic |
-| Reference loop phase margin | at least 45 deg | 64.2 deg | ff_hot | met, schematic |
-| Reference current after trim (10 mismatch samples at tt, ss_hot and ff_cold, 27 C) | at most 3% | 1.33% | ss_hot, sample 7 | met, schematic |
+| Differential DC gain | at least 60 dB | 68.5 dB | ff_hot, vicm 0.6 V | met, extracted core |
+| Unity-gain frequency | at least 15 MHz | 35.4 MHz | ss_hot, vicm 0.6 V | met, extracted core |
+| Differential phase margin | at least 60 deg | 79.9 deg | ff_cold, vicm 0.6 V | met, extracted core |
+| CMFB loop phase margin | at least 45 deg | 59.6 deg | ff_cold, vicm 1.2 V | met, extracted core |
+| Input-referred noise at 100 kHz | at most 12 nV/rtHz | 8.60 nV/rtHz | ss_hot, vicm 0.6 V | met, extracted core |
+| Noise at 100 kHz, typical (stretch) | at most 8 nV/rtHz | 7.31 nV/rtHz | tt | met, extracted core |
+| Differential PSRR at 100 kHz (stretch, 6 mismatch samples a corner) | at least 50 dB | 97.0 dB | ss_hot, sample 3 | met, extracted core |
+| Gain-of-two stage error, typical | at most 0.5% | 0.173% | tt | met, extracted core |
+| Gain-of-two stage error | at most 1% | 0.213% | ff_hot, vicm 0.6 V | met, extracted core |
+| Supply current at 3.3 V | at most 1.1 mA | 0.550 mA | tt | met, extracted core |
+| Reference settling after power-up or enable | at most 20 us | 5.59 us | ss_hot | met, schematic reference |
+| Injector current once settled | at most 0.1% | 2.2e-6 % | ff_hot | met, schematic reference |
+| Reference loop phase margin | at least 45 deg | 64.2 deg | ff_hot | met, schematic reference |
+| Reference current after trim (10 mismatch samples at tt, ss_hot and ff_cold, 27 C) | at most 3% | 1.12% | ff_cold, sample 6 | met, schematic reference |
 | Model against transistors, UGF | at most 10% | | | not measured, the model is not built |
-| Untrimmed input offset, one sigma of 30 samples | reported | 0.81 mV | tt | schematic |
+| Untrimmed input offset, one sigma of 30 samples | reported | 0.43 mV | tt | extracted core |
+| Output common-mode settling 1 us after a 1 uA step (own row) | at most 10% | 6.78% | ff_cold, vicm 0.6 V | met, extracted core |
+| Output common mode against vocm, one sigma of 30 samples (own row) | reported | 13.4 mV | tt | extracted core |
+| LU.b and wide-metal spacing, own measurement on both drawn cells (own rows) | no violation | 0 | | met, layout |
 
-The gain-of-two stage is the macro at work. It powers up from 0 V with its own reference and CMFB at trim code 16, then takes steps of +0.5 V and -0.5 V differential through 2 pF sampling capacitors into 1 pF feedback capacitors, so each output reaches both ends of 1.35 V +- 0.5 V. The error is read 500 ns after each step against twice the step. At tt each output reached 0.851 and 1.854 V (`make sim`).
+The gain-of-two stage is the macro at work. It powers up from 0 V with its own reference and CMFB at trim code 16, then takes steps of +0.5 V and -0.5 V differential through 2 pF sampling capacitors into 1 pF feedback capacitors, so each output reaches both ends of 1.35 V +- 0.5 V. The error is read 500 ns after each step against twice the step. At tt each output reached 0.844 and 1.854 V, and the error was 0.204%, 0.173% and 0.172% at 200 ns, 500 ns and 1 us (`make sim`).
 
 Each deck that biases the input pair also prints the pair's gate common mode, and the project's own rows hold it within 10 mV of vicm. The open items, including everything that is not built yet, are listed in `signoff/pending`.
 
+### Layout
+
+ota_core (118 x 97 um) and cmfb_amp (105 x 212 um) are drawn by one KLayout script each from the kit's PCells, with every wire drawn by the script. Each has its own configuration of kind analog (`signoff/ota_core.toml`, `signoff/cmfb_amp.toml`), which passes the kit's DRC with zero errors and LVS with a match in the same run. The planted layout fault, one crossed gate of the common-centroid pair, is caught by LVS. The notes "Layout of ota_core" and "Layout of cmfb_amp" give the floorplans and ports. The plots are made by `make plots` from the built GDS.
+
+| ota_core | cmfb_amp |
+|---|---|
+| ![ota_core layout](doc/ota_core_layout.png) | ![cmfb_amp layout](doc/cmfb_amp_layout.png) |
+
+The input pair of ota_core is one row of eight units in the order A B B A A B B A with a dummy at each end. The folding branches, the sinks and the two sense strings are mirror-symmetric about each cell's centre line.
+
+### Crossings
+
+Each block's shortest testbench was run once outside CI at six crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, slow transistors with fast passives and the reverse, sf and fs) with `make crossings`. Every row was met at every crossing. "Crossing runs" in `doc/` holds the table, generated from that run.
+
 ### Run times
 
-The same run made 153 bench runs in 80 s of wall time on 8 cores, including the planted fault's rerun of the startup bench. The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` after a whole run.
+The whole of `.ci/run` took 174 s of wall time on 8 cores in that clone: the Tcl and Python tests, the layout scripts, the two drawn cells' configurations (DRC, LVS, extraction, their own rows and the layout fault) and the macro's 168 bench runs with the planted start-up fault's rerun. The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` after a whole run.
 
 | Bench | Runs | One run at tt (s) |
 |---|---|---|
-| ac | 10 | 1.7 |
-| cmfb | 10 | 2.3 |
-| noise | 11 | 1.3 |
-| offset | 35 | 0.7 |
-| pga | 11 | 5.3 |
-| psrr | 35 | 1.7 |
+| ac | 10 | 2.6 |
+| cmfb | 10 | 3.1 |
+| cmstep | 10 | 8.1 |
+| noise | 11 | 2.3 |
+| offset | 35 | 1.6 |
+| pga | 11 | 8.3 |
+| psrr | 35 | 3.2 |
 | refloop | 5 | 1.1 |
-| startup | 5 | 25.8 |
-| supply | 1 | 2.1 |
-| trim | 30 | 2.1 |
+| rules | 5 | 1.0 |
+| startup | 5 | 67.0 |
+| supply | 1 | 2.8 |
+| trim | 30 | 2.0 |
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the macro as a switched-capacitor gain-of-two stage at the typical corner and prints its table |
-| `make test` | runs the project's own tests, then `signoff run signoff/purediff_ota.toml`, and prints the open items in `signoff/pending` |
+| `make layout` | builds build/gds/ota_core.gds and build/gds/cmfb_amp.gds from the layout scripts |
+| `make test` | runs the project's own tests (Tcl and Python), builds the layout, then `signoff run` on every configuration in `signoff/` (cmfb_amp, ota_core, then the macro), and prints the open items in `signoff/pending` |
+| `make plots` | redraws the two layout plots in `doc/` from the built GDS |
+| `make crossings` | runs the crossing configuration (outside CI, about 4 minutes on 2 cores) and regenerates "Crossing runs" in `doc/` |
 
-CI runs `.ci/run`, which installs Tcl and make and calls `make test`.
+CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Python has the klayout module (and installs it from PyPI if not), and calls `make test`.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command, installed on the machine. It runs the benches at every corner and judges each row of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
+| `signoff` | the project's sign-off command, installed on the machine. It runs the benches at every corner and judges each row of the specification, and for a drawn cell runs the kit's KLayout DRC, Magic extraction and netgen LVS. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 | every bench, with the kit's PSP models through OSDI |
-| IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2` |
+| IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2`, with its KLayout PCell library SG13_dev |
+| Python with the klayout module (`$PYTHON_EXE`) | the layout scripts, the own layout-rule measurement and its tests, the layout plots and the crossing document |
 | tclsh 8.6 with tcltest | the production trim procedure, its tests and the trim bench |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE file per block, and `purediff_ota.spice`, which wires them and holds the estimated wire loads |
-| `benches/` | ngspice decks and the trim command bench |
+| `cells/` | one hand-written SPICE file per block, and `purediff_ota.spice`, which wires them and holds the estimated wire loads between blocks |
+| `layout/` | one KLayout script per drawn cell |
+| `benches/` | ngspice decks, the trim command bench and the own layout-rule measurement |
 | `trim/` | the production trim procedure (Tcl) |
-| `signoff/` | the sign-off configuration, the locked limits of the specification and the open items |
-| `tests/` | tests of the trim procedure, their cases, and the planted faults |
-| `scripts/` | runs made outside CI: the reference's supply sweep and trim-exponent fit, and the deck-time table |
-| `doc/` | the design review, the notes on the reference and the design failures met on the way |
+| `signoff/` | the sign-off configurations, the locked limits of the specification and the open items |
+| `crossings/` | the crossing configuration, kept out of `signoff/` so that CI does not run it |
+| `tests/` | tests of the trim procedure and of the layout-rule measurement, their cases, and the planted faults |
+| `scripts/` | the layout plots, the crossing document's generator, and runs made outside CI: the reference's supply sweep and trim-exponent fit, and the deck-time table |
+| `doc/` | the design review, notes on the reference, the noise attempt, the layouts, the crossings and the settling, and the design failures met on the way |
