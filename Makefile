@@ -4,8 +4,9 @@ PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-# One KLayout script a drawn cell, layout/CELL.py, writing build/gds/CELL.gds
-LAYOUT_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
+# One KLayout script a drawn cell, layout/CELL.py, writing build/gds/CELL.gds. The kit's
+# set-up and the drawing primitives that they share are in layout/drawing.py.
+LAYOUT_CELLS := $(filter-out drawing,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
 .PHONY: all sim test unit layout plots crossings signoff pending clean
 
@@ -20,7 +21,7 @@ sim:
 # GDS is always built from the scripts, never committed.
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
 

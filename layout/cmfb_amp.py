@@ -1,36 +1,12 @@
-import os
 import sys
 
-import klayout.db as db
+from drawing import box, label, layout, place, start, um
 
-TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.insert(0, os.path.join(TECH, "python"))
-sys.path.insert(0, os.path.join(TECH, "python/pycell4klayout-api/source/python"))
-import pya  # noqa: E402,F401  the kit's library code imports pya by name
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("cmfb_amp")
+start("cmfb_amp")
 
 POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 M1, M2, M3, M5, TM1 = (8, 0), (10, 0), (30, 0), (67, 0), (126, 0)
 VIA1 = (19, 0)
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(layer, x1, y1, x2, y2):
-    shape = db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
-    top.shapes(layout.layer(*layer)).insert(shape)
-
-
-def place(name, params, x, y, mirror=False):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, um(x), um(y))
-    top.insert(db.CellInstArray(cell.cell_index(), trans))
 
 
 def wire(layer, points, width=0.4):
@@ -49,11 +25,6 @@ def stack(x, y, bottom, top_layer, columns=1, rows=1):
                         "vn_rows": rows, "vt1_columns": 1, "vt1_rows": 1}, x, y)
     if bottom == "Metal1" and top_layer == "Metal3":
         box(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)  # Metal2 minimum area
-
-
-def label(layer, text, x, y):
-    box((layer[0], 2), x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    top.shapes(layout.layer(layer[0], 25)).insert(db.Text(text, db.Trans(um(x), um(y))))
 
 
 # MOS DEVICES
@@ -107,7 +78,7 @@ for device in (m5, m6):
 box(M1, -13.5, 15.0, 13.5, 15.4)
 via1(-4.03, m5.bottom - 0.39)
 via1(4.03, m6.bottom - 0.39)
-label(M1, "avss", 0, 0.5)
+label(M1, "avss", 0, 0.5, 0.15)
 
 # INPUT PAIR, MIRRORED ABOUT X = 0, IN ITS OWN WELL ON CTAIL
 pair_y = 27.5
@@ -145,25 +116,25 @@ via1(18.53, tail_y + 0.3)
 wire(M2, [(-4.03, m5.bottom - 0.39), (-4.03, pair_y + 0.3)])              # dump
 wire(M2, [(4.03, m6.bottom - 0.39), (4.03, pair_y + 0.3)])                # cmc
 wire(M2, [(4.03, tail_y + 0.3), (18.53, tail_y + 0.3)])
-label(M2, "cmc", 11.0, tail_y + 0.3)
+label(M2, "cmc", 11.0, tail_y + 0.3, 0.15)
 via1(-9.0, tail_y + 0.3)                                                  # ctail
 wire(M2, [(-18.53, tail_y + 0.3), (-9.0, tail_y + 0.3)])
 for sign in (-1, 1):                                                      # avdd
     stack(sign * 18.5, tail_y - 3.5, "Metal1", "Metal3")
 wire(M3, [(-18.5, tail_y - 3.5), (18.5, tail_y - 3.5)])
-label(M3, "avdd", 0, tail_y - 3.5)
+label(M3, "avdd", 0, tail_y - 3.5, 0.15)
 rail_y = bias_y + 5.5                                                     # vbcm
 for xc in (m1.gates[-1], m4.gates[-1]):
     stack(xc, bias_y, "Metal1", "Metal3")
     wire(M3, [(xc, bias_y), (xc, rail_y)])
 wire(M3, [(m1.gates[-1], rail_y), (m4.gates[-1], rail_y)])
-label(M3, "vbcm", 0, rail_y)
+label(M3, "vbcm", 0, rail_y, 0.15)
 via1(m2.gates[-1], gate_y)                                                # sense and vocm
 via1(m3.gates[-1], gate_y)
 sense_y = gate_y + 6.5
 wire(M2, [(m2.gates[-1], gate_y), (m2.gates[-1], sense_y), (0, sense_y)])
 wire(M2, [(m3.gates[-1], gate_y), (m3.gates[-1], sense_y + 2.0)])
-label(M2, "vocm", m3.gates[-1], sense_y + 1.5)
+label(M2, "vocm", m3.gates[-1], sense_y + 1.5, 0.15)
 
 # SENSE STRINGS, MIRRORED ABOUT X = 0
 # Four 10-leg rppd a side with both ends at the bottom, joined in series by short Metal1
@@ -197,6 +168,6 @@ for sign, name in ((-1, "outp"), (1, "outn")):
     box(M5, x - 0.35, cap_y - 3.5, x + 0.35, cap_y - 0.3)
     stack(x, cap_y - 3.5, "Metal2", "Metal5", 2, 2)
     wire(M2, [(x, pad_y), (x, cap_y - 3.5)])
-    label(M2, name, x, string_y + 40.0)
+    label(M2, name, x, string_y + 40.0, 0.15)
 
 layout.write(sys.argv[1])

@@ -1,37 +1,13 @@
-import os
 import sys
 
-import klayout.db as db
+from drawing import box, label, layout, place, start, um
 
-TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.insert(0, os.path.join(TECH, "python"))
-sys.path.insert(0, os.path.join(TECH, "python/pycell4klayout-api/source/python"))
-import pya  # noqa: E402,F401  the kit's library code imports pya by name
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ota_core")
+start("ota_core")
 
 POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 M1, M2, M3 = (8, 0), (10, 0), (30, 0)
 VIA1, VIA2 = (19, 0), (29, 0)
 SIDES = (-1, 1)
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(layer, x1, y1, x2, y2):
-    shape = db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
-    top.shapes(layout.layer(*layer)).insert(shape)
-
-
-def place(name, params, x, y, mirror=False):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, um(x), um(y))
-    top.insert(db.CellInstArray(cell.cell_index(), trans))
 
 
 # Buses are as wide as a via pad, so that no notch under 0.21 um forms where a pad sits on one.
@@ -60,11 +36,6 @@ def drop(x, y_from, y_to):
     via2(x, y_from)
     via2(x, y_to)
     wire(M3, [(x, y_from), (x, y_to)])
-
-
-def label(layer, text, x, y):
-    box((layer[0], 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(layout.layer(layer[0], 25)).insert(db.Text(text, db.Trans(um(x), um(y))))
 
 
 # SIZES
@@ -164,7 +135,7 @@ nmos_ring = y_out + 2.2
 nmos_edge = 1.5 + width(SINK_CMFB) + width(SINK_FIXED) + width(NMOS_CASCODE) + 4.0 + 2.7
 ring("ptap1", -nmos_edge, 0, nmos_edge, nmos_ring)
 ring_tie(-nmos_edge, nmos_edge, y_avss)
-label(M2, "avss", 0, y_avss)
+label(M2, "avss", 0, y_avss, 0.1)
 
 nmos_out, gate_x = {}, {"cmc": [], "vbn": [], "vbnc": []}
 for side in SIDES:
@@ -184,7 +155,7 @@ for side in SIDES:
     wire(M2, [(min(fold), y_fold), (max(fold), y_fold)])
 for net, bus in (("cmc", y_cmc), ("vbn", y_vbn), ("vbnc", y_vbnc)):
     wire(M2, [(min(gate_x[net]), bus), (max(gate_x[net]), bus)])
-    label(M2, net, 0, bus)
+    label(M2, net, 0, bus, 0.1)
 
 # INPUT PAIR, COMMON CENTROID
 # One row of eight units, A B B A A B B A, with XM2 on A (inp, foldn) and XM3 on B (inn,
@@ -222,7 +193,7 @@ for side in SIDES:
         dummy.strip_to(k, y_tail)
 for net, bus in (("inp", y_inp), ("inn", y_inn)):
     wire(M2, [(min(pair_gates[net]), bus), (max(pair_gates[net]), bus)])
-    label(M2, net, 0, bus)
+    label(M2, net, 0, bus, 0.1)
 for net, bus in (("foldn", y_foldn), ("foldp", y_foldp)):
     wire(M2, [(min(pair_drains[net]), bus), (max(pair_drains[net]), bus)])
 drop(-2 * unit_pitch, y_foldn, y_fold)
@@ -252,10 +223,10 @@ for side in SIDES:
     drop(out_x, y_out_pmos, y_out)
     ends = nmos_out[side] + [out_x]
     wire(M2, [(min(ends), y_out), (max(ends), y_out)])
-    label(M2, "outn" if side < 0 else "outp", out_x, y_out)
+    label(M2, "outn" if side < 0 else "outp", out_x, y_out, 0.1)
     top_drop[side] = cascode.gates[-3]
 wire(M2, [(cascode_gate[-1], y_vbpc), (cascode_gate[1], y_vbpc)])
-label(M2, "vbpc", 0, y_vbpc)
+label(M2, "vbpc", 0, y_vbpc, 0.1)
 
 # TOP ROW IN AN NTAP RING ON AVDD
 # The tail source sits on the centre line with a top source mirrored on either side.
@@ -266,7 +237,7 @@ y_vbp = top_y + max(height(TAIL), height(TOP_SOURCE)) + 1.7
 top_edge = width(TAIL) / 2 + 2.3 + width(TOP_SOURCE) + 2.8
 ring("ntap1", -top_edge, top_ring, top_edge, y_vbp + 2.1)
 ring_tie(-top_edge, top_edge, y_avdd)
-label(M2, "avdd", 0, y_avdd)
+label(M2, "avdd", 0, y_avdd, 0.1)
 
 tail = Mos("pmosHV", TAIL, -width(TAIL) / 2, top_y)
 tail.gate_bar("top")
@@ -288,6 +259,6 @@ for side in SIDES:
     wire(M2, [(min(drains + [top_drop[side]]), y_drain), (max(drains + [top_drop[side]]), y_drain)])
     drop(top_drop[side], y_drain, y_top_pmos)
 wire(M2, [(min(vbp_x), y_vbp), (max(vbp_x), y_vbp)])
-label(M2, "vbp", 0, y_vbp)
+label(M2, "vbp", 0, y_vbp, 0.1)
 
 layout.write(sys.argv[1])

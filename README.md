@@ -111,7 +111,7 @@ CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Pytho
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE file per block, and `purediff_ota.spice`, which wires them and holds the estimated wire loads between blocks |
-| `layout/` | one KLayout script per drawn cell |
+| `layout/` | one KLayout script per drawn cell, and `drawing.py` with the kit's set-up and the drawing primitives that they share |
 | `benches/` | ngspice decks, the trim command bench and the own layout-rule measurement |
 | `trim/` | the production trim procedure (Tcl) |
 | `signoff/` | the sign-off configurations, the locked limits of the specification and the open items |
