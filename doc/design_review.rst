@@ -60,7 +60,10 @@ The last column names the bench, row or run that covers it now, or says that it 
      - high
      - Every flicker source is budgeted, with sinks of at least 200 um2 and top sources of
        at least 60 um2, made long rather than at high overdrive.
-     - Row ``noise`` at every corner. The noise deck prints its three largest contributors.
+     - Row ``noise`` at every corner. The split between pair, sinks and top sources was
+       measured on the schematic core ("Noise attempt on the OTA core"). With the core
+       extracted, its devices are renamed a finger each, so the noise deck now names only
+       bias_gen's largest contributors and gives the rest as one share.
    * - R7
      - CI runs about 300 decks, not 170, and takes about an hour on 2 cores.
      - medium
