@@ -98,3 +98,20 @@ proc ::purediff_trim::Values {values} {
 }
 
 package provide purediff_trim 1.0
+
+# TESTER ENTRY
+# Run as a script with one itest reading, the file prints the chosen code and nothing else.
+# A reading with a space between number and unit must be passed as one quoted argument:
+# two arguments are refused rather than joined, so that two readings never become one.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {$::argc != 1} {
+        puts stderr "purediff_trim: usage: tclsh [info script] READING (one reading, for example 9.87uA or \"9.87 uA\"), got $::argc arguments"
+        exit 2
+    }
+    if {[catch {::purediff_trim::choose_code [lindex $::argv 0]} code]} {
+        puts stderr "purediff_trim: $code"
+        exit 1
+    }
+    puts $code
+    exit 0
+}
