@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 # set-up and the drawing primitives that they share are in layout/drawing.py.
 LAYOUT_CELLS := $(filter-out drawing,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
-.PHONY: all sim test unit layout plots crossings signoff pending clean
+.PHONY: all sim test unit layout plots crossings records signoff pending clean
 
 all: test
 
@@ -44,6 +44,41 @@ crossings: layout
 		> build/crossings.rst || exit 1; \
 	mv build/crossings.rst doc/crossings.rst; exit $$status
 
+# RECORDS, OUTSIDE CI
+# Every step runs whatever the others did and leaves its command, log and exit status in
+# build/records, and doc/records.rst is written from them, so that failures are recorded too.
+# The model's folders are emptied first, so that its records never take an earlier card.
+# The EDA Python has no matplotlib, so the plot runs in its own environment under build/.
+RECORDS_CONFIG := records/purediff_ota_records.toml
+RECORDS_COMMIT := $(shell git describe --always --dirty)
+MODEL_CARD := build/signoff/purediff_ota.sim.model/spec/model/tt/purediff_ota_model.inc
+MODEL_OSDI := build/model/purediff_ota.osdi
+NOISE_SPECTRUM := build/signoff/purediff_ota_records.sim.noise_spectrum/spec/noise_spectrum/tt/noise_spectrum.txt
+PLOT_PYTHON := build/plot_venv/bin/python
+
+record = echo '$(2)' > build/records/$(1).command; echo '$(2)'; status=0; \
+	$(2) > build/records/$(1).log 2>&1 || status=$$?; echo $$status > build/records/$(1).status; \
+	echo "exit $$status"
+
+records: layout $(PLOT_PYTHON)
+	rm -rf build/records build/signoff/purediff_ota.sim.model build/signoff/purediff_ota_records.sim.noise_spectrum
+	@mkdir -p build/records
+	@echo $(RECORDS_COMMIT) > build/records/commit
+	@$(call record,trim,signoff run $(RECORDS_CONFIG) --only spec -j 3 --out build/records/trim)
+	@$(call record,refusal,signoff run records/purediff_ota_refusal.toml --only spec -j 3 --out build/records/refusal)
+	@$(call record,model_build,$(MAKE) --no-print-directory model)
+	@$(call record,model_fit,signoff sim $(CONFIG) model --corner tt -j 3)
+	@$(call record,linearity,$(PYTHON) scripts/model_runs.py linearity $(MODEL_CARD) $(MODEL_OSDI) build/records/linearity)
+	@$(call record,noise_transistors,signoff sim $(RECORDS_CONFIG) noise_spectrum --corner tt -j 3)
+	@$(call record,noise_model,$(PYTHON) scripts/model_runs.py noise $(MODEL_CARD) $(MODEL_OSDI) build/records/noise_model)
+	@$(call record,plot,$(PLOT_PYTHON) scripts/noise_plot.py $(NOISE_SPECTRUM) build/records/noise_model/noise_spectrum.txt doc/noise_spectrum.png --run "make records on commit $(RECORDS_COMMIT)")
+	$(PYTHON) scripts/records_doc.py build/records > build/records/records.rst
+	mv build/records/records.rst doc/records.rst
+
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv build/plot_venv
+	build/plot_venv/bin/pip install --quiet matplotlib
+
 # OWN TESTS, THEN SIGN-OFF
 # The open items are printed whatever the verdict, and the verdict's status is kept.
 # Every configuration in signoff/ is run: the drawn cells' own ones first, the macro last.
@@ -53,7 +88,7 @@ test: unit layout
 
 unit:
 	tclsh tests/trim.test
-	$(PYTHON) -m unittest tests/test_layout_rules.py
+	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_records.py
 
 signoff:
 	signoff run $(CONFIG)

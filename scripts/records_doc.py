@@ -1,0 +1,386 @@
+import argparse
+import csv
+import json
+import os
+import re
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import records_figures as figures  # noqa: E402
+
+TRIM_CONFIG = "records/purediff_ota_records.toml"
+REFUSAL_CONFIG = "records/purediff_ota_refusal.toml"
+MODEL_RUN = "build/signoff/purediff_ota.sim.model/spec/model/tt"
+NOISE_RUN = "build/signoff/purediff_ota_records.sim.noise_spectrum/spec/noise_spectrum/tt"
+OUTPUT_FULL_SCALE_V = 2.0
+SPOT_FREQUENCIES = [1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
+
+CORNER_ABOUT = {
+    "tt": "typical",
+    "ss_bcs": "slow NMOS, low resistance: highest untrimmed current",
+    "ff_wcs": "fast NMOS, high resistance: lowest untrimmed current",
+    "sf_bcs": "slow NMOS sets the current, low resistance",
+    "fs_wcs": "fast NMOS sets the current, high resistance",
+}
+PASSIVES = {"wcs": "high (wcs)", "bcs": "low (bcs)", "typical": "typical"}
+
+INTRODUCTION = """\
+These records are made outside CI by ``make records``, which runs every step below whatever
+the others did and writes this note from what they left, failures included. They were made
+on commit {commit}. The trim record runs the transistors through signoff. The model's records
+take the card fitted by a fresh run of the model bench at tt and run it in plain ngspice, with
+the compiled model loaded by ``pre_osdi`` and the kit's tt libraries included.
+
+The noise plot is drawn by ``scripts/noise_plot.py`` with matplotlib. The EDA Python has no
+matplotlib, so ``make records`` installs it from PyPI into a virtual environment under
+``build/plot_venv`` and runs the plot script there.
+"""
+
+TRIM_DESIGN = """\
+The production procedure reads itest at code 16 and 3.3 V, chooses the code with
+``trim/purediff_trim.tcl`` and holds it at 2.7, 3.3 and 3.6 V. The trim bench does all three
+in one simulator run for each mismatch sample, and its figure is the worst error of the
+reference current against 10 uA over the three supplies. Each process corner runs at 27 C
+and 3.3 V, where production trims.
+
+The beta multiplier's current goes as 1/(mu_n Cox R^2), so slow NMOS is paired with low
+resistance and fast NMOS with high resistance. These pairings take the untrimmed current
+farthest from its target and load the trim range and the procedure's prediction most. The
+locked corners of the specification pair them the other way, where the two shifts partly
+cancel. Capacitance has no part in a DC trim and follows the resistors, as the HBT corner
+does, since the macro has no bipolar device.
+"""
+
+REFUSAL_DESIGN = """\
+A refused reading makes the trim bench exit with 1 and its message, so that run gives no
+value. To show how such a sample appears, ``make records`` also runs the same bench at
+fast NMOS with high resistance at -40 C, below the temperature of production, where every
+reading falls under the trim range, beside two typical samples that trim
+(``records/purediff_ota_refusal.toml``). This is not a production condition.
+"""
+
+LINEARITY_DESIGN = """\
+The gain-of-two stage of the pga bench is switched-capacitor, so its inputs have no DC path
+and a DC transfer cannot be run on it. The record uses the same gain of two with resistors,
+1 MOhm in and 2 MOhm back on each side, around the model at tt
+(``records/model_linearity.sp``). The source common mode puts the amplifier's inputs at
+0.9 V and vocm is 1.35 V. The differential input is swept over +-0.5 V in 101 steps, so the
+differential output spans +-1 V. A straight line is fitted by least squares, and the residual
+is the output less that line. Its largest value is given in mV of differential output and in
+% of the output full scale, taken as the ideal span of 2 V.
+"""
+
+NOISE_DESIGN = """\
+Both spectra use the open-loop set-up of the noise bench: 2 pF cap_cmim on each output, the
+slow offset loop and noiseless 100 Ohm sources, at tt, 27 C, 3.3 V and vicm 0.9 V, from 1 Hz
+to 100 MHz with 20 points a decade. The transistors run through signoff with ota_core and
+cmfb_amp extracted (``records/noise_spectrum.sp``), and the model in plain ngspice
+(``records/model_noise.sp``). Each writes its input-referred spectrum with wrdata into its
+run folder.
+"""
+
+
+def fail(message):
+    print(f"records_doc: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def table(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = " ".join("=" * width for width in widths)
+    text = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    for line in lines:
+        text.append(" ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())
+    text.append(rule)
+    return "\n".join(text)
+
+
+def read_text(path):
+    if not os.path.isfile(path):
+        return None
+    with open(path) as handle:
+        return handle.read()
+
+
+# STEPS
+# Each step of make records leaves NAME.command, NAME.status and NAME.log in the folder.
+class Step:
+    def __init__(self, folder, name):
+        self.name = name
+        command = read_text(os.path.join(folder, f"{name}.command"))
+        status = read_text(os.path.join(folder, f"{name}.status"))
+        self.log = read_text(os.path.join(folder, f"{name}.log")) or ""
+        self.command = command.strip() if command else None
+        self.status = int(status.strip()) if status and status.strip().lstrip("-").isdigit() else None
+
+    @property
+    def ran(self):
+        return self.command is not None and self.status is not None
+
+    @property
+    def passed(self):
+        return self.ran and self.status == 0
+
+    def why(self):
+        if not self.ran:
+            return f"step {self.name} was not run"
+        lines = [line.strip() for line in self.log.splitlines() if line.strip()]
+        flagged = [line for line in lines if re.search(r"error|fail|no such|not found", line, re.IGNORECASE)]
+        last = (flagged or lines or ["no output"])[-1]
+        return f"``{self.command}`` exited with {self.status}: {last}"
+
+    def verdict(self):
+        match = re.search(r"^SIGNOFF \w+.*$", self.log, re.MULTILINE)
+        return match.group(0) if match else None
+
+
+def literal(command):
+    return f"    {command}"
+
+
+# TRIM RECORD
+def trim_section(folder, trim, refusal):
+    with open(TRIM_CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    row = next(spec for spec in config["spec"] if spec["name"] == "trim")
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    count = row["samples"]
+    run = os.path.join(folder, "trim")
+
+    text = ["Production trim over mismatch", "-----------------------------", "", TRIM_DESIGN]
+    corner_lines = []
+    for name in row["corners"]:
+        corner = corners[name]
+        corner_lines.append([name, corner["process"], PASSIVES[corner.get("res", "typical")],
+                             f"{corner['vdd']:g} V", f"{corner['temp']:g} C", CORNER_ABOUT.get(name, "")])
+    text += [table(["Corner", "Process", "Passives", "avdd", "Temperature", "Choice"], corner_lines), ""]
+
+    if not trim.ran:
+        return text + [f"This record could not be made: {trim.why()}.", ""]
+    text += [f"The run was made with ``{trim.command}``, {count} mismatch samples a corner, and "
+             f"ended with {trim.verdict() or 'no verdict line'} (exit {trim.status}).", ""]
+
+    # SAMPLES FROM THE RUN FOLDERS
+    result_lines = []
+    refused = []
+    failed = []
+    trimmed_total = 0
+    for name in row["corners"]:
+        samples = figures.trim_samples(run, name, count)
+        good = [sample for sample in samples if sample["status"] == "trimmed"]
+        trimmed_total += len(good)
+        refused += [(name, sample) for sample in samples if sample["status"] == "refused"]
+        failed += [(name, sample) for sample in samples if sample["status"] in ("failed", "missing")]
+        line = [name, str(len(good)), str(sum(sample["status"] == "refused" for sample in samples)),
+                str(sum(sample["status"] in ("failed", "missing") for sample in samples))]
+        if len(good) >= 2:
+            readings = figures.spread([sample["figures"]["itest_reading_ua"] for sample in good],
+                                      figures.TRIM_TARGET_UA)
+            currents = figures.spread([sample["figures"]["iref_3v3_ua"] for sample in good],
+                                      figures.TRIM_TARGET_UA)
+            codes = [int(sample["figures"]["trim_code"]) for sample in good]
+            worst = max(good, key=lambda sample: sample["figures"]["error_pct"])
+            line += [f"{readings['mean']:.3f} / {readings['sigma']:.3f}", f"{min(codes)} to {max(codes)}",
+                     f"{currents['mean']:.3f}", f"{currents['sigma']:.3f}", f"{currents['worst']:.3f}",
+                     f"{worst['figures']['error_pct']:.3f} (sample {worst['index']})"]
+        else:
+            line += ["", "", "", "", "", ""]
+        result_lines.append(line)
+    text += [table(["Corner", "Trimmed", "Refused", "Other failures", "Reading (uA), mean / sigma",
+                    "Codes", "Mean (uA)", "Sigma (uA)", "Worst (uA)", "Worst error (%)"], result_lines), ""]
+    text += ["Reading is itest at code 16 before trim. Mean, sigma and worst are those of the reference "
+             "current at 3.3 V after trim, the worst being the sample farthest from 10 uA. The worst error "
+             "is the bench's figure, the largest of the three supplies, against the specification's 3%.", ""]
+
+    # REFUSALS AND FAILURES
+    if refused:
+        text += [f"The procedure refused {len(refused)} readings:", ""]
+        text += [f"- {name}, sample {sample['index']}: {sample['message']}" for name, sample in refused]
+        text.append("")
+    else:
+        text += [f"The procedure refused none of the {len(row['corners']) * count} readings.", ""]
+    if failed:
+        text += [f"{len(failed)} samples failed for another reason:", ""]
+        text += [f"- {name}, sample {sample['index']}: {sample['message']}" for name, sample in failed]
+        text.append("")
+
+    # AGREEMENT WITH SIGNOFF'S FILES
+    values = read_values(os.path.join(run, "spec", "values.csv"), "trim")
+    item = report_item(os.path.join(run, "report.json"), "trim")
+    text += [f"signoff's files agree as follows. spec/values.csv holds {values} values of the row "
+             f"against {trimmed_total} trimmed samples, and report.json gives the row "
+             f"{item[0]}: \"{item[1]}\".", ""]
+
+    text += ["Refused samples", "~~~~~~~~~~~~~~~", "", REFUSAL_DESIGN]
+    if not refusal.ran:
+        return text + [f"That run could not be made: {refusal.why()}.", ""]
+    refusal_run = os.path.join(folder, "refusal")
+    with open(REFUSAL_CONFIG, "rb") as handle:
+        refusal_row = tomllib.load(handle)["spec"][0]
+    lines = []
+    for name in refusal_row["corners"]:
+        for sample in figures.trim_samples(refusal_run, name, refusal_row["samples"]):
+            message = sample["message"] or f"error {sample['figures'].get('error_pct', 0):.3f} %"
+            lines.append([name, str(sample["index"]), sample["status"], message])
+    values = read_values(os.path.join(refusal_run, "spec", "values.csv"), "trim")
+    item = report_item(os.path.join(refusal_run, "report.json"), "trim")
+    text += [f"It was run with ``{refusal.command}`` and ended with {refusal.verdict() or 'no verdict line'} "
+             f"(exit {refusal.status}).", "", table(["Corner", "Sample", "Outcome", "Log"], lines), ""]
+    text += [f"report.json gives the row {item[0]}: \"{item[1]}\". spec/values.csv then holds "
+             f"{values} values of the row, so the typical samples that trimmed are not there either, and "
+             "report.json names only the first refused sample. Refusals are therefore counted from each "
+             "sample's command.log, as in the table above.", ""]
+    return text
+
+
+def read_values(path, row):
+    if not os.path.isfile(path):
+        return "no file, so no"
+    with open(path, newline="") as handle:
+        return sum(1 for record in csv.DictReader(handle) if record.get("row") == row)
+
+
+def report_item(path, row):
+    if not os.path.isfile(path):
+        return "no report.json", "none"
+    with open(path) as handle:
+        report = json.load(handle)
+    for item in report.get("checks", {}).get("spec", {}).get("items", []):
+        if item.get("name") == row:
+            return item.get("status", "no status"), item.get("text", "")
+    return "no item", "none"
+
+
+# MODEL CARD
+def card_section(steps):
+    build, fit = steps["model_build"], steps["model_fit"]
+    text = ["Model card", "----------", ""]
+    if not build.passed:
+        return text + [f"The model was not built: {build.why()}.", ""], None
+    if not fit.passed:
+        return text + [f"The model bench did not give a card: {fit.why()}.", ""], None
+    card_path = os.path.join(MODEL_RUN, "purediff_ota_model.inc")
+    card = read_text(card_path)
+    if card is None:
+        return text + [f"The model bench passed but left no card at {card_path}.", ""], None
+    parameters = re.findall(r"^\+\s*(\w+)\s*=\s*(\S+)", card, re.MULTILINE)
+    text += [f"The model was compiled by ``{build.command}`` and fitted at tt by ``{fit.command}``, "
+             f"which wrote ``{card_path}``. Both model records use that card as it is.", "",
+             table(["Parameter", "Value"], [[name, value] for name, value in parameters]), ""]
+    return text, card_path
+
+
+# LINEARITY RECORD
+def linearity_section(folder, step, card_path):
+    text = ["Linearity of the gain-of-two stage on the model",
+            "------------------------------------------------", "", LINEARITY_DESIGN]
+    if card_path is None:
+        return text + ["This record could not be made: there is no fitted card.", ""]
+    if not step.passed:
+        return text + [f"This record could not be made: {step.why()}.", ""]
+    try:
+        rows = figures.read_wrdata(os.path.join(folder, "linearity", "transfer.txt"))
+        if len(rows) != 101:
+            raise figures.RecordError(f"transfer.txt holds {len(rows)} points, not 101")
+        fit = figures.line_fit([row[0] for row in rows], [row[1] for row in rows])
+    except figures.RecordError as error:
+        return text + [f"This record could not be made: {error}.", ""]
+    largest_mv = fit["largest"] * 1e3
+    lines = [
+        ["Fitted gain", f"{fit['slope']:.5f}"],
+        ["Fitted offset", f"{fit['offset'] * 1e3:.4f} mV"],
+        ["Largest residual", f"{largest_mv:+.4f} mV at vid {fit['largest_at']:+.2f} V"],
+        ["Largest residual, share of 2 V full scale", f"{abs(largest_mv) / (OUTPUT_FULL_SCALE_V * 1e3) * 100:.4f} %"],
+        ["Residual at vid -0.5 V and +0.5 V", f"{fit['residuals'][0] * 1e3:+.4f} mV, {fit['residuals'][-1] * 1e3:+.4f} mV"],
+    ]
+    text += [f"The transfer was run with ``{step.command}``.", "", table(["Figure", "Value"], lines), ""]
+    return text
+
+
+# NOISE RECORD
+def noise_section(folder, steps, card_path):
+    transistors, model, plot = steps["noise_transistors"], steps["noise_model"], steps["plot"]
+    text = ["Noise spectrum, model beside transistors", "----------------------------------------", "",
+            NOISE_DESIGN]
+    spectra = {}
+    if not transistors.passed:
+        text += [f"The transistors' spectrum could not be made: {transistors.why()}.", ""]
+    else:
+        text += [f"The transistors' spectrum was run with ``{transistors.command}``.", ""]
+        spectra["Transistors"] = os.path.join(NOISE_RUN, "noise_spectrum.txt")
+    if card_path is None:
+        text += ["The model's spectrum could not be made: there is no fitted card.", ""]
+    elif not model.passed:
+        text += [f"The model's spectrum could not be made: {model.why()}.", ""]
+    else:
+        text += [f"The model's spectrum was run with ``{model.command}``.", ""]
+        spectra["Model"] = os.path.join(folder, "noise_model", "noise_spectrum.txt")
+
+    columns = {}
+    for name, path in spectra.items():
+        try:
+            rows = figures.read_wrdata(path)
+            frequencies = [row[0] for row in rows]
+            values = [row[1] * 1e9 for row in rows]
+            columns[name] = [figures.spot(frequencies, values, frequency) for frequency in SPOT_FREQUENCIES]
+        except figures.RecordError as error:
+            text += [f"The {name.lower()} spectrum could not be read: {error}.", ""]
+    if columns:
+        names = list(columns)
+        lines = []
+        for index, frequency in enumerate(SPOT_FREQUENCIES):
+            line = [f"{frequency:g}"] + [f"{columns[name][index]:.3g}" for name in names]
+            if len(names) == 2:
+                line.append(f"{columns['Model'][index] / columns['Transistors'][index]:.2f}")
+            lines.append(line)
+        header = ["Frequency (Hz)"] + [f"{name} (nV/rtHz)" for name in names]
+        if len(names) == 2:
+            header.append("Model / transistors")
+        text += [table(header, lines), ""]
+        spot = re.search(r"^vn_nv = (\S+)$", transistors.log, re.MULTILINE)
+        if spot and "Transistors" in columns:
+            text += [f"The transistors' own spot analysis at 100 kHz printed {float(spot.group(1)):.3f} nV/rtHz, "
+                     f"against {columns['Transistors'][5]:.3f} nV/rtHz read from the spectrum.", ""]
+
+    if plot.passed:
+        text += [f"The plot was drawn by ``{plot.command}``.", "",
+                 ".. image:: noise_spectrum.png", "   :alt: input-referred noise of the transistors and the model", ""]
+    else:
+        text += [f"The plot was not drawn: {plot.why()}. ``doc/noise_spectrum.png`` is not from this run "
+                 "if it exists.", ""]
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description="doc/records.rst from the runs of make records")
+    parser.add_argument("folder", help="build/records")
+    options = parser.parse_args()
+
+    commit = read_text(os.path.join(options.folder, "commit"))
+    if not commit or not commit.strip():
+        fail(f"{options.folder}/commit: missing or empty")
+    commit = commit.strip()
+    names = ["trim", "refusal", "model_build", "model_fit", "linearity", "noise_transistors", "noise_model", "plot"]
+    steps = {name: Step(options.folder, name) for name in names}
+
+    text = [
+        ".. Generated by scripts/records_doc.py from the runs of make records.",
+        "   Rerun make records to renew it, never edit it by hand.",
+        "",
+        "Records made outside CI",
+        "=======================",
+        "",
+        INTRODUCTION.format(commit=commit),
+    ]
+    text += trim_section(options.folder, steps["trim"], steps["refusal"])
+    card_text, card_path = card_section(steps)
+    text += card_text
+    text += linearity_section(options.folder, steps["linearity"], card_path)
+    text += noise_section(options.folder, steps, card_path)
+    print("\n".join(text).rstrip())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
