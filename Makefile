@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 # set-up and the drawing primitives that they share are in layout/drawing.py.
 LAYOUT_CELLS := $(filter-out drawing,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
-.PHONY: all sim test unit layout plots crossings signoff pending clean
+.PHONY: all sim test unit layout model plots crossings signoff pending clean
 
 all: test
 
@@ -24,6 +24,14 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
+
+# VERILOG-A MODEL
+# Compiled for ngspice's OSDI, never committed. The model bench compiles its own copy.
+model: build/model/purediff_ota.osdi
+
+build/model/purediff_ota.osdi: model/purediff_ota.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT PLOTS
 # Committed beside the script that makes them, from the GDS that the layout scripts build.
@@ -47,12 +55,13 @@ crossings: layout
 # OWN TESTS, THEN SIGN-OFF
 # The open items are printed whatever the verdict, and the verdict's status is kept.
 # Every configuration in signoff/ is run: the drawn cells' own ones first, the macro last.
-test: unit layout
+test: unit layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	tclsh tests/trim.test
+	tclsh tests/model_fit.test
 	$(PYTHON) -m unittest tests/test_layout_rules.py
 
 signoff:
