@@ -13,7 +13,7 @@ set card [file join $work_dir purediff_ota_model.inc]
 set pi 3.14159265358979323846
 
 # Differential step of the slew deck, from -step_v to +step_v and back, so that each
-# output moves by step_v around vocm.
+# output swings by step_v / 2 either side of vocm.
 set step_v 0.8
 
 proc fail {message} {
@@ -303,6 +303,9 @@ write_file $card "$text\n"
 simulate model_ac [ac_deck model_ac [model] 0 $pre]
 set model_fit [checked model_ac.txt {::purediff_fit::ac_fit [table model_ac 3]}]
 
+simulate model_ac_heavy [ac_deck model_ac_heavy [model] 1 $pre]
+set model_heavy [checked model_ac_heavy.txt {::purediff_fit::ac_fit [table model_ac_heavy 3]}]
+
 simulate model_noise [noise_deck model_noise [model] $pre]
 set model_vn [density_at [table model_noise 2] 1e5]
 
@@ -313,6 +316,10 @@ lassign [edges model_step] model_rise model_fall model_slew
 # Only figures are printed as "name = number"; the fitted card is in purediff_ota_model.inc.
 set ugf_error [expr {abs([dict get $model_fit ugf] / [dict get $light ugf] - 1.0) * 100.0}]
 puts "fitted card: [file tail $card], load [format %.4g [expr {$cload_f * 1e12}]] pF a side"
+puts [format "UGF with twice the load: transistors %.3f MHz, model %.3f MHz" \
+    [expr {[dict get $heavy ugf] * 1e-6}] [expr {[dict get $model_heavy ugf] * 1e-6}]]
+puts [format "transistor edges: rising %.3f V/us, falling %.3f V/us; model: %.3f and %.3f V/us" \
+    $transistor_rise $transistor_fall $model_rise $model_fall]
 puts "ugf_err_pct = [format %.3f $ugf_error]"
 puts "gain_db = [format %.3f [dict get $model_fit gain_db]]"
 puts "ugf_mhz = [format %.4f [expr {[dict get $model_fit ugf] * 1e-6}]]"
