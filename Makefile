@@ -55,7 +55,8 @@ crossings: layout
 # RECORDS, OUTSIDE CI
 # Every step runs whatever the others did and leaves its command, log and exit status in
 # build/records, and doc/records.rst is written from them, so that failures are recorded too.
-# The model's folders are emptied first, so that its records never take an earlier card.
+# The model's and the records' sim folders are emptied first, so that no record takes an
+# earlier card or spectrum.
 # The EDA Python has no matplotlib, so the plot runs in its own environment under build/.
 RECORDS_CONFIG := records/purediff_ota_records.toml
 RECORDS_COMMIT := $(shell git describe --always --dirty)
@@ -69,7 +70,7 @@ record = echo '$(2)' > build/records/$(1).command; echo '$(2)'; status=0; \
 	echo "exit $$status"
 
 records: layout $(PLOT_PYTHON)
-	rm -rf build/records build/signoff/purediff_ota.sim.model build/signoff/purediff_ota_records.sim.noise_spectrum
+	rm -rf build/records build/signoff/purediff_ota.sim.model build/signoff/purediff_ota_records.sim.*
 	@mkdir -p build/records
 	@echo $(RECORDS_COMMIT) > build/records/commit
 	@$(call record,trim,signoff run $(RECORDS_CONFIG) --only spec -j 3 --out build/records/trim)
@@ -77,6 +78,7 @@ records: layout $(PLOT_PYTHON)
 	@$(call record,model_build,$(MAKE) --no-print-directory model)
 	@$(call record,model_fit,signoff sim $(CONFIG) model --corner tt -j 3)
 	@$(call record,linearity,$(PYTHON) scripts/model_runs.py linearity $(MODEL_CARD) $(MODEL_OSDI) build/records/linearity)
+	@$(call record,linearity_transistors,signoff sim $(RECORDS_CONFIG) linearity --corner tt -j 3)
 	@$(call record,noise_transistors,signoff sim $(RECORDS_CONFIG) noise_spectrum --corner tt -j 3)
 	@$(call record,noise_model,$(PYTHON) scripts/model_runs.py noise $(MODEL_CARD) $(MODEL_OSDI) build/records/noise_model)
 	@$(call record,plot,$(PLOT_PYTHON) scripts/noise_plot.py $(NOISE_SPECTRUM) build/records/noise_model/noise_spectrum.txt doc/noise_spectrum.png --run "make records on commit $(RECORDS_COMMIT)")

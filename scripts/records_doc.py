@@ -4,6 +4,7 @@ import json
 import os
 import re
 import sys
+import textwrap
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -13,6 +14,7 @@ TRIM_CONFIG = "records/purediff_ota_records.toml"
 REFUSAL_CONFIG = "records/purediff_ota_refusal.toml"
 MODEL_RUN = "build/signoff/purediff_ota.sim.model/spec/model/tt"
 NOISE_RUN = "build/signoff/purediff_ota_records.sim.noise_spectrum/spec/noise_spectrum/tt"
+LINEARITY_RUN = "build/signoff/purediff_ota_records.sim.linearity/spec/linearity/tt"
 OUTPUT_FULL_SCALE_V = 2.0
 SPOT_FREQUENCIES = [1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
 
@@ -64,11 +66,20 @@ LINEARITY_DESIGN = """\
 The gain-of-two stage of the pga bench is switched-capacitor, so its inputs have no DC path
 and a DC transfer cannot be run on it. The record uses the same gain of two with resistors,
 1 MOhm in and 2 MOhm back on each side, around the model at tt
-(``records/model_linearity.sp``). The source common mode puts the amplifier's inputs at
-0.9 V and vocm is 1.35 V. The differential input is swept over +-0.5 V in 101 steps, so the
-differential output spans +-1 V. A straight line is fitted by least squares, and the residual
-is the output less that line. Its largest value is given in mV of differential output and in
-% of the output full scale, taken as the ideal span of 2 V.
+(``records/model_linearity.sp``), and the same network around the macro beside it. The
+source common mode puts the amplifier's inputs at 0.9 V and vocm is 1.35 V. The differential
+input is swept over +-0.5 V in 101 steps, so the differential output spans +-1 V. A straight
+line is fitted by least squares, and the residual is the output less that line. Its largest
+value is given in mV of differential output and in % of the output full scale, taken as the
+ideal span of 2 V.
+"""
+
+MODEL_LINEARITY_NOTE = """\
+Note that the model's only large-signal terms are the tanh limit of its output current and
+the clamps at vsat from either rail. In this closed loop the differential input of the model
+stays near zero and each output stays within 0.85 to 1.85 V, so neither is reached, and its
+residual is that of a linear circuit. The transistors' column is the measure of the stage's
+own linearity.
 """
 
 NOISE_DESIGN = """\
@@ -135,12 +146,19 @@ class Step:
         return match.group(0) if match else None
 
 
-def literal(command):
-    return f"    {command}"
+# Prose is wrapped at 92 columns. Tables, headings, directives and literal lines are kept.
+def wrapped(lines):
+    result = []
+    for line in lines:
+        if "\n" in line or len(line) <= 92 or line.startswith((" ", "=", "-", "~", "..")):
+            result.append(line)
+        else:
+            result += textwrap.wrap(line, 92, break_on_hyphens=False)
+    return result
 
 
 # TRIM RECORD
-def trim_section(folder, trim, refusal):
+def trim_section(folder, commit, trim, refusal):
     with open(TRIM_CONFIG, "rb") as handle:
         config = tomllib.load(handle)
     row = next(spec for spec in config["spec"] if spec["name"] == "trim")
@@ -158,7 +176,7 @@ def trim_section(folder, trim, refusal):
 
     if not trim.ran:
         return text + [f"This record could not be made: {trim.why()}.", ""]
-    text += [f"The run was made with ``{trim.command}``, {count} mismatch samples a corner, and "
+    text += [f"The run was made on commit {commit} with ``{trim.command}``, {count} mismatch samples a corner, and "
              f"ended with {trim.verdict() or 'no verdict line'} (exit {trim.status}).", ""]
 
     # SAMPLES FROM THE RUN FOLDERS
@@ -225,12 +243,16 @@ def trim_section(folder, trim, refusal):
             lines.append([name, str(sample["index"]), sample["status"], message])
     values = read_values(os.path.join(refusal_run, "spec", "values.csv"), "trim")
     item = report_item(os.path.join(refusal_run, "report.json"), "trim")
-    text += [f"It was run with ``{refusal.command}`` and ended with {refusal.verdict() or 'no verdict line'} "
+    text += [f"It was run on commit {commit} with ``{refusal.command}`` and ended with {refusal.verdict() or 'no verdict line'} "
              f"(exit {refusal.status}).", "", table(["Corner", "Sample", "Outcome", "Log"], lines), ""]
-    text += [f"report.json gives the row {item[0]}: \"{item[1]}\". spec/values.csv then holds "
-             f"{values} values of the row, so the typical samples that trimmed are not there either, and "
-             "report.json names only the first refused sample. Refusals are therefore counted from each "
-             "sample's command.log, as in the table above.", ""]
+    outcomes = [line[2] for line in lines]
+    named = len(set(re.findall(r"sample \d+", item[1])))
+    sentence = f"report.json gives the row {item[0]}: \"{item[1]}\". spec/values.csv holds {values} values of the row"
+    if values == 0 and "trimmed" in outcomes:
+        sentence += ", so the samples that trimmed are not there either"
+    sentence += (f". report.json names {named} of the {outcomes.count('refused')} refused samples. Refusals "
+                 "are therefore counted from each sample's command.log, as in the tables above.")
+    text += [sentence, ""]
     return text
 
 
@@ -253,7 +275,7 @@ def report_item(path, row):
 
 
 # MODEL CARD
-def card_section(steps):
+def card_section(commit, steps):
     build, fit = steps["model_build"], steps["model_fit"]
     text = ["Model card", "----------", ""]
     if not build.passed:
@@ -265,41 +287,70 @@ def card_section(steps):
     if card is None:
         return text + [f"The model bench passed but left no card at {card_path}.", ""], None
     parameters = re.findall(r"^\+\s*(\w+)\s*=\s*(\S+)", card, re.MULTILINE)
-    text += [f"The model was compiled by ``{build.command}`` and fitted at tt by ``{fit.command}``, "
+    text += [f"On commit {commit}, the model was compiled by ``{build.command}`` and fitted at tt by ``{fit.command}``, "
              f"which wrote ``{card_path}``. Both model records use that card as it is.", "",
              table(["Parameter", "Value"], [[name, value] for name, value in parameters]), ""]
     return text, card_path
 
 
 # LINEARITY RECORD
-def linearity_section(folder, step, card_path):
-    text = ["Linearity of the gain-of-two stage on the model",
-            "------------------------------------------------", "", LINEARITY_DESIGN]
+def transfer_fit(path):
+    rows = figures.read_wrdata(path)
+    if len(rows) != 101:
+        raise figures.RecordError(f"{path} holds {len(rows)} points, not 101")
+    if abs(rows[0][0] + 0.5) > 1e-9 or abs(rows[-1][0] - 0.5) > 1e-9:
+        raise figures.RecordError(f"{path} runs from {rows[0][0]:g} to {rows[-1][0]:g} V, not -0.5 to 0.5 V")
+    return figures.line_fit([row[0] for row in rows], [row[1] for row in rows])
+
+
+def linearity_section(folder, commit, steps, card_path):
+    model, transistors = steps["linearity"], steps["linearity_transistors"]
+    text = ["Linearity of the gain-of-two stage", "----------------------------------", "", LINEARITY_DESIGN]
+    fits = {}
     if card_path is None:
-        return text + ["This record could not be made: there is no fitted card.", ""]
-    if not step.passed:
-        return text + [f"This record could not be made: {step.why()}.", ""]
-    try:
-        rows = figures.read_wrdata(os.path.join(folder, "linearity", "transfer.txt"))
-        if len(rows) != 101:
-            raise figures.RecordError(f"transfer.txt holds {len(rows)} points, not 101")
-        fit = figures.line_fit([row[0] for row in rows], [row[1] for row in rows])
-    except figures.RecordError as error:
-        return text + [f"This record could not be made: {error}.", ""]
-    largest_mv = fit["largest"] * 1e3
+        text += ["The model's transfer could not be made: there is no fitted card.", ""]
+    elif not model.passed:
+        text += [f"The model's transfer could not be made: {model.why()}.", ""]
+    else:
+        text += [f"The model's transfer was run on commit {commit} with ``{model.command}``.", ""]
+        fits["Model"] = os.path.join(folder, "linearity", "transfer.txt")
+    if not transistors.passed:
+        text += [f"The transistors' transfer could not be made: {transistors.why()}.", ""]
+    else:
+        text += [f"The same network around the macro, with ota_core and cmfb_amp extracted "
+                 f"(``records/linearity.sp``), was run on commit {commit} with ``{transistors.command}``.", ""]
+        fits["Transistors"] = os.path.join(LINEARITY_RUN, "transfer.txt")
+
+    results = {}
+    for name, path in fits.items():
+        try:
+            results[name] = transfer_fit(path)
+        except figures.RecordError as error:
+            text += [f"The {name.lower()} transfer could not be read: {error}.", ""]
+    if not results:
+        return text
+    names = list(results)
+
+    def row(label, show):
+        return [label] + [show(results[name]) for name in names]
+
     lines = [
-        ["Fitted gain", f"{fit['slope']:.5f}"],
-        ["Fitted offset", f"{fit['offset'] * 1e3:.4f} mV"],
-        ["Largest residual", f"{largest_mv:+.4f} mV at vid {fit['largest_at']:+.2f} V"],
-        ["Largest residual, share of 2 V full scale", f"{abs(largest_mv) / (OUTPUT_FULL_SCALE_V * 1e3) * 100:.4f} %"],
-        ["Residual at vid -0.5 V and +0.5 V", f"{fit['residuals'][0] * 1e3:+.4f} mV, {fit['residuals'][-1] * 1e3:+.4f} mV"],
+        row("Fitted gain", lambda fit: f"{fit['slope']:.5f}"),
+        row("Fitted offset (mV)", lambda fit: f"{fit['offset'] * 1e3:+.4f}"),
+        row("Largest residual (mV)", lambda fit: f"{fit['largest'] * 1e3:+.5f} at vid {fit['largest_at']:+.2f} V"),
+        row("Largest residual (% of 2 V full scale)",
+            lambda fit: f"{abs(fit['largest']) / OUTPUT_FULL_SCALE_V * 100:.2e}"),
+        row("Residual at vid -0.5, 0, +0.5 V (mV)",
+            lambda fit: ", ".join(f"{fit['residuals'][index] * 1e3:+.5f}" for index in (0, 50, 100))),
     ]
-    text += [f"The transfer was run with ``{step.command}``.", "", table(["Figure", "Value"], lines), ""]
+    text += [table(["Figure"] + names, lines), ""]
+    if "Model" in results:
+        text += [MODEL_LINEARITY_NOTE, ""]
     return text
 
 
 # NOISE RECORD
-def noise_section(folder, steps, card_path):
+def noise_section(folder, commit, steps, card_path):
     transistors, model, plot = steps["noise_transistors"], steps["noise_model"], steps["plot"]
     text = ["Noise spectrum, model beside transistors", "----------------------------------------", "",
             NOISE_DESIGN]
@@ -307,14 +358,14 @@ def noise_section(folder, steps, card_path):
     if not transistors.passed:
         text += [f"The transistors' spectrum could not be made: {transistors.why()}.", ""]
     else:
-        text += [f"The transistors' spectrum was run with ``{transistors.command}``.", ""]
+        text += [f"The transistors' spectrum was run on commit {commit} with ``{transistors.command}``.", ""]
         spectra["Transistors"] = os.path.join(NOISE_RUN, "noise_spectrum.txt")
     if card_path is None:
         text += ["The model's spectrum could not be made: there is no fitted card.", ""]
     elif not model.passed:
         text += [f"The model's spectrum could not be made: {model.why()}.", ""]
     else:
-        text += [f"The model's spectrum was run with ``{model.command}``.", ""]
+        text += [f"The model's spectrum was run on commit {commit} with ``{model.command}``.", ""]
         spectra["Model"] = os.path.join(folder, "noise_model", "noise_spectrum.txt")
 
     columns = {}
@@ -338,10 +389,6 @@ def noise_section(folder, steps, card_path):
         if len(names) == 2:
             header.append("Model / transistors")
         text += [table(header, lines), ""]
-        spot = re.search(r"^vn_nv = (\S+)$", transistors.log, re.MULTILINE)
-        if spot and "Transistors" in columns:
-            text += [f"The transistors' own spot analysis at 100 kHz printed {float(spot.group(1)):.3f} nV/rtHz, "
-                     f"against {columns['Transistors'][5]:.3f} nV/rtHz read from the spectrum.", ""]
 
     if plot.passed:
         text += [f"The plot was drawn by ``{plot.command}``.", "",
@@ -361,7 +408,8 @@ def main():
     if not commit or not commit.strip():
         fail(f"{options.folder}/commit: missing or empty")
     commit = commit.strip()
-    names = ["trim", "refusal", "model_build", "model_fit", "linearity", "noise_transistors", "noise_model", "plot"]
+    names = ["trim", "refusal", "model_build", "model_fit", "linearity", "linearity_transistors",
+             "noise_transistors", "noise_model", "plot"]
     steps = {name: Step(options.folder, name) for name in names}
 
     text = [
@@ -373,12 +421,12 @@ def main():
         "",
         INTRODUCTION.format(commit=commit),
     ]
-    text += trim_section(options.folder, steps["trim"], steps["refusal"])
-    card_text, card_path = card_section(steps)
+    text += trim_section(options.folder, commit, steps["trim"], steps["refusal"])
+    card_text, card_path = card_section(commit, steps)
     text += card_text
-    text += linearity_section(options.folder, steps["linearity"], card_path)
-    text += noise_section(options.folder, steps, card_path)
-    print("\n".join(text).rstrip())
+    text += linearity_section(options.folder, commit, steps, card_path)
+    text += noise_section(options.folder, commit, steps, card_path)
+    print("\n".join(wrapped(text)).rstrip())
     return 0
 
 
