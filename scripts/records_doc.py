@@ -3,6 +3,7 @@ import csv
 import json
 import os
 import re
+import subprocess
 import sys
 import textwrap
 import tomllib
@@ -146,6 +147,10 @@ class Step:
         return match.group(0) if match else None
 
 
+def ran_with(lead, commit, command):
+    return [f"{lead} on commit {commit} with::", "", f"    {command}", ""]
+
+
 # Prose is wrapped at 92 columns. Tables, headings, directives and literal lines are kept.
 def wrapped(lines):
     result = []
@@ -153,7 +158,7 @@ def wrapped(lines):
         if "\n" in line or len(line) <= 92 or line.startswith((" ", "=", "-", "~", "..")):
             result.append(line)
         else:
-            result += textwrap.wrap(line, 92, break_on_hyphens=False)
+            result += textwrap.wrap(line, 92, break_on_hyphens=False, break_long_words=False)
     return result
 
 
@@ -176,8 +181,8 @@ def trim_section(folder, commit, trim, refusal):
 
     if not trim.ran:
         return text + [f"This record could not be made: {trim.why()}.", ""]
-    text += [f"The run was made on commit {commit} with ``{trim.command}``, {count} mismatch samples a corner, and "
-             f"ended with {trim.verdict() or 'no verdict line'} (exit {trim.status}).", ""]
+    text += ran_with(f"The record was run with {count} mismatch samples a corner", commit, trim.command)
+    text += [f"It ended with {trim.verdict() or 'no verdict line'} (exit {trim.status}).", ""]
 
     # SAMPLES FROM THE RUN FOLDERS
     result_lines = []
@@ -211,6 +216,21 @@ def trim_section(folder, commit, trim, refusal):
              "current at 3.3 V after trim, the worst being the sample farthest from 10 uA. The worst error "
              "is the bench's figure, the largest of the three supplies, against the specification's 3%.", ""]
 
+    readings = [(sample["figures"]["itest_reading_ua"], name, sample["index"])
+                for name in row["corners"] for sample in figures.trim_samples(run, name, count)
+                if sample["status"] == "trimmed"]
+    if readings:
+        try:
+            low, high = trim_range()
+            lowest, highest = min(readings), max(readings)
+            text += [f"The tester entry accepts readings from {low:.3f} to {high:.3f} uA (found by bisection "
+                     f"on ``tclsh trim/purediff_trim.tcl``). The lowest reading, {lowest[0]:.3f} uA at "
+                     f"{lowest[1]} sample {lowest[2]}, lies {(lowest[0] / low - 1) * 100:.1f}% above the "
+                     f"lower end, and the highest, {highest[0]:.3f} uA at {highest[1]} sample {highest[2]}, "
+                     f"{(1 - highest[0] / high) * 100:.1f}% below the upper end.", ""]
+        except figures.RecordError as error:
+            text += [f"The range of the procedure could not be found: {error}.", ""]
+
     # REFUSALS AND FAILURES
     if refused:
         text += [f"The procedure refused {len(refused)} readings:", ""]
@@ -243,8 +263,9 @@ def trim_section(folder, commit, trim, refusal):
             lines.append([name, str(sample["index"]), sample["status"], message])
     values = read_values(os.path.join(refusal_run, "spec", "values.csv"), "trim")
     item = report_item(os.path.join(refusal_run, "report.json"), "trim")
-    text += [f"It was run on commit {commit} with ``{refusal.command}`` and ended with {refusal.verdict() or 'no verdict line'} "
-             f"(exit {refusal.status}).", "", table(["Corner", "Sample", "Outcome", "Log"], lines), ""]
+    text += ran_with("It was run", commit, refusal.command)
+    text += [f"It ended with {refusal.verdict() or 'no verdict line'} (exit {refusal.status}).", "",
+             table(["Corner", "Sample", "Outcome", "Log"], lines), ""]
     outcomes = [line[2] for line in lines]
     named = len(set(re.findall(r"sample \d+", item[1])))
     sentence = f"report.json gives the row {item[0]}: \"{item[1]}\". spec/values.csv holds {values} values of the row"
@@ -254,6 +275,32 @@ def trim_section(folder, commit, trim, refusal):
                  "are therefore counted from each sample's command.log, as in the tables above.")
     text += [sentence, ""]
     return text
+
+
+# RANGE OF THE PROCEDURE
+# The lowest and highest readings that the tester entry accepts, by bisection to 1 nA.
+def accepted(reading_ua):
+    result = subprocess.run(["tclsh", "trim/purediff_trim.tcl", f"{reading_ua:.4f}uA"],
+                            capture_output=True, text=True)
+    return result.returncode == 0
+
+
+def trim_range():
+    if not accepted(10.0):
+        raise figures.RecordError("the tester entry refuses 10 uA")
+    edges = []
+    for outside in (1.0, 100.0):
+        if accepted(outside):
+            raise figures.RecordError(f"the tester entry accepts {outside:g} uA")
+        inside = 10.0
+        while abs(outside - inside) > 1e-3:
+            middle = (inside + outside) / 2
+            if accepted(middle):
+                inside = middle
+            else:
+                outside = middle
+        edges.append(inside)
+    return edges
 
 
 def read_values(path, row):
@@ -287,8 +334,9 @@ def card_section(commit, steps):
     if card is None:
         return text + [f"The model bench passed but left no card at {card_path}.", ""], None
     parameters = re.findall(r"^\+\s*(\w+)\s*=\s*(\S+)", card, re.MULTILINE)
-    text += [f"On commit {commit}, the model was compiled by ``{build.command}`` and fitted at tt by ``{fit.command}``, "
-             f"which wrote ``{card_path}``. Both model records use that card as it is.", "",
+    text += ran_with("The model was compiled", commit, build.command)
+    text += ran_with("It was fitted at tt", commit, fit.command)
+    text += [f"That run wrote ``{card_path}``, and both model records use this card as it is.", "",
              table(["Parameter", "Value"], [[name, value] for name, value in parameters]), ""]
     return text, card_path
 
@@ -312,13 +360,13 @@ def linearity_section(folder, commit, steps, card_path):
     elif not model.passed:
         text += [f"The model's transfer could not be made: {model.why()}.", ""]
     else:
-        text += [f"The model's transfer was run on commit {commit} with ``{model.command}``.", ""]
+        text += ran_with("The model's transfer was run", commit, model.command)
         fits["Model"] = os.path.join(folder, "linearity", "transfer.txt")
     if not transistors.passed:
         text += [f"The transistors' transfer could not be made: {transistors.why()}.", ""]
     else:
-        text += [f"The same network around the macro, with ota_core and cmfb_amp extracted "
-                 f"(``records/linearity.sp``), was run on commit {commit} with ``{transistors.command}``.", ""]
+        text += ran_with("The same network around the macro, with ota_core and cmfb_amp extracted "
+                         "(``records/linearity.sp``), was run", commit, transistors.command)
         fits["Transistors"] = os.path.join(LINEARITY_RUN, "transfer.txt")
 
     results = {}
@@ -336,7 +384,7 @@ def linearity_section(folder, commit, steps, card_path):
 
     lines = [
         row("Fitted gain", lambda fit: f"{fit['slope']:.5f}"),
-        row("Fitted offset (mV)", lambda fit: f"{fit['offset'] * 1e3:+.4f}"),
+        row("Fitted offset (mV)", lambda fit: f"{fit['offset'] * 1e3 + 0.0:.5f}"),
         row("Largest residual (mV)", lambda fit: f"{fit['largest'] * 1e3:+.5f} at vid {fit['largest_at']:+.2f} V"),
         row("Largest residual (% of 2 V full scale)",
             lambda fit: f"{abs(fit['largest']) / OUTPUT_FULL_SCALE_V * 100:.2e}"),
@@ -358,14 +406,14 @@ def noise_section(folder, commit, steps, card_path):
     if not transistors.passed:
         text += [f"The transistors' spectrum could not be made: {transistors.why()}.", ""]
     else:
-        text += [f"The transistors' spectrum was run on commit {commit} with ``{transistors.command}``.", ""]
+        text += ran_with("The transistors' spectrum was run", commit, transistors.command)
         spectra["Transistors"] = os.path.join(NOISE_RUN, "noise_spectrum.txt")
     if card_path is None:
         text += ["The model's spectrum could not be made: there is no fitted card.", ""]
     elif not model.passed:
         text += [f"The model's spectrum could not be made: {model.why()}.", ""]
     else:
-        text += [f"The model's spectrum was run on commit {commit} with ``{model.command}``.", ""]
+        text += ran_with("The model's spectrum was run", commit, model.command)
         spectra["Model"] = os.path.join(folder, "noise_model", "noise_spectrum.txt")
 
     columns = {}
@@ -390,8 +438,27 @@ def noise_section(folder, commit, steps, card_path):
             header.append("Model / transistors")
         text += [table(header, lines), ""]
 
+    if len(columns) == 2:
+        try:
+            model_rows = figures.read_wrdata(spectra["Model"])
+            transistor_rows = figures.read_wrdata(spectra["Transistors"])
+            if len(model_rows) != len(transistor_rows) or any(
+                    abs(model[0] / transistor[0] - 1.0) > 1e-6 for model, transistor in zip(model_rows, transistor_rows)):
+                raise figures.RecordError("the two spectra have different frequencies")
+            gaps = [(model[1] / transistor[1] - 1.0, model[0]) for model, transistor in zip(model_rows, transistor_rows)]
+            band = [gap for gap in gaps if 1e3 <= gap[1] <= 1e6]
+            widest = max(gaps, key=lambda gap: abs(gap[0]))
+            widest_band = max(band, key=lambda gap: abs(gap[0]))
+            text += [f"Over the whole sweep the model lies within {abs(widest[0]) * 100:.1f}% of the transistors, "
+                     f"the widest gap being {widest[0] * 100:+.1f}% at {widest[1]:.3g} Hz. Within 1 kHz to 1 MHz, "
+                     f"where the model bench fits the noise, the widest gap is {widest_band[0] * 100:+.1f}% at "
+                     f"{widest_band[1]:.3g} Hz.", ""]
+        except figures.RecordError as error:
+            text += [f"The two spectra could not be compared: {error}.", ""]
+
     if plot.passed:
-        text += [f"The plot was drawn by ``{plot.command}``.", "",
+        text += ran_with("The plot was drawn from these two spectra", commit, plot.command)
+        text += [
                  ".. image:: noise_spectrum.png", "   :alt: input-referred noise of the transistors and the model", ""]
     else:
         text += [f"The plot was not drawn: {plot.why()}. ``doc/noise_spectrum.png`` is not from this run "
