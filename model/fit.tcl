@@ -105,7 +105,6 @@ proc ::purediff_fit::ac_fit {rows} {
     if {$lag <= $pi / 2.0 || $lag >= $pi} {
         return -code error "phase at the UGF is $phase_ugf deg, outside a two-pole response (-90 to -180)"
     }
-    set fp2 Inf
     set fp1 [expr {$ugf / sqrt($a0 * $a0 - 1.0)}]
     for {set step 0} {$step < 50} {incr step} {
         set lag2 [expr {$lag - atan($ugf / $fp1)}]
@@ -113,7 +112,11 @@ proc ::purediff_fit::ac_fit {rows} {
             return -code error "phase at the UGF leaves no lag for a second pole"
         }
         set fp2 [expr {$ugf / tan($lag2)}]
-        set fp1 [expr {$ugf / sqrt($a0 * $a0 / (1.0 + pow($ugf / $fp2, 2)) - 1.0)}]
+        set rest [expr {$a0 * $a0 / (1.0 + pow($ugf / $fp2, 2)) - 1.0}]
+        if {$rest <= 0.0} {
+            return -code error "second pole at $fp2 Hz leaves no gain for the first"
+        }
+        set fp1 [expr {$ugf / sqrt($rest)}]
     }
     if {$fp2 <= $fp1} {
         return -code error "second pole at $fp2 Hz is not above the first at $fp1 Hz"
