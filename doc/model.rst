@@ -110,7 +110,7 @@ cut short or hold nan.
   2.7% at 100 kHz at tt. With the exponent free (1.10 at every corner) the fit is within 0.2%
   at all seven points at tt.
 - **Supply.** -i(vdd) at the operating point of the ac deck, at the corner's supply, with itest
-  open.
+  open. At tt it is 0.550 mA, the figure of the supply bench, which reads it from a transient.
 
 Results
 -------
