@@ -116,7 +116,7 @@ Results
 -------
 
 The figures below were made by ``signoff sim signoff/purediff_ota.toml model -j 3`` at commit
-841c548, which ran every corner at vicm 0.9 V with 2 pF on each output. In each pair the first
+3f55edd, which ran every corner at vicm 0.9 V with 2 pF on each output. In each pair the first
 figure is the transistors' and the second the model's.
 
 ======= ============= ============= ============= =============== ============= ========= ===========
@@ -182,7 +182,7 @@ Planted fault
 -------------
 
 The fault ``cascode_sink_length`` draws the NMOS folding cascodes of ota_core 4 um long, the
-sinks' length, instead of 1 um. It was applied to a copy of commit 841c548 outside the
+sinks' length, instead of 1 um. It was applied to a copy of commit 3f55edd outside the
 repository, the layout was rebuilt with ``make layout``, and the same command was run there.
 The fitted second pole fell from about 300 MHz to about 77 MHz, and model_pm failed at both
 fast corners.
