@@ -30,7 +30,7 @@ module purediff_ota_model(avdd, avss, inp, inn, outp, outn, vocm);
     parameter real fexp = 1.0 from (0:inf);           // flicker exponent of the power density, 1
 
     // Internal nodes work in volts across a 1 kOhm reference resistor.
-    localparam real rint = 1e3;
+    localparam real rint = 1e3;                       // Ohm
 
     real vid, vfold, iside, vcm_out, icm, vtop, vbottom, xhigh, xlow, ihigh, ilow;
 
