@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 # set-up and the drawing primitives that they share are in layout/drawing.py.
 LAYOUT_CELLS := $(filter-out drawing,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
-.PHONY: all sim test unit layout plots crossings signoff pending clean
+.PHONY: all sim test unit layout plots crossings datasheet curves signoff pending clean
 
 all: test
 
@@ -44,6 +44,32 @@ crossings: layout
 		> build/crossings.rst || exit 1; \
 	mv build/crossings.rst doc/crossings.rst; exit $$status
 
+# DATASHEET
+# Filled from one sign-off run, for example
+#   make datasheet VALUES=build/signoff/purediff_ota/spec/values.csv COMMIT=$(git rev-parse --short HEAD)
+# The run's netlists/ folder, beside its spec/, must still be there.
+datasheet:
+	@if [ -z "$(VALUES)" ] || [ -z "$(COMMIT)" ]; then \
+		echo "usage: make datasheet VALUES=path/to/values.csv COMMIT=commit-of-that-run"; exit 1; fi
+	$(PYTHON) scripts/datasheet.py --template doc/datasheet.in.md --values $(VALUES) \
+		--commit "$(COMMIT)" --command "make datasheet" --output doc/datasheet.md
+
+# DATASHEET CURVES, OUTSIDE CI
+# The EDA Python has no matplotlib, so the plots run in a venv of their own under build/.
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv --system-site-packages build/venv
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib
+
+curves: layout $(PLOT_PYTHON)
+	@mkdir -p build
+	git describe --always --dirty > build/curves.commit
+	signoff run datasheet/purediff_ota_curves.toml -j 2 --out build/curves
+	tclsh scripts/reference_runs.tcl alpha > build/curves.trim_codes.txt
+	$(PLOT_PYTHON) scripts/datasheet_plots.py build/curves build/curves.trim_codes.txt doc \
+		--commit $$(cat build/curves.commit)
+
 # OWN TESTS, THEN SIGN-OFF
 # The open items are printed whatever the verdict, and the verdict's status is kept.
 # Every configuration in signoff/ is run: the drawn cells' own ones first, the macro last.
@@ -53,7 +79,7 @@ test: unit layout
 
 unit:
 	tclsh tests/trim.test
-	$(PYTHON) -m unittest tests/test_layout_rules.py
+	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_datasheet.py
 
 signoff:
 	signoff run $(CONFIG)

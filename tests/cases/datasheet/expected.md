@@ -1,0 +1,10 @@
+# Test sheet
+
+| Row | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|
+| gain | 61.2 | 67 | 70.5 | dB | at least 60 dB |
+| threshold | 1.33 | 1.64 | 1.81 | V | reported |
+| current | 7.30 | 9.70 | 13.2 | uA | reported |
+
+Lowest current at ss_cold, sigma of 30 samples, highest at ff_hot.
+Awaited: not measured, not measured. Run 0000000, extracted from layout: ota_core; schematic: bias_ref, ref_amp.

@@ -1,0 +1,3 @@
+# Test sheet
+
+Absent: {{typ absent}}.

@@ -1,0 +1,3 @@
+# Test sheet
+
+Broken: {{typ threshold}.

@@ -1,0 +1,3 @@
+# Test sheet
+
+Unit: {{unit awaited_later}}.

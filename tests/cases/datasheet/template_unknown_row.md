@@ -1,0 +1,3 @@
+# Test sheet
+
+Unknown: {{typ nosuchrow}}.
