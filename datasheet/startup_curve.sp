@@ -16,11 +16,10 @@ rinn vicm inn 100
 xloadp outp 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
 xloadn outn 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
 
-* MACRO, ITEST HELD AS ON THE TESTER
+* MACRO, ITEST OPEN AS IN USE
 xdut avdd 0 inp inn outp outn vocm en trim4 trim trim trim trim itest purediff_ota
-vitest itest 0 1.0
 
-.save v(avdd) v(outp) v(outn) i(vitest)
+.save v(avdd) v(outp) v(outn)
 .save @n.xdut.xmacro.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut.xmacro.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut.xmacro.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
 .save @n.xdut.xmacro.xref.xmpi.nsg13_hv_pmos[ids]
 
@@ -28,11 +27,10 @@ vitest itest 0 1.0
 tran 20n 40u 0 50n uic
 let iref_ua = (@n.xdut.xmacro.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut.xmacro.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut.xmacro.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut.xmacro.xref.xm2d.nsg13_hv_nmos[ids])*1e6
 let inject_ua = abs(@n.xdut.xmacro.xref.xmpi.nsg13_hv_pmos[ids])*1e6
-let itest_ua = i(vitest)*1e6
 let vcm = (v(outp) + v(outn))/2
 meas tran iref_end_ua find iref_ua at=40u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(avdd) iref_ua inject_ua itest_ua vcm
+wrdata startup.dat v(avdd) iref_ua inject_ua vcm
 .endc
 .end

@@ -80,6 +80,9 @@ def pga_step(runs, output, source):
     start = 39.8
     shown = time >= start
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    # Reset phases of the pga testbench: until 40 us, and from 41.5 to 43.5 us
+    for start_reset, end_reset in ((start - 40, 0.0), (1.5, 3.5)):
+        axis.axvspan(start_reset, end_reset, color="0.92", linewidth=0)
     axis.plot(time[shown] - 40, curve["v(outp)"][shown], label="outp")
     axis.plot(time[shown] - 40, curve["v(outn)"][shown], label="outn")
     axis.plot(time[shown] - 40, curve["vout"][shown], label="outp - outn")
@@ -87,7 +90,7 @@ def pga_step(runs, output, source):
               label="-2 x input step")
     axis.set_xlabel("Time from the end of the first reset (us)")
     axis.set_ylabel("Voltage (V)")
-    axis.set_title("Gain-of-two stage at tt, steps of +0.5 V and -0.5 V")
+    axis.set_title("Gain-of-two stage at tt, steps of +0.5 V and -0.5 V (reset shaded)")
     axis.legend(fontsize=8, loc="lower right")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -98,7 +101,7 @@ def pga_step(runs, output, source):
 # REFERENCE START-UP
 def startup(runs, output, source):
     curve = read_columns(runs / "startup" / "tt" / "startup.dat",
-                         ["v(avdd)", "iref_ua", "inject_ua", "itest_ua", "vcm"])
+                         ["v(avdd)", "iref_ua", "inject_ua", "vcm"])
     time = curve["scale"] * 1e6
     figure, (voltage_axis, current_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.0))
     voltage_axis.plot(time, curve["v(avdd)"], label="avdd")
@@ -107,7 +110,6 @@ def startup(runs, output, source):
     voltage_axis.legend(fontsize=8)
     voltage_axis.grid(True, linewidth=0.3)
     current_axis.plot(time, curve["iref_ua"], label="reference current")
-    current_axis.plot(time, curve["itest_ua"], label="itest (held at 1.0 V)")
     current_axis.plot(time, curve["inject_ua"], label="start-up injector")
     current_axis.set_ylabel("Current (uA)")
     current_axis.set_xlabel("Time (us)")
