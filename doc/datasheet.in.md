@@ -1,0 +1,201 @@
+# purediff-ota datasheet
+
+purediff-ota is a low-noise, fully differential folded-cascode OTA macro for IHP SG13G2. It is built from sg13_hv devices, rppd resistors and cap_cmim capacitors only, and runs from one 2.7 to 3.6 V analog supply. The macro is meant for the switched-capacitor ADC input and the programmable-gain stage of the microcontroller, with 2 pF on each output.
+
+The macro owns its bias. A beta-multiplier reference, whose branch drains are held equal by a small differential amplifier, sets every gm through one rppd resistor. A 5-bit ladder trims that resistor in production, and a 1:1 copy of the reference current is brought out on itest for the tester. The output common mode is held at vocm by a resistive-sense CMFB loop. The macro has no clocked logic, and every static input is driven at avdd level.
+
+```
+              trim4..0  en                              vocm
+                 |      |                                 |
+          +------+-----+|   +--------+   +-----------+    |
+          | trim_ladder |-rs-|bias_ref |   | cmfb_amp  |<---+
+          +------------+    |  + start |   | R sense,  |<-- outp, outn
+                            |  + test  |   | error amp |
+          +---------+  pg   |  mirror  |   +-----+-----+
+          | ref_amp |<----->|          |         | cmc
+          +---------+ da,db +----+-----+         v
+                                 | iref    +-----------+
+                            +----v-----+   | ota_core  |--> outp
+                            | bias_gen |==>| PMOS pair,|--> outn
+                            +----------+   | folded    |<-- inp, inn
+                           vbp vbpc vbnc vbn cascode   |
+                                           +-----------+
+  itest <-- bias_ref (copy of the reference current)
+```
+
+## Pins
+
+The subcircuit is `purediff_ota` in `cells/purediff_ota.spice`, with its ports in the order below.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| avdd | supply | 2.7 to 3.6 V | analog supply, the only one |
+| avss | supply | 0 V | ground and substrate |
+| inp, inn | input | common mode 0.6 to 1.2 V | gates of the PMOS input pair, no DC current |
+| outp, outn | output | vocm ± 0.5 V each | differential output, 2 pF on each |
+| vocm | input | 1.35 V | output common-mode reference, a gate with no DC current |
+| en | input, static | avss or avdd | high runs the macro, low turns every current off |
+| trim4 to trim0 | input, static | avss or avdd | binary trim code of the reference resistor, trim4 the most significant |
+| itest | output | held at 0.5 to 1.5 V | sources a 1:1 copy of the reference current for the trim; left open in use |
+
+A higher code means a lower resistance and a higher current, about 2% a code. Code 16 (trim4 high, the rest low) is the nominal resistor and the code at which the tester reads itest.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply avdd | 2.7 | 3.3 | 3.6 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| Input common mode | 0.6 | | 1.2 | V |
+| vocm | | 1.35 | | V |
+| Swing of each output about vocm | | | ± 0.5 | V |
+| Load on each output | | 2 | | pF |
+| en, trim4 to trim0, high | avdd | | | |
+| en, trim4 to trim0, low | | | avss | |
+
+The static inputs are meant to be driven rail to rail by the chip's always-on register. Their switching thresholds are given below for reference only.
+
+## How the figures were made
+
+Every figure in the tables below comes from one sign-off run at the specification's five corners, on commit {{commit}}. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with slow transistors paired with high resistance and capacitance. Rows marked with an input common mode ran at 0.6 and 1.2 V. Min and Max are the extremes over every corner, input common mode and mismatch sample of the row. Typ is the tt figure, or the mean of the tt figures where tt ran more than once (both input common modes, or several mismatch samples).
+
+The Source column says what was simulated:
+
+- extracted core: the whole macro, with ota_core and cmfb_amp from netlists extracted from their layouts (capacitance only) and the reference, the trim ladder and bias_gen from their schematics with estimated wire loads,
+- schematic: the reference, the trim ladder and bias_gen alone, from their schematics,
+- model: the Verilog-A model of the amplifier, fitted at each corner from the transistors.
+
+In this run the netlists were {{netlists}}. The signoff tool labels every figure of its own table "schematic", which is known to be wrong for the drawn cells, so the Source column below is taken from the netlists of the run, not from that label. The Row column names the row of the sign-off configuration (`signoff/purediff_ota.toml` and the specification's locked limits) and its testbench, so each figure can be found in the run's `spec/values.csv`.
+
+## Electrical characteristics
+
+### Amplifier
+
+2 pF on each output, vocm 1.35 V, trim code 16.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
+|---|---|---|---|---|---|---|---|---|
+| Differential DC gain | open loop, at 10 Hz | {{min gain}} | {{typ gain}} | {{max gain}} | {{unit gain}} | {{limit gain}} | extracted core | gain (ac) |
+| Unity-gain frequency | open loop | {{min ugf}} | {{typ ugf}} | {{max ugf}} | {{unit ugf}} | {{limit ugf}} | extracted core | ugf (ac) |
+| Differential phase margin | open loop | {{min pm}} | {{typ pm}} | {{max pm}} | {{unit pm}} | {{limit pm}} | extracted core | pm (ac) |
+| Input-referred noise | 100 kHz | {{min noise}} | {{typ noise}} | {{max noise}} | {{unit noise}} | {{limit noise}} | extracted core | noise (noise) |
+| Input-referred noise, typical | 100 kHz, tt | | {{typ noise_tt}} | | {{unit noise_tt}} | {{limit noise_tt}}, stretch | extracted core | noise_tt (noise) |
+| Differential PSRR | 100 kHz, 6 mismatch samples a corner | {{min psrr}} | {{typ psrr}} | {{max psrr}} | {{unit psrr}} | {{limit psrr}}, stretch | extracted core | psrr (psrr) |
+| Input offset, untrimmed, one sigma | 30 mismatch samples at tt | | {{typ offset}} | | {{unit offset}} | {{limit offset}} | extracted core | offset (offset) |
+| Slew rate, smaller of rising and falling | transistors, on the model bench | {{min model_transistor_slew}} | {{typ model_transistor_slew}} | {{max model_transistor_slew}} | V/us | reported | extracted core | model_transistor_slew (model) |
+
+The offset is not trimmed. The production trim sets the reference current only.
+
+### Gain-of-two stage
+
+The macro runs as the switched-capacitor stage that it serves: 2 pF sampling capacitors, 1 pF feedback capacitors and 2 pF of ADC load on each output, all cap_cmim, with reset switches built from the kit's hv devices. It powers up from 0 V with its own reference and CMFB at code 16, then takes a differential step of +0.5 V and, after a second reset, one of -0.5 V, so each output reaches both ends of vocm ± 0.5 V. The error is the differential output against twice the input step, the worse of the two steps, and holds gain error, slewing, settling and charge injection together.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
+|---|---|---|---|---|---|---|---|---|
+| Output error | 200 ns after each step | {{min function_200ns}} | {{typ function_200ns}} | {{max function_200ns}} | {{unit function_200ns}} | {{limit function_200ns}} | extracted core | function_200ns (pga) |
+| Output error | 500 ns after each step | {{min function}} | {{typ function}} | {{max function}} | {{unit function}} | {{limit function}} | extracted core | function (pga) |
+| Output error, typical | 500 ns after each step, tt, vicm 0.9 V | | {{typ function_tt}} | | {{unit function_tt}} | {{limit function_tt}} | extracted core | function_tt (pga) |
+| Output error | 1 us after each step | {{min function_1us}} | {{typ function_1us}} | {{max function_1us}} | {{unit function_1us}} | {{limit function_1us}} | extracted core | function_1us (pga) |
+
+The error barely falls after 500 ns, because what remains is the static error of the stage, set by the open-loop gain and the feedback factor ("Settling of the gain-of-two stage").
+
+### Output common mode
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
+|---|---|---|---|---|---|---|---|---|
+| CMFB loop phase margin | loop broken at cmc | {{min cmfb_pm}} | {{typ cmfb_pm}} | {{max cmfb_pm}} | {{unit cmfb_pm}} | {{limit cmfb_pm}} | extracted core | cmfb_pm (cmfb) |
+| Common-mode settling, 1 us after a step | 1 uA step into each output, share of the final shift still to go | {{min cm_settle}} | {{typ cm_settle}} | {{max cm_settle}} | {{unit cm_settle}} | {{limit cm_settle}}, own row | extracted core | cm_settle (cmstep) |
+| Final common-mode shift | same step | {{min cm_step_shift}} | {{typ cm_step_shift}} | {{max cm_step_shift}} | {{unit cm_step_shift}} | {{limit cm_step_shift}} | extracted core | cm_step_shift (cmstep) |
+| Output common mode against vocm, one sigma | 30 mismatch samples at tt | | {{typ cm_error}} | | {{unit cm_error}} | {{limit cm_error}} | extracted core | cm_error (offset) |
+
+### Supply
+
+itest open, outputs idle at vocm.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
+|---|---|---|---|---|---|---|---|---|
+| Supply current, en high | 3.3 V, tt | | {{typ supply_current}} | | {{unit supply_current}} | {{limit supply_current}} | extracted core | supply_current (supply) |
+| Supply current, en high | each corner's supply | {{min supply_current_corners}} | {{typ supply_current_corners}} | {{max supply_current_corners}} | {{unit supply_current_corners}} | {{limit supply_current_corners}} | extracted core | supply_current_corners (supply) |
+| Supply current, en low | each corner's supply | {{min standby_current}} | {{typ standby_current}} | {{max standby_current}} | {{unit standby_current}} | {{limit standby_current}} | extracted core | standby_current (standby) |
+
+The current with en low is the average over the last 10 us of a 30 us run that ramps the supply with en held low. It includes the current of the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options). At tt the deck of commit 6c1451f gave 4.36 nA through `signoff sim` and 2.84 nA when its generated run.sp was rerun by hand without rshunt, so the figure is an upper bound on the macro's own leakage, most of all at the cold corners.
+
+### Reference, enable and trim
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
+|---|---|---|---|---|---|---|---|---|
+| Reference settling to 1% | after a supply ramp of 10 us or 1 ms, or an en edge | {{min startup_time}} | {{typ startup_time}} | {{max startup_time}} | {{unit startup_time}} | {{limit startup_time}} | extracted core | startup_time (startup) |
+| Start-up injector current once settled | share of the reference current | {{min startup_release}} | {{typ startup_release}} | {{max startup_release}} | {{unit startup_release}} | {{limit startup_release}} | extracted core | startup_release (startup) |
+| Reference loop phase margin | | {{min ref_loop_pm}} | {{typ ref_loop_pm}} | {{max ref_loop_pm}} | {{unit ref_loop_pm}} | {{limit ref_loop_pm}} | schematic | ref_loop_pm (refloop) |
+| en switching threshold | DC, reference current halfway between off and on, higher of the two sweep directions | {{min en_threshold}} | {{typ en_threshold}} | {{max en_threshold}} | {{unit en_threshold}} | {{limit en_threshold}} | schematic | en_threshold (threshold) |
+| en switching threshold, share of avdd | same | {{min en_threshold_share}} | {{typ en_threshold_share}} | {{max en_threshold_share}} | {{unit en_threshold_share}} | {{limit en_threshold_share}} | schematic | en_threshold_share (threshold) |
+| trim4 switching threshold | DC, current halfway between codes 0 and 16, higher of the two sweep directions | {{min trim_threshold}} | {{typ trim_threshold}} | {{max trim_threshold}} | {{unit trim_threshold}} | {{limit trim_threshold}} | schematic | trim_threshold (threshold) |
+| itest at code 16 | 3.3 V, 27 C, itest at 1.0 V, 10 mismatch samples at tt, ss_hot and ff_cold | {{min trim_reading}} | {{typ trim_reading}} | {{max trim_reading}} | {{unit trim_reading}} | {{limit trim_reading}} | schematic | trim_reading (trim) |
+| Code chosen by the trim | same | {{min trim_code}} | {{typ trim_code}} | {{max trim_code}} | | {{limit trim_code}} | schematic | trim_code (trim) |
+| Reference current after trim, error against 10 uA | same samples, worst of 2.7, 3.3 and 3.6 V | {{min trim}} | {{typ trim}} | {{max trim}} | {{unit trim}} | {{limit trim}} | schematic | trim (trim) |
+
+The en threshold follows avdd, because a single inverter on avdd sees the pin. Below it every current of the macro is off. The trim4 threshold is where its switch, whose gate the pin drives directly, becomes conductive enough to short its segment. The other trim pins drive identical switches.
+
+### Verilog-A model
+
+The model has a differential gain, two poles, tanh-limited slew and white and flicker input noise. It is fitted at each corner from transistor runs of the macro with the extracted core.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
+|---|---|---|---|---|---|---|---|---|
+| Unity-gain frequency against the transistors | open loop, error | {{min model_ugf}} | {{typ model_ugf}} | {{max model_ugf}} | % | at most 10 % | model | model_ugf (model) |
+| Phase margin | open loop | {{min model_pm}} | {{typ model_pm}} | {{max model_pm}} | deg | at least 60 deg, own row | model | model_pm (model) |
+| Differential DC gain | open loop | {{min model_gain}} | {{typ model_gain}} | {{max model_gain}} | dB | reported | model | model_gain (model) |
+| Unity-gain frequency | open loop | {{min model_ugf_mhz}} | {{typ model_ugf_mhz}} | {{max model_ugf_mhz}} | MHz | reported | model | model_ugf_mhz (model) |
+| Input-referred noise | 100 kHz | {{min model_noise}} | {{typ model_noise}} | {{max model_noise}} | nV/rtHz | reported | model | model_noise (model) |
+| Slew rate, smaller of rising and falling | | {{min model_slew}} | {{typ model_slew}} | {{max model_slew}} | V/us | reported | model | model_slew (model) |
+
+## Production trim
+
+The trim sets the reference current, and with it every gm and bandwidth of the macro, to 10 uA. It is done once on the tester at 27 C:
+
+1. Power the macro at 3.3 V with en high and the code at 16 (trim4 high, trim3 to trim0 low).
+2. Hold itest at a voltage from 0.5 to 1.5 V (the figures above used 1.0 V) and read the current that it sources.
+3. Run `tclsh trim/purediff_trim.tcl READING` with the reading and its unit as one argument, for example `tclsh trim/purediff_trim.tcl "9.87 uA"`. It prints the chosen code and nothing else.
+4. Store the code in the always-on register that drives trim4 to trim0.
+
+The procedure predicts the current at every code from the reading as I(16)·(R(16)/R(code))^α, with the ladder's drawn values and α = 1.70 fitted from the transistors, and returns the code whose prediction lies nearest 10 uA. A reading that is missing, garbled, in another unit or out of range, or that would need a code beyond 0 to 31, is refused with an error and no code is printed. The code is chosen at 3.3 V and holds at 2.7 and 3.6 V, which the row trim checks in the same simulator run.
+
+## Curves
+
+The curves are drawn by `make curves` (outside CI) from the configuration `datasheet/purediff_ota_curves.toml`, whose decks run the same netlists as sign-off (ota_core and cmfb_amp extracted), and from `tclsh scripts/reference_runs.tcl alpha` for the trim codes. The plots below were made by `make curves` on commit 2ffaf17, and each names its commit in its lower right corner. The open-loop curves ran at an input common mode of 0.9 V, between the two of the table's rows.
+
+Open-loop gain and phase at tt, ss_hot and ff_cold, vicm 0.9 V, 2 pF on each output:
+
+![Open-loop gain and phase](open_loop_gain_phase.png)
+
+Gain-of-two stage at tt, both steps:
+
+![Gain-of-two step response](pga_step_response.png)
+
+Reference start-up at tt from a 10 us supply ramp, code 16:
+
+![Reference start-up](reference_startup.png)
+
+Reference current at all 32 codes at tt, 3.3 V, 27 C (schematic reference), with the prediction of the trim procedure from code 16:
+
+![Reference current against trim code](trim_codes.png)
+
+Input-referred noise spectrum:
+
+![Noise spectrum](noise_spectrum.png)
+
+Layouts of the two drawn cells, from their GDS (`make plots`):
+
+| ota_core (118 x 97 um) | cmfb_amp (105 x 212 um) |
+|---|---|
+| ![ota_core layout](ota_core_layout.png) | ![cmfb_amp layout](cmfb_amp_layout.png) |
+
+## Not run or not yet measured
+
+- The Verilog-A model and its bench are not in this run, so every figure of the model, and the transistor slew rate that its bench measures, reads "not measured".
+- The noise spectrum plot comes from a separate run and is not drawn by `make curves`.
+- The reference, the trim ladder and bias_gen are schematic netlists with estimated wire loads. Only ota_core and cmfb_amp are drawn and extracted, and their extraction holds capacitance only.
+- The offset and the output common-mode error were simulated with mismatch at tt only, 30 samples. PSRR ran 6 samples at every corner and the trim 10 samples at tt, ss_hot and ff_cold. Every other figure is without mismatch.
+- The static inputs were checked for their DC thresholds only. No figure covers slow or noisy edges on them.
+- The supply current with en high was read from an idle transient with the inputs at 0.9 V, not while the stage switches.
+- Nothing here was measured on silicon.
