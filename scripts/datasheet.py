@@ -14,7 +14,7 @@ from pathlib import Path
 HEADER = ["row", "where", "value", "unit", "netlist"]
 TOKEN = re.compile(r"\{\{\s*([a-z_]+)(?:\s+([A-Za-z0-9_]+))?\s*\}\}")
 ROW_TOKENS = {"min", "typ", "max", "unit", "limit", "where_min", "where_max"}
-RUN_TOKENS = {"commit", "values", "netlists"}
+RUN_TOKENS = {"commit", "values", "netlists", "not_measured"}
 NOT_MEASURED = "not measured"
 
 
@@ -150,7 +150,7 @@ def limit_text(spec):
     return "reported"
 
 
-def row_token(kind, row, values, config, pending):
+def row_token(kind, row, values, config, pending, awaited_rows):
     # A pending row may not be written yet, in a bench that does not exist yet. Its figures
     # read "not measured", and its limit and unit are written out in the template.
     spec = config["specs"].get(row)
@@ -164,6 +164,7 @@ def row_token(kind, row, values, config, pending):
     if kind == "unit":
         return spec.get("unit", "")
     if awaited:
+        awaited_rows.setdefault(pending_reason(row, config, pending), set()).add(row)
         return NOT_MEASURED
     if row not in values:
         raise DatasheetError(f"row {row} has no figure in the values file and is not pending")
@@ -187,16 +188,34 @@ def row_token(kind, row, values, config, pending):
 
 
 # TEMPLATE
+def not_measured_text(awaited_rows):
+    if not awaited_rows:
+        return "Every row of this sheet was measured in the run."
+    groups = []
+    for reason, rows in sorted(awaited_rows.items()):
+        names = ", ".join(f"`{row}`" for row in sorted(rows))
+        groups.append(f"{names} ({reason})")
+    return "Not measured in the run, as the pending list gives it: " + "; ".join(groups) + "."
+
+
 def render(template, values, config, pending, run):
-    def replace(match):
+    # Rows first, so that the list of rows not measured is complete when it is written.
+    awaited_rows = {}
+
+    def replace_row(match):
         kind, row = match.group(1), match.group(2)
         if kind in ROW_TOKENS and row:
-            return row_token(kind, row, values, config, pending)
+            return row_token(kind, row, values, config, pending, awaited_rows)
         if kind in RUN_TOKENS and not row:
-            return run[kind]()
+            return match.group(0)
         raise DatasheetError(f"unknown placeholder '{match.group(0)}'")
 
-    text = TOKEN.sub(replace, template)
+    def replace_run(match):
+        if match.group(1) == "not_measured":
+            return not_measured_text(awaited_rows)
+        return run[match.group(1)]()
+
+    text = TOKEN.sub(replace_run, TOKEN.sub(replace_row, template))
     if "{{" in text or "}}" in text:
         raise DatasheetError("the template holds a malformed placeholder")
     return text

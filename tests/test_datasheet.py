@@ -45,6 +45,10 @@ class Figures(unittest.TestCase):
         # awaited is in the configuration, awaited_later is not written yet, and both are pending.
         self.assertIn("Awaited: not measured, not measured.", build())
 
+    def test_nothing_awaited(self):
+        self.assertIn("Gain 67. Every row of this sheet was measured in the run.",
+                      build(template="template_all_measured.md"))
+
     def test_numbers(self):
         self.assertEqual(datasheet.number(68.5212), "68.5")
         self.assertEqual(datasheet.number(0.17287), "0.173")

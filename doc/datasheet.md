@@ -32,7 +32,7 @@ The subcircuit is `purediff_ota` in `cells/purediff_ota.spice`, with its ports i
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | avdd | supply | 2.7 to 3.6 V | analog supply, the only one |
-| avss | supply | 0 V | ground and substrate |
+| avss | supply | 0 V | ground |
 | inp, inn | input | common mode 0.6 to 1.2 V | gates of the PMOS input pair, no DC current |
 | outp, outn | output | vocm ± 0.5 V each | differential output, 2 pF on each |
 | vocm | input | 1.35 V | output common-mode reference, a gate with no DC current |
@@ -59,7 +59,7 @@ The static inputs are meant to be driven rail to rail by the chip's always-on re
 
 ## How the figures were made
 
-Every figure in the tables below comes from one sign-off run at the specification's five corners, on commit b230b9c (the main checkout's full run, copied) and 6c1451f (signoff sim of threshold, standby, supply, pga, cmstep and trim, for the rows added since). The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with slow transistors paired with high resistance and capacitance. Rows marked with an input common mode ran at 0.6 and 1.2 V. Min and Max are the extremes over every corner, input common mode and mismatch sample of the row. Typ is the tt figure, or the mean of the tt figures where tt ran more than once (both input common modes, or several mismatch samples).
+Every figure in the tables below was simulated at the specification's five corners, on commit b230b9c (the main checkout's full run, copied) and 6c1451f (signoff sim of threshold, standby, supply, pga, cmstep and trim, for the rows added since), and the file named at the top of this sheet holds them all. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with slow transistors paired with high resistance and capacitance. Rows marked with an input common mode ran at 0.6 and 1.2 V. Min and Max are the extremes over every corner, input common mode and mismatch sample of the row. Typ is the tt figure, or the mean of the tt figures where tt ran more than once (both input common modes, or several mismatch samples).
 
 The Source column says what was simulated:
 
@@ -136,7 +136,7 @@ The current with en low is the average over the last 10 us of a 30 us run that r
 | Code chosen by the trim | same | 9 | 18.2 | 26 | | reported | schematic | trim_code (trim) |
 | Reference current after trim, error against 10 uA | same samples, worst of 2.7, 3.3 and 3.6 V | 0.0170 | 0.350 | 1.11 | % | at most 3 % | schematic | trim (trim) |
 
-The en threshold follows avdd, because a single inverter on avdd sees the pin. Below it every current of the macro is off. The trim4 threshold is where its switch, whose gate the pin drives directly, becomes conductive enough to short its segment. The other trim pins drive identical switches.
+The en threshold follows avdd, because a single inverter on avdd sees the pin. With en below it the reference is off, and every current of the macro with it. The trim4 threshold is where its switch, whose gate the pin drives directly, becomes conductive enough to short its segment. The other trim pins drive identical switches.
 
 ### Verilog-A model
 
@@ -194,7 +194,7 @@ Layouts of the two drawn cells, from their GDS (`make plots`):
 
 ## Not run or not yet measured
 
-- The Verilog-A model and its bench are not in this run, so every figure of the model, and the transistor slew rate that its bench measures, reads "not measured".
+- Not measured in the run, as the pending list gives it: `model_ugf` (the Verilog-A model and its fitting bench are not built yet); `model_gain`, `model_noise`, `model_pm`, `model_slew`, `model_transistor_slew`, `model_ugf_mhz` (the model bench is not built yet; its other figures, reported for the datasheet, wait for it).
 - The noise spectrum plot comes from a separate run and is not drawn by `make curves`.
 - The reference, the trim ladder and bias_gen are schematic netlists with estimated wire loads. Only ota_core and cmfb_amp are drawn and extracted, and their extraction holds capacitance only.
 - The offset and the output common-mode error were simulated with mismatch at tt only, 30 samples. PSRR ran 6 samples at every corner and the trim 10 samples at tt, ss_hot and ff_cold. Every other figure is without mismatch.

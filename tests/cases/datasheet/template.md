@@ -7,4 +7,4 @@
 | current | {{min current}} | {{typ current}} | {{max current}} | {{unit current}} | {{limit current}} |
 
 Lowest current at {{where_min current}}, highest at {{where_max current}}.
-Awaited: {{typ awaited}}, {{max awaited_later}}. Run {{commit}}, {{netlists}}.
+Awaited: {{typ awaited}}, {{max awaited_later}}. {{not_measured}} Run {{commit}}, {{netlists}}.

@@ -1,0 +1,3 @@
+# Test sheet
+
+Gain {{typ gain}}. {{not_measured}}
