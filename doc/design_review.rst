@@ -135,7 +135,8 @@ worked by hand.
      - en drives one threshold inverter inside bias_ref, followed by a restoring one, so
        every enable device switches rail to rail. The threshold is 49 to 50% of avdd at
        every corner ("Enable threshold").
-     - Rows ``startup_time`` and ``startup_release``, and the recorded threshold sweep.
+     - Rows ``startup_time`` and ``startup_release``, and the reported row ``en_threshold``
+       of the threshold testbench at every corner.
    * - F4
      - The start-up injector lets go at about 0.012 uA of copy current, not at 30% of the
        reference current.

@@ -27,7 +27,14 @@ ff_cold   3.6 V  1.76 V      1.76 V                        9.45 uA
 ff_hot    3.6 V  1.81 V      1.81 V                        13.16 uA
 ========= ====== =========== ============================= ==========================
 
-The threshold sits at 49 to 50 % of avdd at every corner. Before the buffer, the same sweep
+The threshold sits at 49 to 50 % of avdd at every corner.
+
+The threshold testbench now repeats the measurement in the project at every corner, with
+itest held at 1.0 V as the reference current and the threshold taken where that current
+crosses halfway between its values with en low and high, in both sweep directions. On commit
+6c1451f (``signoff sim signoff/purediff_ota.toml threshold``) it gave 1.6425, 1.3325, 1.3575,
+1.7575 and 1.8125 V at the five corners in the order of the table, within 10 mV of the scratch
+deck, with no difference between the two directions. Before the buffer, the same sweep
 at tt gave 0.07 pA at en = 2.0 V, and the reference only ran above en = 2.62 V.
 
 Start-up and loop rows
