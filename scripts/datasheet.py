@@ -119,6 +119,14 @@ def netlist_sources(values_path):
     return extracted, schematic
 
 
+def spoken_list(names):
+    if not names:
+        return "none"
+    if len(names) == 1:
+        return names[0]
+    return f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 # FIGURES
 def number(value):
     if value == 0:
@@ -233,7 +241,8 @@ def build(template_path, values_path, config_path, pending_path, commit, command
 
     def netlists():
         extracted, schematic = netlist_sources(values_path)
-        return f"extracted from layout: {', '.join(extracted) or 'none'}; schematic: {', '.join(schematic) or 'none'}"
+        return (f"{spoken_list(extracted)} extracted from layout, and "
+                f"{spoken_list(schematic)} from schematic")
 
     run = {"commit": lambda: commit, "values": lambda: str(values_path), "netlists": netlists}
     body = render(template_path.read_text(), values, config, pending, run)

@@ -67,7 +67,7 @@ The Source column says what was simulated:
 - schematic: the reference, the trim ladder and bias_gen alone, from their schematics,
 - model: the Verilog-A model of the amplifier, fitted at each corner from the transistors.
 
-In this run the netlists were extracted from layout: cmfb_amp, ota_core; schematic: bias_gen, bias_ref, ref_amp, trim_ladder. The signoff tool labels every figure of its own table "schematic", which is known to be wrong for the drawn cells, so the Source column below is taken from the netlists of the run, not from that label. The Row column names the row of the sign-off configuration (`signoff/purediff_ota.toml` and the specification's locked limits) and its testbench, so each figure can be found in the run's `spec/values.csv`.
+The run simulated cmfb_amp and ota_core extracted from layout, and bias_gen, bias_ref, ref_amp and trim_ladder from schematic. The signoff tool labels every figure of its own table "schematic", which is known to be wrong for the drawn cells, so the Source column below is taken from the netlists of the run, not from that label. The Row column names the row of the sign-off configuration (`signoff/purediff_ota.toml` and the specification's locked limits) and its testbench, so each figure can be found in the run's `spec/values.csv`.
 
 ## Electrical characteristics
 
