@@ -36,7 +36,7 @@ The subcircuit is `purediff_ota` in `cells/purediff_ota.spice`, with its ports i
 | vocm | input | 1.35 V | output common-mode reference, a gate with no DC current |
 | en | input, static | avss or avdd | high runs the macro, low turns every current off |
 | trim4 to trim0 | input, static | avss or avdd | binary trim code of the reference resistor, trim4 the most significant |
-| itest | output | held at 0.5 to 1.5 V | sources a 1:1 copy of the reference current for the trim; left open in use |
+| itest | output | held at 0.5 to 1.5 V | sources a 1:1 copy of the reference current for the trim, and is left open in use |
 
 A higher code means a lower resistance and a higher current, about 2% a code. Code 16 (trim4 high, the rest low) is the nominal resistor and the code at which the tester reads itest.
 
@@ -96,6 +96,8 @@ The macro runs as the switched-capacitor stage that it serves: 2 pF sampling cap
 | Output error | 500 ns after each step | {{min function}} | {{typ function}} | {{max function}} | {{unit function}} | {{limit function}} | extracted core | function (pga) |
 | Output error, typical | 500 ns after each step, tt, vicm 0.9 V | | {{typ function_tt}} | | {{unit function_tt}} | {{limit function_tt}} | extracted core | function_tt (pga) |
 | Output error | 1 us after each step | {{min function_1us}} | {{typ function_1us}} | {{max function_1us}} | {{unit function_1us}} | {{limit function_1us}} | extracted core | function_1us (pga) |
+| Lowest output level | outp, +0.5 V step | {{min swing_low}} | {{typ swing_low}} | {{max swing_low}} | {{unit swing_low}} | {{limit swing_low}} | extracted core | swing_low (pga) |
+| Highest output level | outp, -0.5 V step | {{min swing_high}} | {{typ swing_high}} | {{max swing_high}} | {{unit swing_high}} | {{limit swing_high}} | extracted core | swing_high (pga) |
 
 The error barely falls after 500 ns, because what remains is the static error of the stage, set by the open-loop gain and the feedback factor ("Settling of the gain-of-two stage").
 
