@@ -120,7 +120,7 @@ itest open, outputs idle at vocm.
 | Supply current, en high | each corner's supply | {{min supply_current_corners}} | {{typ supply_current_corners}} | {{max supply_current_corners}} | {{unit supply_current_corners}} | {{limit supply_current_corners}} | extracted core | supply_current_corners (supply) |
 | Supply current, en low | each corner's supply | {{min standby_current}} | {{typ standby_current}} | {{max standby_current}} | {{unit standby_current}} | {{limit standby_current}} | extracted core | standby_current (standby) |
 
-The current with en low is the average over the last 10 us of a 30 us run that ramps the supply with en held low. It includes the current of the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options). At tt the deck of commit 6c1451f gave 4.36 nA through `signoff sim` and 2.84 nA when its generated run.sp was rerun by hand without rshunt, so the figure is an upper bound on the macro's own leakage, most of all at the cold corners.
+The current with en low is the average over the last 10 us of a 30 us run that ramps the supply with en held low. It includes the current of the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options). At tt the deck of commit 6c1451f gave 4.36 nA through `signoff sim signoff/purediff_ota.toml standby --corner tt`, and 2.84 nA from `ngspice -b run.sp` in a copy of that run's folder with rshunt deleted from the deck's .option line. The figure is therefore an upper bound on the macro's own leakage, most of all at the cold corners.
 
 ### Reference, enable and trim
 

@@ -122,7 +122,7 @@ itest open, outputs idle at vocm.
 | Supply current, en high | each corner's supply | 0.414 | 0.550 | 0.746 | mA | reported | extracted core | supply_current_corners (supply) |
 | Supply current, en low | each corner's supply | 1.97 | 4.36 | 20.0 | nA | reported | extracted core | standby_current (standby) |
 
-The current with en low is the average over the last 10 us of a 30 us run that ramps the supply with en held low. It includes the current of the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options). At tt the deck of commit 6c1451f gave 4.36 nA through `signoff sim` and 2.84 nA when its generated run.sp was rerun by hand without rshunt, so the figure is an upper bound on the macro's own leakage, most of all at the cold corners.
+The current with en low is the average over the last 10 us of a 30 us run that ramps the supply with en held low. It includes the current of the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options). At tt the deck of commit 6c1451f gave 4.36 nA through `signoff sim signoff/purediff_ota.toml standby --corner tt`, and 2.84 nA from `ngspice -b run.sp` in a copy of that run's folder with rshunt deleted from the deck's .option line. The figure is therefore an upper bound on the macro's own leakage, most of all at the cold corners.
 
 ### Reference, enable and trim
 
