@@ -198,6 +198,6 @@ Layouts of the two drawn cells, from their GDS (`make plots`):
 - The noise spectrum plot comes from a separate run and is not drawn by `make curves`.
 - The reference, the trim ladder and bias_gen are schematic netlists with estimated wire loads. Only ota_core and cmfb_amp are drawn and extracted, and their extraction holds capacitance only.
 - The offset and the output common-mode error were simulated with mismatch at tt only, 30 samples. PSRR ran 6 samples at every corner and the trim 10 samples at tt, ss_hot and ff_cold. Every other figure is without mismatch.
-- The static inputs were checked for their DC thresholds only. No figure covers slow or noisy edges on them.
+- The static inputs were checked for their DC thresholds only, en and trim4. trim3 to trim0 drive identical switches and were not swept, and no figure covers slow or noisy edges on any of them.
 - The supply current with en high was read from an idle transient with the inputs at 0.9 V, not while the stage switches.
 - Nothing here was measured on silicon.
