@@ -1,5 +1,3 @@
-"""Fill the datasheet template with the figures of one sign-off run."""
-
 import argparse
 import csv
 import fnmatch
@@ -252,7 +250,8 @@ def build(template_path, values_path, config_path, pending_path, commit, command
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Fills the datasheet template with the figures of one sign-off run.")
     parser.add_argument("--template", default="doc/datasheet.in.md")
     parser.add_argument("--values", required=True)
     parser.add_argument("--commit", required=True)

@@ -1,5 +1,3 @@
-"""Draw the datasheet's curves from the runs of datasheet/purediff_ota_curves.toml."""
-
 import argparse
 import re
 import sys
@@ -148,7 +146,8 @@ def trim_codes(path, output, source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Draws the datasheet's curves from the runs of datasheet/purediff_ota_curves.toml.")
     parser.add_argument("runs", help="the curve configuration's run folder (its spec/ is read)")
     parser.add_argument("trim_sweep", help="output of tclsh scripts/reference_runs.tcl alpha")
     parser.add_argument("output", help="folder for the PNG files")

@@ -82,6 +82,9 @@ class Refusals(unittest.TestCase):
     def test_garbled_value(self):
         self.refused("value '9.7.1' is not a number", values="values_garbled.csv")
 
+    def test_empty_value(self):
+        self.refused("value '' is not a number", values="values_empty_value.csv")
+
     def test_short_line(self):
         self.refused("4 fields, not 5", values="values_short_line.csv")
 
