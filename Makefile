@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 # set-up and the drawing primitives that they share are in layout/drawing.py.
 LAYOUT_CELLS := $(filter-out drawing,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
-.PHONY: all sim test unit layout model plots crossings records signoff pending clean
+.PHONY: all sim test unit layout model plots crossings records datasheet curves signoff pending clean
 
 all: test
 
@@ -52,18 +52,25 @@ crossings: layout
 		> build/crossings.rst || exit 1; \
 	mv build/crossings.rst doc/crossings.rst; exit $$status
 
+# PLOTTING PYTHON, OUTSIDE CI
+# The EDA Python has no matplotlib, so the records' and the datasheet's plots run in a venv
+# of their own under build/, which sees the EDA Python's numpy.
+PLOT_PYTHON := build/plot_venv/bin/python
+
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv --system-site-packages build/plot_venv
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib
+
 # RECORDS, OUTSIDE CI
 # Every step runs whatever the others did and leaves its command, log and exit status in
 # build/records, and doc/records.rst is written from them, so that failures are recorded too.
 # The model's and the records' sim folders are emptied first, so that no record takes an
 # earlier card or spectrum.
-# The EDA Python has no matplotlib, so the plot runs in its own environment under build/.
 RECORDS_CONFIG := records/purediff_ota_records.toml
 RECORDS_COMMIT := $(shell git describe --always --dirty)
 MODEL_CARD := build/signoff/purediff_ota.sim.model/spec/model/tt/purediff_ota_model.inc
 MODEL_OSDI := build/model/purediff_ota.osdi
 NOISE_SPECTRUM := build/signoff/purediff_ota_records.sim.noise_spectrum/spec/noise_spectrum/tt/noise_spectrum.txt
-PLOT_PYTHON := build/plot_venv/bin/python
 
 record = echo '$(2)' > build/records/$(1).command; echo '$(2)'; status=0; \
 	$(2) > build/records/$(1).log 2>&1 || status=$$?; echo $$status > build/records/$(1).status; \
@@ -85,9 +92,24 @@ records: layout $(PLOT_PYTHON)
 	$(PYTHON) scripts/records_doc.py build/records > build/records/records.rst
 	mv build/records/records.rst doc/records.rst
 
-$(PLOT_PYTHON):
-	$(PYTHON) -m venv build/plot_venv
-	build/plot_venv/bin/pip install --quiet matplotlib
+# DATASHEET
+# Filled from one sign-off run, for example
+#   make datasheet VALUES=build/signoff/purediff_ota/spec/values.csv COMMIT=$(git rev-parse --short HEAD)
+# The run's netlists/ folder, beside its spec/, must still be there.
+datasheet:
+	@if [ -z "$(VALUES)" ] || [ -z "$(COMMIT)" ]; then \
+		echo "usage: make datasheet VALUES=path/to/values.csv COMMIT=commit-of-that-run"; exit 1; fi
+	$(PYTHON) scripts/datasheet.py --template doc/datasheet.in.md --values $(VALUES) \
+		--commit "$(COMMIT)" --command "make datasheet" --output doc/datasheet.md
+
+# DATASHEET CURVES, OUTSIDE CI
+curves: layout $(PLOT_PYTHON)
+	@mkdir -p build
+	git describe --always --dirty > build/curves.commit
+	signoff run datasheet/purediff_ota_curves.toml -j 2 --out build/curves
+	tclsh scripts/reference_runs.tcl alpha > build/curves.trim_codes.txt
+	$(PLOT_PYTHON) scripts/datasheet_plots.py build/curves build/curves.trim_codes.txt doc \
+		--commit $$(cat build/curves.commit)
 
 # OWN TESTS, THEN SIGN-OFF
 # The open items are printed whatever the verdict, and the verdict's status is kept.
@@ -99,7 +121,7 @@ test: unit layout model
 unit:
 	tclsh tests/trim.test
 	tclsh tests/model_fit.test
-	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_records.py
+	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_records.py tests/test_datasheet.py
 
 signoff:
 	signoff run $(CONFIG)
