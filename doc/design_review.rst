@@ -51,9 +51,14 @@ The last column names the bench, row or run that covers it now, or says that it 
      - A slip in the OTA is refitted into the model, so ``model_ugf`` cannot catch it, and a
        halved tail still meets ugf and pm.
      - medium
-     - The planted OTA fault starves the folding cascodes so pm falls under 60 degrees and
-       the model's second pole moves.
-     - Open. The fault waits for the Verilog-A model.
+     - The planted OTA fault slows the folding nodes so pm falls under 60 degrees and the
+       model's second pole moves. Starved cascodes (narrower top sources) were tried first,
+       but the common-mode loop then ran out of range and the operating point was lost, which
+       is a crash and not a catch. The fault now draws the NMOS folding cascodes at the
+       sinks' 4 um length.
+     - Fault ``cascode_sink_length`` on row ``model_pm``. In the ``make test`` run on
+       ac78aef the fitted second pole fell to 71 to 81 MHz and model_pm failed at ff_cold
+       (56.6 deg) and ff_hot (58.5 deg).
    * - R6
      - Flicker of the current sources was left out of the noise budget, which reaches
        15.7 nV/rtHz at ss_hot.

@@ -23,7 +23,7 @@ purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2
 
 ## Results
 
-Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. ota_core and cmfb_amp are drawn, and every deck simulates their netlists extracted from the layout (capacitance only). The reference, the ladder and bias_gen are still schematic netlists with estimated wire loads. No figure comes from the model, which does not exist yet. signoff labels these figures "schematic" because part of the macro is, which is listed in `signoff/pending`. The figures were made by `.ci/run` (`make test`) in a clean clone of commit 3c224fb, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run.
+Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. ota_core and cmfb_amp are drawn, and every deck simulates their netlists extracted from the layout (capacitance only). The reference, the ladder and bias_gen are still schematic netlists with estimated wire loads. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "schematic" because part of the macro is, which is listed in `signoff/pending`. The figures were made by `make test` on commit ac78aef, which ended `SIGNOFF PASS purediff_ota` with both planted circuit faults caught, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row from that run, with its curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -41,7 +41,8 @@ Every figure below is the worst over the five corners of the specification (tt, 
 | Injector current once settled | at most 0.1% | 2.2e-6 % | ff_hot | met, schematic reference |
 | Reference loop phase margin | at least 45 deg | 64.2 deg | ff_hot | met, schematic reference |
 | Reference current after trim (10 mismatch samples at tt, ss_hot and ff_cold, 27 C) | at most 3% | 1.12% | ff_cold, sample 6 | met, schematic reference |
-| Model against transistors, UGF | at most 10% | | | not measured, the model is not built |
+| Model against transistors, UGF | at most 10% | 0.002% | ff_cold | met, model |
+| Model phase margin (own row) | at least 60 deg | 79.9 deg | ff_cold | met, model |
 | Untrimmed input offset, one sigma of 30 samples | reported | 0.43 mV | tt | extracted core |
 | Output common-mode settling 1 us after a 1 uA step (own row) | at most 10% | 6.78% | ff_cold, vicm 0.6 V | met, extracted core |
 | Output common mode against vocm, one sigma of 30 samples (own row) | reported | 13.4 mV | tt | extracted core |
@@ -50,6 +51,14 @@ Every figure below is the worst over the five corners of the specification (tt, 
 The gain-of-two stage is the macro at work. It powers up from 0 V with its own reference and CMFB at trim code 16, then takes steps of +0.5 V and -0.5 V differential through 2 pF sampling capacitors into 1 pF feedback capacitors, so each output reaches both ends of 1.35 V +- 0.5 V. The error is read 500 ns after each step against twice the step. At tt each output reached 0.844 and 1.854 V, and the error was 0.204%, 0.173% and 0.172% at 200 ns, 500 ns and 1 us (`make sim`).
 
 Each deck that biases the input pair also prints the pair's gate common mode, and the project's own rows hold it within 10 mV of vicm. The open items, including everything that is not built yet, are listed in `signoff/pending`.
+
+### Model and records
+
+The Verilog-A model, `model/purediff_ota.va`, is compiled by OpenVAF and read by ngspice through OSDI. It holds a tanh-limited transconductance, an output resistance and capacitance on each side, a second pole, a common-mode loop to vocm, white and flicker input noise and the supply current. The bench `model` fits its card at every corner from transistor runs of the whole macro with the extracted core (open loop with 2 pF and 4 pF a side, .noise, a large differential step), then runs the same decks on the model. Gain, UGF, phase margin and slew agree by construction at the fitted load, so model_ugf checks the fit and the compiled model together. "Verilog-A model" in `doc/` gives the equations, the fit and the figures of each corner.
+
+The planted OTA fault draws the NMOS folding cascodes at the sinks' 4 um length. In the `make test` run on ac78aef the fitted second pole fell from about 300 MHz to 71 to 81 MHz, and model_pm failed at ff_cold (56.6 deg) and ff_hot (58.5 deg), so the fault was caught.
+
+`make records` makes the long records outside CI, and writes "Records made outside CI" in `doc/` from what they left. On commit ef9fcd7 the production trim over 100 mismatch samples at each of tt, ss, ff, sf and fs (27 C) gave a worst error of 1.56% with no refused reading. The gain-of-two stage's DC transfer over +-0.5 V on the model left a residual below 1 uV, and the model's noise spectrum lies within 0.2% of the transistors' from 1 kHz to 1 MHz and 7.4% below them at 1 Hz.
 
 ### Layout
 
@@ -71,18 +80,22 @@ The whole of `.ci/run` took 174 s of wall time on 8 cores in that clone: the Tcl
 
 | Bench | Runs | One run at tt (s) |
 |---|---|---|
-| ac | 10 | 2.6 |
-| cmfb | 10 | 3.1 |
-| cmstep | 10 | 8.1 |
-| noise | 11 | 2.3 |
-| offset | 35 | 1.6 |
-| pga | 11 | 8.3 |
-| psrr | 35 | 3.2 |
-| refloop | 5 | 1.1 |
-| rules | 5 | 1.0 |
-| startup | 5 | 67.0 |
-| supply | 1 | 2.8 |
-| trim | 30 | 2.0 |
+| ac | 10 | 3.1 |
+| cmfb | 10 | 4.2 |
+| cmstep | 10 | 6.4 |
+| model | 5 | 25.9 |
+| noise | 11 | 3.1 |
+| offset | 35 | 1.5 |
+| pga | 11 | 9.2 |
+| psrr | 35 | 3.3 |
+| refloop | 5 | 0.9 |
+| rules | 5 | 0.8 |
+| standby | 5 | 1.5 |
+| startup | 5 | 60.1 |
+| supply | 5 | 2.9 |
+| threshold | 5 | 3.8 |
+| trim | 30 | 1.6 |
+| all | 187 | |
 
 ## Use
 
@@ -91,10 +104,14 @@ The whole of `.ci/run` took 174 s of wall time on 8 cores in that clone: the Tcl
 | `make sim` | runs the macro as a switched-capacitor gain-of-two stage at the typical corner and prints its table |
 | `make layout` | builds build/gds/ota_core.gds and build/gds/cmfb_amp.gds from the layout scripts |
 | `make test` | runs the project's own tests (Tcl and Python), builds the layout, then `signoff run` on every configuration in `signoff/` (cmfb_amp, ota_core, then the macro), and prints the open items in `signoff/pending` |
+| `make model` | compiles the Verilog-A model into build/model/purediff_ota.osdi |
 | `make plots` | redraws the two layout plots in `doc/` from the built GDS |
+| `make datasheet VALUES=... COMMIT=...` | regenerates doc/datasheet.md from the template doc/datasheet.in.md and a run's spec/values.csv |
+| `make curves` | runs the datasheet's curve configuration and the trim-code sweep (outside CI) and redraws the datasheet's curves |
+| `make records` | makes the long records outside CI (trim over 500 mismatch samples, the model's linearity and noise spectrum) and regenerates "Records made outside CI" in `doc/` |
 | `make crossings` | runs the crossing configuration (outside CI, about 4 minutes on 2 cores) and regenerates "Crossing runs" in `doc/` |
 
-CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Python has the klayout module (and installs it from PyPI if not), and calls `make test`.
+CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Python has the klayout module (and installs it from PyPI if not), checks for ngspice, OpenVAF and signoff, and calls `make test`.
 
 ## Tools
 
@@ -104,7 +121,9 @@ CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Pytho
 | ngspice 45 | every bench, with the kit's PSP models through OSDI |
 | IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2`, with its KLayout PCell library SG13_dev |
 | Python with the klayout module (`$PYTHON_EXE`) | the layout scripts, the own layout-rule measurement and its tests, the layout plots and the crossing document |
-| tclsh 8.6 with tcltest | the production trim procedure, its tests and the trim bench |
+| tclsh 8.6 with tcltest | the production trim procedure and its tester entry, the model fit, their tests, and the trim and model benches |
+| OpenVAF | compiles the Verilog-A model, in `make model` and in the model bench |
+| matplotlib | the records' and the datasheet's curves, installed from PyPI into build/plot_venv by `make records` and `make curves`, outside CI |
 
 ## Layout of the repository
 
@@ -112,10 +131,13 @@ CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Pytho
 |---|---|
 | `cells/` | one hand-written SPICE file per block, and `purediff_ota.spice`, which wires them and holds the estimated wire loads between blocks |
 | `layout/` | one KLayout script per drawn cell, and `drawing.py` with the kit's set-up and the drawing primitives that they share |
-| `benches/` | ngspice decks, the trim command bench and the own layout-rule measurement |
-| `trim/` | the production trim procedure (Tcl) |
+| `benches/` | ngspice decks, the trim and model command benches and the own layout-rule measurement |
+| `model/` | the Verilog-A model and its fitting code (Tcl) |
+| `trim/` | the production trim procedure (Tcl), with its tester entry `tclsh trim/purediff_trim.tcl READING` |
 | `signoff/` | the sign-off configurations, the locked limits of the specification and the open items |
 | `crossings/` | the crossing configuration, kept out of `signoff/` so that CI does not run it |
-| `tests/` | tests of the trim procedure and of the layout-rule measurement, their cases, and the planted faults |
-| `scripts/` | the layout plots, the crossing document's generator, and runs made outside CI: the reference's supply sweep and trim-exponent fit, and the deck-time table |
-| `doc/` | the design review, notes on the reference, the noise attempt, the layouts, the crossings and the settling, and the design failures met on the way |
+| `records/` | the records' configurations and decks, run by `make records` |
+| `datasheet/` | the configuration and decks of the datasheet's curves, run by `make curves` |
+| `tests/` | tests of the trim procedure, the model fit, the layout-rule measurement, the records' figures and the datasheet generator, their cases, and the planted faults |
+| `scripts/` | the layout plots, the generators of the crossing document, the records note and the datasheet, the curve plots, and runs made outside CI: the reference's supply sweep and trim-exponent fit, the model's record runs, and the deck-time table |
+| `doc/` | the datasheet and its template, the design review, notes on the reference, the noise attempt, the layouts, the model, the records, the crossings and the settling, and the design failures met on the way |

@@ -57,7 +57,7 @@ The static inputs are meant to be driven rail to rail by the chip's always-on re
 
 ## How the figures were made
 
-Every figure in the tables below was simulated at the specification's five corners, on commit {{commit}}, and the file named at the top of this sheet holds them all. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with slow transistors paired with high resistance and capacitance. Rows marked with an input common mode ran at 0.6 and 1.2 V. Min and Max are the extremes over every corner, input common mode and mismatch sample of the row. Typ is the tt figure, or the mean of the tt figures where tt ran more than once (both input common modes, or several mismatch samples).
+Every figure in the tables below was simulated by `make test` at the specification's five corners, on commit {{commit}}, and the file named at the top of this sheet holds them all. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with slow transistors paired with high resistance and capacitance. Rows marked with an input common mode ran at 0.6 and 1.2 V. Min and Max are the extremes over every corner, input common mode and mismatch sample of the row. Typ is the tt figure, or the mean of the tt figures where tt ran more than once (both input common modes, or several mismatch samples).
 
 The Source column says what was simulated:
 
