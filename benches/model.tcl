@@ -2,7 +2,10 @@ package require Tcl 8.6
 
 source model/fit.tcl
 
-set work_dir $::env(SIGNOFF_DIR)
+set bench_name model
+set error_pattern {[Ee]rror|failed}
+source benches/simulator.tcl
+
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
 set corner $::env(SIGNOFF_CORNER)
@@ -15,44 +18,6 @@ set pi 3.14159265358979323846
 # Differential step of the slew deck, from -step_v to +step_v and back, so that each
 # output swings by step_v / 2 either side of vocm.
 set step_v 0.8
-
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# ngspice's stdout and stderr go to two files, so that a note on stderr cannot land inside
-# an echoed figure.
-proc simulate {name text} {
-    global work_dir
-    set deck [file join $work_dir $name.sp]
-    set log [file join $work_dir $name.log]
-    set errors [file join $work_dir $name.err]
-    write_file $deck $text
-    if {[catch {exec ngspice -b $deck > $log 2> $errors} message]} {
-        fail "ngspice failed on $name.sp: $message"
-    }
-    set output [read_file $log]
-    foreach text [list $output [read_file $errors]] {
-        if {[regexp -line {^.*([Ee]rror|failed).*$} $text line]} {
-            fail "ngspice reported on $name.sp: $line"
-        }
-    }
-    return $output
-}
 
 proc figure {output name deck} {
     if {[catch {::purediff_fit::figure $output $name} value]} {

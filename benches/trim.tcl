@@ -2,17 +2,17 @@ package require Tcl 8.6
 
 source trim/purediff_trim.tcl
 
-set work_dir $::env(SIGNOFF_DIR)
+# ngspice warns on stderr that gmin stepping failed before source stepping succeeds, so
+# only errors void a run here.
+set bench_name trim
+set error_pattern {[Ee]rror}
+source benches/simulator.tcl
+
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
 set target_a 10.0e-6
 set read_code 16
 set supplies {3.3 2.7 3.6}
-
-proc fail {message} {
-    puts stderr "trim: $message"
-    exit 1
-}
 
 proc bits_of {code} {
     set bits {}
@@ -46,37 +46,6 @@ proc circuit {code} {
 
 # Sum of the four devices in the resistor branch of the beta multiplier.
 set core_current [join [lmap unit {a b c d} {format "@n.xref.xm2%s.nsg13_hv_nmos\[ids\]" $unit}] +]
-
-proc simulate {name text} {
-    global work_dir
-    set deck [file join $work_dir $name.sp]
-    set log [file join $work_dir $name.log]
-    set errors [file join $work_dir $name.err]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-
-    # The two streams go to two files. Written to one, ngspice's notes on gmin stepping
-    # were seen to land inside an echoed figure and split it.
-    if {[catch {exec ngspice -b $deck > $log 2> $errors} message]} {
-        fail "ngspice failed on $name.sp: $message"
-    }
-    set output [read_file $log]
-    set messages [read_file $errors]
-    foreach text [list $output $messages] {
-        if {[regexp -line {^.*[Ee]rror.*$} $text line]} {
-            fail "ngspice reported on $name.sp: $line"
-        }
-    }
-    return $output
-}
-
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc value_of {output name} {
     set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
