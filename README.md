@@ -23,7 +23,7 @@ purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2
 
 ## Results
 
-Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. ota_core and cmfb_amp are drawn, and every deck simulates their netlists extracted from the layout (capacitance only). The reference, the ladder and bias_gen are still schematic netlists with estimated wire loads. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "schematic" because part of the macro is, which is listed in `signoff/pending`. The figures were made by `make test` on commit ac78aef, which ended `SIGNOFF PASS purediff_ota` with both planted circuit faults caught, and `.ci/run` in a clean clone of 2d8d169 gave the same table and values, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row from that run, with its curves.
+Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. ota_core and cmfb_amp are drawn, and every deck simulates their netlists extracted from the layout (capacitance only). The reference, the ladder and bias_gen are still schematic netlists with estimated wire loads. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "schematic" because part of the macro is, which is listed in `signoff/pending`. The figures were made by `make test` on commit ac78aef, which ended `SIGNOFF PASS purediff_ota` with both planted circuit faults caught, and `.ci/run` in a clean clone of 156f0d4 gave the same table and values, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row from that run, with its curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -76,25 +76,25 @@ Each block's shortest testbench was run once outside CI at six crossings of the 
 
 ### Run times
 
-The whole of `.ci/run` took 245 s of wall time on 8 cores in a clean clone of commit 2d8d169, with an empty HOME: the Tcl and Python tests, the layout scripts, the model's compilation, the two drawn cells' configurations (DRC, LVS, extraction, their own rows and the layout fault) and the macro's 187 bench runs (130 s) with the reruns of the two planted circuit faults (98 s). The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` after a whole run.
+The whole of `.ci/run` took 221 s of wall time on 8 cores in a clean clone of commit 156f0d4, with an empty HOME: the Tcl and Python tests, the layout scripts, the model's compilation, the two drawn cells' configurations (DRC, LVS, extraction, their own rows and the layout fault) and the macro's 187 bench runs (120 s) with the reruns of the two planted circuit faults (84 s). The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` after a whole run.
 
 | Bench | Runs | One run at tt (s) |
 |---|---|---|
-| ac | 10 | 2.8 |
-| cmfb | 10 | 4.0 |
-| cmstep | 10 | 6.9 |
-| model | 5 | 24.0 |
-| noise | 11 | 2.7 |
-| offset | 35 | 1.4 |
-| pga | 11 | 10.0 |
-| psrr | 35 | 3.8 |
-| refloop | 5 | 0.9 |
-| rules | 5 | 1.0 |
-| standby | 5 | 1.2 |
-| startup | 5 | 65.3 |
-| supply | 5 | 3.6 |
-| threshold | 5 | 3.2 |
-| trim | 30 | 1.8 |
+| ac | 10 | 2.5 |
+| cmfb | 10 | 3.1 |
+| cmstep | 10 | 6.4 |
+| model | 5 | 25.7 |
+| noise | 11 | 3.0 |
+| offset | 35 | 1.3 |
+| pga | 11 | 8.7 |
+| psrr | 35 | 3.7 |
+| refloop | 5 | 0.8 |
+| rules | 5 | 0.7 |
+| standby | 5 | 1.1 |
+| startup | 5 | 54.3 |
+| supply | 5 | 2.6 |
+| threshold | 5 | 2.9 |
+| trim | 30 | 1.6 |
 | all | 187 | |
 
 ## Use
