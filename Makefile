@@ -13,7 +13,7 @@ LAYOUT_CELLS := $(filter-out drawing,$(patsubst layout/%.py,%,$(wildcard layout/
 all: test
 
 # MAIN JOB AT TYPICAL
-sim:
+sim: layout
 	signoff sim $(CONFIG) pga --corner tt
 	@cat build/signoff/purediff_ota.sim.pga/spec/table.md
 
@@ -48,9 +48,9 @@ crossings: layout
 	@mkdir -p build
 	git describe --always --dirty > build/crossings.commit
 	@status=0; signoff run crossings/purediff_ota_crossings.toml -j 2 --out build/crossings || status=$$?; \
-	$(PYTHON) scripts/crossings_doc.py crossings/purediff_ota_crossings.toml build/crossings build/crossings.commit \
-		> build/crossings.rst || exit 1; \
-	mv build/crossings.rst doc/crossings.rst; exit $$status
+	$(PYTHON) scripts/fill_doc.py doc/crossings.in.rst doc/crossings.rst --command "make crossings" \
+		--config crossings/purediff_ota_crossings.toml --values build/crossings/spec/values.csv \
+		--commit "$$(cat build/crossings.commit)" || exit 1; exit $$status
 
 # PLOTTING PYTHON, OUTSIDE CI
 # The EDA Python has no matplotlib, so the records' and the datasheet's plots run in a venv
@@ -71,6 +71,7 @@ RECORDS_COMMIT := $(shell git describe --always --dirty)
 MODEL_CARD := build/signoff/purediff_ota.sim.model/spec/model/tt/purediff_ota_model.inc
 MODEL_OSDI := build/model/purediff_ota.osdi
 NOISE_SPECTRUM := build/signoff/purediff_ota_records.sim.noise_spectrum/spec/noise_spectrum/tt/noise_spectrum.txt
+LINEARITY_TRANSFER := build/signoff/purediff_ota_records.sim.linearity/spec/linearity/tt/transfer.txt
 
 record = echo '$(2)' > build/records/$(1).command; echo '$(2)'; status=0; \
 	$(2) > build/records/$(1).log 2>&1 || status=$$?; echo $$status > build/records/$(1).status; \
@@ -89,8 +90,13 @@ records: layout $(PLOT_PYTHON)
 	@$(call record,noise_transistors,signoff sim $(RECORDS_CONFIG) noise_spectrum --corner tt -j 3)
 	@$(call record,noise_model,$(PYTHON) scripts/model_runs.py noise $(MODEL_CARD) $(MODEL_OSDI) build/records/noise_model)
 	@$(call record,plot,$(PLOT_PYTHON) scripts/noise_plot.py $(NOISE_SPECTRUM) build/records/noise_model/noise_spectrum.txt doc/noise_spectrum.png --run "make records on commit $(RECORDS_COMMIT)")
-	$(PYTHON) scripts/records_doc.py build/records > build/records/records.rst
-	mv build/records/records.rst doc/records.rst
+	$(PYTHON) scripts/fill_doc.py doc/records.in.rst doc/records.rst --command "make records" \
+		--commit $(RECORDS_COMMIT) --steps build/records \
+		--config trim=$(RECORDS_CONFIG) --values trim=build/records/trim/spec/values.csv \
+		--config refusal=records/purediff_ota_refusal.toml --values refusal=build/records/refusal/spec/values.csv \
+		--file card=$(MODEL_CARD) --file transfer_model=build/records/linearity/transfer.txt \
+		--file transfer_transistors=$(LINEARITY_TRANSFER) \
+		--file noise_model=build/records/noise_model/noise_spectrum.txt --file noise_transistors=$(NOISE_SPECTRUM)
 
 # DATASHEET
 # Filled from one sign-off run, for example
@@ -99,8 +105,8 @@ records: layout $(PLOT_PYTHON)
 datasheet:
 	@if [ -z "$(VALUES)" ] || [ -z "$(COMMIT)" ]; then \
 		echo "usage: make datasheet VALUES=path/to/values.csv COMMIT=commit-of-that-run"; exit 1; fi
-	$(PYTHON) scripts/datasheet.py --template doc/datasheet.in.md --values $(VALUES) \
-		--commit "$(COMMIT)" --command "make datasheet" --output doc/datasheet.md
+	$(PYTHON) scripts/fill_doc.py doc/datasheet.in.md doc/datasheet.md --command "make datasheet" \
+		--values $(VALUES) --config $(CONFIG) --pending signoff/pending --commit "$(COMMIT)"
 
 # DATASHEET CURVES, OUTSIDE CI
 curves: layout $(PLOT_PYTHON)
@@ -121,9 +127,9 @@ test: unit layout model
 unit:
 	tclsh tests/trim.test
 	tclsh tests/model_fit.test
-	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_records.py tests/test_datasheet.py
+	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_records.py tests/test_fill_doc.py
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 pending:

@@ -3,6 +3,7 @@ import os
 import re
 
 TRIM_TARGET_UA = 10.0
+SPOT_FREQUENCIES = [1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
@@ -138,3 +139,53 @@ def spot(frequencies, values, frequency):
     share = (math.log(frequency) - math.log(f1)) / (math.log(f2) - math.log(f1))
     share = min(max(share, 0.0), 1.0)
     return math.exp(math.log(v1) + share * (math.log(v2) - math.log(v1)))
+
+
+# RANGE OF THE TRIM PROCEDURE
+# The lowest and highest readings that the tester entry accepts, by bisection to 1 nA
+# from 10 uA towards 1 and 100 uA. accepts takes a reading in uA.
+def accepted_range(accepts):
+    if not accepts(TRIM_TARGET_UA):
+        raise RecordError(f"the tester entry refuses {TRIM_TARGET_UA:g} uA")
+    edges = []
+    for outside in (1.0, 100.0):
+        if accepts(outside):
+            raise RecordError(f"the tester entry accepts {outside:g} uA")
+        inside = TRIM_TARGET_UA
+        while abs(outside - inside) > 1e-3:
+            middle = (inside + outside) / 2
+            if accepts(middle):
+                inside = middle
+            else:
+                outside = middle
+        edges.append(inside)
+    return edges
+
+
+# DC TRANSFER OF THE LINEARITY RECORD
+# 101 points from -0.5 to +0.5 V of differential input, fitted by a straight line.
+def transfer_fit(path):
+    rows = read_wrdata(path)
+    if len(rows) != 101:
+        raise RecordError(f"{path} holds {len(rows)} points, not 101")
+    if abs(rows[0][0] + 0.5) > 1e-9 or abs(rows[-1][0] - 0.5) > 1e-9:
+        raise RecordError(f"{path} runs from {rows[0][0]:g} to {rows[-1][0]:g} V, not -0.5 to 0.5 V")
+    return line_fit([row[0] for row in rows], [row[1] for row in rows])
+
+
+# NOISE SPECTRA
+# Spot values in nV/rtHz at SPOT_FREQUENCIES, and the widest relative gap of one spectrum
+# to another within a band, with its sign and frequency.
+def spot_values(path):
+    rows = read_wrdata(path)
+    values = [row[1] * 1e9 for row in rows]
+    return [spot([row[0] for row in rows], values, frequency) for frequency in SPOT_FREQUENCIES]
+
+
+def widest_gap(rows, reference, low=0.0, high=math.inf):
+    if len(rows) != len(reference) or any(abs(row[0] / other[0] - 1.0) > 1e-6 for row, other in zip(rows, reference)):
+        raise RecordError("the two spectra have different frequencies")
+    gaps = [(row[1] / other[1] - 1.0, row[0]) for row, other in zip(rows, reference) if low <= row[0] <= high]
+    if not gaps:
+        raise RecordError(f"no point from {low:g} to {high:g} Hz")
+    return max(gaps, key=lambda gap: abs(gap[0]))

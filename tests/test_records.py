@@ -163,5 +163,81 @@ class Spot(unittest.TestCase):
             figures.spot(list(reversed(self.frequencies)), self.values, 10.0)
 
 
+class AcceptedRange(unittest.TestCase):
+    def test_known_edges(self):
+        low, high = figures.accepted_range(lambda reading: 7.5 <= reading <= 13.0)
+        self.assertAlmostEqual(low, 7.5, delta=1e-3)
+        self.assertAlmostEqual(high, 13.0, delta=1e-3)
+
+    def test_refuses_target(self):
+        with self.assertRaises(figures.RecordError):
+            figures.accepted_range(lambda reading: reading > 11.0)
+
+    def test_accepts_everything(self):
+        with self.assertRaises(figures.RecordError):
+            figures.accepted_range(lambda reading: True)
+
+
+class Transfer(unittest.TestCase):
+    def write(self, points):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write("".join(f" {x:.6e}  {y:.9e}\n" for x, y in points))
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        return handle.name
+
+    def test_known_gain(self):
+        xs = [-0.5 + index / 100 for index in range(101)]
+        result = figures.transfer_fit(self.write([(x, -2.0 * x + 0.01) for x in xs]))
+        self.assertAlmostEqual(result["slope"], -2.0)
+        self.assertAlmostEqual(result["offset"], 0.01)
+
+    def test_wrong_count_or_span(self):
+        xs = [-0.5 + index / 100 for index in range(101)]
+        with self.assertRaises(figures.RecordError):
+            figures.transfer_fit(self.write([(x, 2.0 * x) for x in xs[:-1]]))
+        with self.assertRaises(figures.RecordError):
+            figures.transfer_fit(self.write([(2.0 * x, 2.0 * x) for x in xs]))
+
+
+class Gaps(unittest.TestCase):
+    reference = [[1.0, 10.0], [10.0, 10.0], [100.0, 10.0]]
+
+    def test_widest_in_both_signs_and_orders(self):
+        for spectrum, widest, at in (([[1.0, 9.0], [10.0, 12.0], [100.0, 10.0]], 0.2, 10.0),
+                                     ([[1.0, 12.0], [10.0, 9.0], [100.0, 10.0]], 0.2, 1.0),
+                                     ([[1.0, 10.5], [10.0, 7.0], [100.0, 10.0]], -0.3, 10.0),
+                                     ([[1.0, 7.0], [10.0, 10.5], [100.0, 10.0]], -0.3, 1.0)):
+            gap, frequency = figures.widest_gap(spectrum, self.reference)
+            self.assertAlmostEqual(gap, widest)
+            self.assertEqual(frequency, at)
+
+    def test_band(self):
+        gap, frequency = figures.widest_gap([[1.0, 5.0], [10.0, 11.0], [100.0, 10.0]], self.reference, 5.0, 200.0)
+        self.assertAlmostEqual(gap, 0.1)
+        self.assertEqual(frequency, 10.0)
+        with self.assertRaises(figures.RecordError):
+            figures.widest_gap(self.reference, self.reference, 1e3, 1e4)
+
+    def test_other_frequencies(self):
+        with self.assertRaises(figures.RecordError):
+            figures.widest_gap([[1.0, 10.0], [20.0, 10.0], [100.0, 10.0]], self.reference)
+        with self.assertRaises(figures.RecordError):
+            figures.widest_gap(self.reference[:2], self.reference)
+
+
+class SpotValues(unittest.TestCase):
+    def test_in_nanovolts(self):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write("".join(f" {10.0 ** power:.6e}  {1e-6 / 10.0 ** (power / 2):.6e}\n" for power in range(9)))
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        spots = figures.spot_values(handle.name)
+        self.assertEqual(len(spots), len(figures.SPOT_FREQUENCIES))
+        self.assertAlmostEqual(spots[0], 1000.0)
+        self.assertAlmostEqual(spots[2], 100.0)
+        self.assertAlmostEqual(spots[8], 0.1)
+
+
 if __name__ == "__main__":
     unittest.main()

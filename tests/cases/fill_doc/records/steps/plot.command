@@ -1,0 +1,1 @@
+python noise_plot.py

@@ -1,0 +1,1 @@
+signoff run config.toml --out run

@@ -108,6 +108,8 @@ The error barely falls after 500 ns, because what remains is the static error of
 | CMFB loop phase margin | loop broken at cmc | {{min cmfb_pm}} | {{typ cmfb_pm}} | {{max cmfb_pm}} | {{unit cmfb_pm}} | {{limit cmfb_pm}} | extracted core | cmfb_pm (cmfb) |
 | Common-mode settling, 1 us after a step | 1 uA step into each output, share of the final shift still to go | {{min cm_settle}} | {{typ cm_settle}} | {{max cm_settle}} | {{unit cm_settle}} | {{limit cm_settle}}, own row | extracted core | cm_settle (cmstep) |
 | Final common-mode shift | same step | {{min cm_step_shift}} | {{typ cm_step_shift}} | {{max cm_step_shift}} | {{unit cm_step_shift}} | {{limit cm_step_shift}} | extracted core | cm_step_shift (cmstep) |
+| Peak common-mode shift | same step | {{min cm_step_peak}} | {{typ cm_step_peak}} | {{max cm_step_peak}} | {{unit cm_step_peak}} | {{limit cm_step_peak}} | extracted core | cm_step_peak (cmstep) |
+| Overshoot of the peak over the final shift | same step, same place | {{min cm_step_peak over cm_step_shift}} | {{typ cm_step_peak over cm_step_shift}} | {{max cm_step_peak over cm_step_shift}} | % | reported | extracted core | cm_step_peak over cm_step_shift (cmstep) |
 | Output common mode against vocm, one sigma | 30 mismatch samples at tt | | {{typ cm_error}} | | {{unit cm_error}} | {{limit cm_error}} | extracted core | cm_error (offset) |
 
 ### Supply
