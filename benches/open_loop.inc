@@ -1,38 +1,4 @@
-* SUPPLY AND STATIC INPUTS
-.param vicm=0.9
-vdd avdd 0 dc {vdd} ac 0
-ven en 0 {vdd}
-vt4 t4 0 {vdd}
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-vocm vocm 0 1.35
-vcm cmref 0 {vicm}
-
-* INPUT DRIVE
-* The correction loop cancels the differential output offset at DC only. It moves the
-* two inputs in opposite directions around vicm, so the pair's gate common mode stays put.
-* Source and loop resistors are written noisy=0 so that .noise counts only the macro.
-vid vid 0 dc 0 ac 1
-ediff odiff 0 outp outn 1
-rlow odiff corr 1meg noisy=0
-clow corr 0 1
-bsrcp srcp 0 v = v(cmref) + 0.5*v(vid) - 0.5*v(corr)
-bsrcn srcn 0 v = v(cmref) - 0.5*v(vid) + 0.5*v(corr)
-rsp srcp inp 100 noisy=0
-rsn srcn inn 100 noisy=0
+.include open_loop_drive.inc
 
 * DEVICE UNDER TEST
 xdut avdd 0 inp inn outp outn vocm en t4 t3 t2 t1 t0 itest purediff_ota
-xloadp outp 0 cap_cmim w=36.5u l=36.5u
-xloadn outn 0 cap_cmim w=36.5u l=36.5u
-
-* STARTING GUESS
-* Typical levels of the bias lines, the outputs and the offset loop, so that Newton starts
-* near the operating point. Without them some mismatch samples lost their operating point
-* and the transient fallback cannot settle the 1 F offset loop.
-.nodeset v(xdut.xmacro.ng)=1.08 v(xdut.xmacro.pg)={vdd-1.13} v(xdut.xmacro.vbn)=0.94
-.nodeset v(xdut.xmacro.vbnc)=1.38 v(xdut.xmacro.vbp)={vdd-1.07} v(xdut.xmacro.vbpc)={vdd-1.5}
-.nodeset v(xdut.xmacro.vbcm)={vdd-0.9} v(xdut.cmc)=0.93
-.nodeset v(outp)=1.35 v(outn)=1.35 v(corr)=0
