@@ -5,26 +5,10 @@ purediff-ota untrimmed input offset of one mismatch sample
 
 .control
 op
-
-* OPERATING POINT CHECK
-let vicm_seen = (v(inp) + v(inn))/2
-let vicm_err_mv = abs(vicm_seen - v(cmref))*1000
-let vocm_err = abs((v(outp) + v(outn))/2 - v(vocm))
-if vocm_err > 0.05
-  echo "operating point check failed: output common mode out of range"
-  print v(outp) v(outn) v(vocm)
-  quit 1
-end
+.include offset_read.inc
 echo "vicm_seen = $&vicm_seen"
 echo "vicm_err_mv = $&vicm_err_mv"
-
-* OUTPUT COMMON-MODE ERROR
-let cm_err_mv = ((v(outp) + v(outn))/2 - v(vocm))*1000
 echo "cm_err_mv = $&cm_err_mv"
-
-* INPUT OFFSET
-* With unity DC feedback the inputs settle at minus the offset, within offset/gain.
-let vos_mv = (v(inn) - v(inp))*1000
 echo "vos_mv = $&vos_mv"
 .endc
 

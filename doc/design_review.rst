@@ -156,3 +156,86 @@ worked by hand.
      - ``purediff_ota`` wraps ``purediff_ota_split``, which brings cmc out on two ports,
        so the wiring and wire loads are written once.
      - The cmfb testbench instantiates ``purediff_ota_split``.
+
+Review of the landed macro and of the chopped variant's plan
+------------------------------------------------------------
+
+The landed macro was run from a clean clone and through extra cases in a scratch copy (G1
+to G4). The plan of the chopped variant was read by one reviewer who worked concrete cases
+by hand (H1 to H4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - ``git clone`` then ``make sim`` stopped in 1.6 s with "there is no file
+       build/gds/ota_core.gds", because ``sim`` simulates the drawn cells without building
+       them. CI ran only ``make test``, which does.
+     - high
+     - ``sim`` and ``signoff`` depend on ``layout``, and ``.ci/run`` runs ``make sim`` on
+       its clean checkout before ``make test``.
+     - ``.ci/run`` on a clean clone.
+   * - G2
+     - Three document generators each carried a value reader, a table writer and limit
+       text, and two held their prose in Python strings, so reporting code outweighed the
+       circuit.
+     - aesthetics
+     - One filler, ``scripts/fill_doc.py``, fills the hand-written templates of the
+       datasheet, the crossings note and the records note.
+     - The filler's tests in ``make unit``.
+   * - G3
+     - After a 1 uA step into each output the output common mode jumped 10.47 mV within
+       50 ns and peaked at 10.77 mV against a final 8.92 mV at tt, 21% over final, which
+       nothing reported.
+     - low
+     - The cmstep testbench's peak is the reported row ``cm_step_peak`` and stands in the
+       datasheet beside the final shift.
+     - Row ``cm_step_peak`` at every corner and both input common modes.
+   * - G4
+     - At the fast-NMOS, high-resistance pairing the lowest of 500 itest readings lies 2.8%
+       inside the trim procedure's accepted range, and at -40 C such readings fall outside.
+     - info
+     - None, since production trims at 27 C.
+     - The trim record of ``make records``.
+   * - H1
+     - The pair average's effect depends on the sample interval, which nothing fixed. At the
+       bench's 3.5 us a 1 kHz error passes at -39 dB, at 100 us at -10 dB, and the signal
+       itself is attenuated by abs(cos(pi f T)).
+     - medium
+     - The variant requires a sample interval T of at most 1 us and a sliding pair average.
+       Its flicker figure uses sin^2(pi f T) at T = 1 us, and the datasheet states the band
+       f <= 0.045/T for 1%.
+     - Rows ``function`` (chop_pga at T = 1 us) and ``flicker_region_noise`` of
+       ``signoff/purediff_ota_chop.toml``.
+   * - H2
+     - Microvolt rows read from a transient at reltol 1e-4, which accepts about 135 uV on a
+       1.35 V node, with a noise gain of 3 where 3.78 was measured, and with the bench's own
+       reset-switch charge counted as the amplifier's.
+     - medium
+     - The residual offset and the static suppression come from DC operating points in each
+       static chop state, referred to the input by the offset deck's loop. The transient
+       judges the function and prints the reset-switch term on its own line.
+     - Rows ``residual_offset``, ``suppression_pair``, ``suppression_sink``,
+       ``suppression_top`` and the reported row ``reset_charge``.
+   * - H3
+     - A transmission gate at CH1 adds nothing at 2.7 V, ss_cold and vicm 1.2 V, and two
+       non-overlapping phases leave every PMOS switch on in the gap.
+     - low
+     - CH1 is NMOS only, sized on noise and summing-node capacitance together. chop_clock
+       gives the NMOS and the PMOS switches their own phase pairs, and CH2 and CH3 make
+       before they break, so no folding or top node floats.
+     - The chop_clock gap figures of the chop_pga testbench, row ``noise`` of the variant
+       in both states, and row ``function``.
+   * - H4
+     - The variant's rows would claim the extracted core's limits on schematics.
+     - medium
+     - The variant's amplifier rows are schematic figures until ota_core_chop and
+       chop_clock are drawn.
+     - The rows ``layout_ota_core_chop``, ``layout_chop_clock`` and
+       ``layout_purediff_ota_chop`` of ``signoff/pending``.
