@@ -100,13 +100,18 @@ records: layout $(PLOT_PYTHON)
 
 # DATASHEET
 # Filled from one sign-off run, for example
-#   make datasheet VALUES=build/signoff/purediff_ota/spec/values.csv COMMIT=$(git rev-parse --short HEAD)
-# The run's netlists/ folder, beside its spec/, must still be there.
+#   make datasheet VALUES=build/signoff/purediff_ota/spec/values.csv \
+#       CHOP_VALUES=build/signoff/purediff_ota_chop/spec/values.csv COMMIT=$(git rev-parse --short HEAD)
+# The runs' netlists/ folders, beside their spec/, must still be there.
+CHOP_CONFIG := signoff/purediff_ota_chop.toml
+
 datasheet:
-	@if [ -z "$(VALUES)" ] || [ -z "$(COMMIT)" ]; then \
-		echo "usage: make datasheet VALUES=path/to/values.csv COMMIT=commit-of-that-run"; exit 1; fi
+	@if [ -z "$(VALUES)" ] || [ -z "$(CHOP_VALUES)" ] || [ -z "$(COMMIT)" ]; then \
+		echo "usage: make datasheet VALUES=path/to/values.csv CHOP_VALUES=path/to/values.csv COMMIT=commit-of-that-run"; \
+		exit 1; fi
 	$(PYTHON) scripts/fill_doc.py doc/datasheet.in.md doc/datasheet.md --command "make datasheet" \
-		--values $(VALUES) --config $(CONFIG) --pending signoff/pending --commit "$(COMMIT)"
+		--values $(VALUES) --config $(CONFIG) --values chop=$(CHOP_VALUES) --config chop=$(CHOP_CONFIG) \
+		--pending signoff/pending --commit "$(COMMIT)"
 
 # DATASHEET CURVES, OUTSIDE CI
 curves: layout $(PLOT_PYTHON)

@@ -153,6 +153,64 @@ The model has a differential gain, two poles, tanh-limited slew and white and fl
 | Input-referred noise | 100 kHz | {{min model_noise}} | {{typ model_noise}} | {{max model_noise}} | nV/rtHz | reported | model | model_noise (model) |
 | Slew rate, smaller of rising and falling | | {{min model_slew}} | {{typ model_slew}} | {{max model_slew}} | V/us | reported | model | model_slew (model) |
 
+## Chopped variant
+
+`purediff_ota_chop` in `cells/purediff_ota_chop.spice` is the same macro with three choppers in its core and one more pin, chop. It keeps the reference, the trim, bias_gen and cmfb_amp of `purediff_ota`. The input chopper crosses inp and inn onto the pair's gates, the folding chopper crosses the folding currents into the NMOS cascodes, and the top chopper crosses the top sources into the PMOS cascodes. The offset and flicker noise of the input pair, the NMOS sinks and the top sources are then moved to the chop rate, and the ADC's controller removes them by averaging each pair of samples. The cascodes, the CMFB amplifier and the reference stay outside the choppers. The variant is meant for conversions in the flicker region, at the cost of a band limited by the pair average.
+
+### Pins
+
+The ports are those of `purediff_ota`, in the same order, with chop added last.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| chop | input, clock | avss or avdd | chopper state: high is straight, low is crossed |
+
+chop_clock inside the macro makes two phase pairs from chop, one for the NMOS switches and one for the PMOS switches. Both pairs make before they break, so at every edge both states conduct for a short overlap and no node of the core is left open. The macro draws current from chop's edges only.
+
+### Timing required of the controller
+
+| Requirement | Value |
+|---|---|
+| Sample interval T | at most 1 us |
+| chop | toggles once a sample, only while the stage is in reset |
+| chop edge to the end of reset | at least 100 ns (the phase lines rest within {{max chop:phase_settle}} ns of an edge) |
+| Each output | the sliding pair average y_k = (x_k + x_(k-1))/2 of two consecutive samples, one in each state |
+| Signal band for 1% gain error | f at most 0.045/T, 45 kHz at T = 1 us |
+
+Each sample holds twice the input step plus the amplifier's offset times the stage's noise gain, with a sign that follows the chop state. The pair average cancels that term and passes an error that stays the same over two samples as |sin(πfT)| of itself (−50 dB at 1 kHz for T = 1 us). It passes the signal as |cos(πfT)|, which stays within 1% of unity up to f = 0.045/T.
+
+### Characteristics
+
+The figures below come from `signoff run signoff/purediff_ota_chop.toml` in the same `make test` run, on commit {{commit chop}}, at the same five corners. ota_core_chop and chop_clock are not drawn yet, so these are schematic figures of the core and the clock, with cmfb_amp extracted ({{netlists chop}}). The amplifier rows ran with chop held high and held low, and Min and Max cover both states. The offset and suppression figures are DC operating points in each static state, since a transient at the simulator's tolerance cannot resolve microvolts. The flicker-region figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
+|---|---|---|---|---|---|---|---|---|
+| Differential DC gain | open loop, each chop state | {{min chop:gain}} | {{typ chop:gain}} | {{max chop:gain}} | {{unit chop:gain}} | {{limit chop:gain}}, own row | schematic core | gain (ac) |
+| Unity-gain frequency | open loop, each chop state | {{min chop:ugf}} | {{typ chop:ugf}} | {{max chop:ugf}} | {{unit chop:ugf}} | {{limit chop:ugf}}, own row | schematic core | ugf (ac) |
+| Differential phase margin | open loop, each chop state | {{min chop:pm}} | {{typ chop:pm}} | {{max chop:pm}} | {{unit chop:pm}} | {{limit chop:pm}}, own row | schematic core | pm (ac) |
+| CMFB loop phase margin | each chop state | {{min chop:cmfb_pm}} | {{typ chop:cmfb_pm}} | {{max chop:cmfb_pm}} | {{unit chop:cmfb_pm}} | {{limit chop:cmfb_pm}}, own row | schematic core | cmfb_pm (cmfb) |
+| Input-referred noise | 100 kHz, each chop state | {{min chop:noise}} | {{typ chop:noise}} | {{max chop:noise}} | {{unit chop:noise}} | {{limit chop:noise}}, own row | schematic core | noise (noise) |
+| Input-referred noise, chop held | 1 kHz, worse state | {{min chop:noise_1k_static}} | {{typ chop:noise_1k_static}} | {{max chop:noise_1k_static}} | {{unit chop:noise_1k_static}} | reported | schematic core | noise_1k_static (chop_noise) |
+| Input-referred noise, chopped, estimate | 1 kHz, T = 1 us, pair average | {{min chop:noise_1k_chopped}} | {{typ chop:noise_1k_chopped}} | {{max chop:noise_1k_chopped}} | {{unit chop:noise_1k_chopped}} | reported | schematic core | noise_1k_chopped (chop_noise) |
+| Chopped noise at 1 kHz over the noise at 100 kHz | same estimate | {{min chop:flicker_region_noise}} | {{typ chop:flicker_region_noise}} | {{max chop:flicker_region_noise}} | {{unit chop:flicker_region_noise}} | {{limit chop:flicker_region_noise}}, own row | schematic core | flicker_region_noise (chop_noise) |
+| Input offset, chop held high, one sigma | 30 mismatch samples at tt | | {{typ chop:offset_straight}} | | {{unit chop:offset_straight}} | reported | schematic core | offset_straight (chop_offset) |
+| Input offset, chop held low, one sigma | same samples | | {{typ chop:offset_crossed}} | | {{unit chop:offset_crossed}} | reported | schematic core | offset_crossed (chop_offset) |
+| Residual offset, mean of the two states, one sigma | same samples | | {{typ chop:residual_offset}} | | {{unit chop:residual_offset}} | {{limit chop:residual_offset}}, own row | schematic core | residual_offset (chop_offset) |
+| Static suppression, input pair | 1 mV threshold shift on one device | {{min chop:suppression_pair}} | {{typ chop:suppression_pair}} | {{max chop:suppression_pair}} | {{unit chop:suppression_pair}} | {{limit chop:suppression_pair}}, own row | schematic core | suppression_pair (chop_suppression) |
+| Static suppression, NMOS sinks | 1 mV on both halves of one side | {{min chop:suppression_sink}} | {{typ chop:suppression_sink}} | {{max chop:suppression_sink}} | {{unit chop:suppression_sink}} | {{limit chop:suppression_sink}}, own row | schematic core | suppression_sink (chop_suppression) |
+| Static suppression, top sources | 1 mV on one device | {{min chop:suppression_top}} | {{typ chop:suppression_top}} | {{max chop:suppression_top}} | {{unit chop:suppression_top}} | {{limit chop:suppression_top}}, own row | schematic core | suppression_top (chop_suppression) |
+| Gain-of-two stage error, pair averaged | T = 1 us, ±0.5 V steps, worst pair | {{min chop:function}} | {{typ chop:function}} | {{max chop:function}} | {{unit chop:function}} | {{limit chop:function}}, own row | schematic core | function (chop_pga) |
+| Output left by the bench's reset, pair averaged | between reset opening and the step, largest pair | {{min chop:reset_charge}} | {{typ chop:reset_charge}} | {{max chop:reset_charge}} | {{unit chop:reset_charge}} | reported | schematic core | reset_charge (chop_pga) |
+| Overlap of the NMOS phase lines | both within 10% of avdd, smallest of the run | {{min chop:phase_overlap_n}} | {{typ chop:phase_overlap_n}} | {{max chop:phase_overlap_n}} | {{unit chop:phase_overlap_n}} | {{limit chop:phase_overlap_n}}, own row | schematic core | phase_overlap_n (chop_pga) |
+| Overlap of the PMOS phase lines | both within 10% of avss, smallest of the run | {{min chop:phase_overlap_p}} | {{typ chop:phase_overlap_p}} | {{max chop:phase_overlap_p}} | {{unit chop:phase_overlap_p}} | {{limit chop:phase_overlap_p}}, own row | schematic core | phase_overlap_p (chop_pga) |
+| Supply current | 3.3 V, tt, chop toggling at 1 MS/s | | {{typ chop:supply_current}} | | {{unit chop:supply_current}} | {{limit chop:supply_current}}, own row | schematic core | supply_current (supply) |
+| Supply current | each corner's supply, same | {{min chop:supply_current_corners}} | {{typ chop:supply_current_corners}} | {{max chop:supply_current_corners}} | {{unit chop:supply_current_corners}} | reported | schematic core | supply_current_corners (supply) |
+| Share of the chopper clock | toggling against held | {{min chop:clock_current}} | {{typ chop:clock_current}} | {{max chop:clock_current}} | {{unit chop:clock_current}} | reported | schematic core | clock_current (supply) |
+
+The static suppression is the error that a 1 mV threshold shift of one group causes in each held state (half their difference), over the mean of the two. A residual under 1 nV is read as 1 nV, so a group that cancels exactly shows the deck's floor rather than a measured residual. The chopped noise estimate takes the flicker part of each held state's spectrum at 1 kHz, passes it as sin²(πfT) plus the worst group's squared residual, and adds the flicker of the four cascodes outside the choppers whole.
+
+The reset term is what the stage holds between the opening of reset and the step. With no mismatch the bench's reset switches leave no differential charge (the first sample, after the long power-up reset, holds none). What the later samples hold is left over from the sample before, with its sign, and stays in the pair average. It is part of the stage's error above.
+
 ## Production trim
 
 The trim sets the reference current, and with it every gm and bandwidth of the macro, to 10 uA. It is done once on the tester at 27 C:
@@ -200,6 +258,7 @@ Layouts of the two drawn cells, from their GDS (`make plots`):
 - The noise spectrum plot comes from a separate run and is not drawn by `make curves`.
 - The reference, the trim ladder and bias_gen are schematic netlists with estimated wire loads. Only ota_core and cmfb_amp are drawn and extracted, and their extraction holds capacitance only.
 - The offset and the output common-mode error were simulated with mismatch at tt only, 30 samples. PSRR ran 6 samples at every corner and the trim 10 samples at tt, ss_hot and ff_cold. Every other figure is without mismatch.
+- The chopped variant's core and clock are schematic netlists, and its offset ran with mismatch at tt only, 30 samples. Its suppression, noise and gain-of-two figures are without mismatch, and its noise in chopped use is an estimate from .noise in the two held states, not a periodic noise analysis.
 - The static inputs were checked for their DC thresholds only, en and trim4. trim3 to trim0 drive identical switches and were not swept, and no figure covers slow or noisy edges on any of them.
 - The supply current with en high was read from an idle transient with the inputs at 0.9 V, not while the stage switches.
 - Nothing here was measured on silicon.
