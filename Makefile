@@ -48,8 +48,11 @@ crossings: layout
 	@mkdir -p build
 	git describe --always --dirty > build/crossings.commit
 	@status=0; signoff run crossings/purediff_ota_crossings.toml -j 2 --out build/crossings || status=$$?; \
+	signoff run crossings/purediff_ota_chop_crossings.toml -j 2 --out build/crossings_chop || status=$$?; \
 	$(PYTHON) scripts/fill_doc.py doc/crossings.in.rst doc/crossings.rst --command "make crossings" \
 		--config crossings/purediff_ota_crossings.toml --values build/crossings/spec/values.csv \
+		--config chop=crossings/purediff_ota_chop_crossings.toml \
+		--values chop=build/crossings_chop/spec/values.csv \
 		--commit "$$(cat build/crossings.commit)" || exit 1; exit $$status
 
 # PLOTTING PYTHON, OUTSIDE CI

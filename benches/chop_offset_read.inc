@@ -9,6 +9,12 @@ let vicm_err_state = vector(2)*0
 foreach level 1 0
   alterparam chop = $level
   reset
+
+  * The offset loop's 1 F opens it for the small-signal analyses only. A DC solution does not
+  * see it, but when Newton fails ngspice falls back to a 10 us transient, which a 1 F loop
+  * cannot settle. At 1 pF the fallback settles to the same DC balance, which offset_read.inc
+  * checks.
+  alter clow = 1p
   if $?error_devices
     foreach device $error_devices
       alter n.xdut.xmacro.xcore.$device delvto = $error_shift

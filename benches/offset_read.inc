@@ -8,6 +8,16 @@ if vocm_err > 0.05
   quit 1
 end
 
+* A DC solution holds the offset loop's capacitor open, so corr equals the differential
+* output. The transient fallback that ngspice takes when Newton fails leaves corr near its
+* starting guess, and the offset read from it would be wrong.
+let loop_error = abs(v(corr) - (v(outp) - v(outn)))
+if loop_error > 1e-6
+  echo "operating point check failed: the offset loop is not at its DC balance"
+  print v(corr) v(outp) v(outn)
+  quit 1
+end
+
 * OUTPUT COMMON-MODE ERROR
 let cm_err_mv = ((v(outp) + v(outn))/2 - v(vocm))*1000
 

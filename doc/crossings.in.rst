@@ -40,3 +40,17 @@ The run ended with SIGNOFF {{verdict}}.
 
 The noise, psrr, offset and supply testbenches were not run at the crossings, and trim ran
 without mismatch. No figure here comes from the model.
+
+Chopped variant
+---------------
+
+The chopped variant's two new blocks were run at the same crossings in the same ``make
+crossings``, with ``signoff run {{config chop}} -j 2 --out {{folder chop}}``, and
+{{drawn chop}} extracted from its layout: ac in both held states of chop for ota_core_chop,
+chop_suppression for the choppers' topology, and chop_pga for chop_clock and the variant at
+work. ota_core_chop and chop_clock are schematic netlists. The rows and limits are the
+variant's own, as in its sign-off configuration. The run ended with SIGNOFF {{verdict chop}}.
+
+{{worst_table chop}}
+
+{{misses chop met="Every row of the variant is met at every crossing." lead="The variant's misses at the crossings:"}}

@@ -230,8 +230,9 @@ by hand (H1 to H4).
      - CH1 is NMOS only, sized on noise and summing-node capacitance together. chop_clock
        gives the NMOS and the PMOS switches their own phase pairs, and CH2 and CH3 make
        before they break, so no folding or top node floats.
-     - The chop_clock gap figures of the chop_pga testbench, row ``noise`` of the variant
-       in both states, and row ``function``.
+     - Rows ``phase_overlap_n``, ``phase_overlap_p`` and ``phase_settle`` of the chop_pga
+       testbench at every edge of its run, row ``noise`` of the variant in both states, and
+       row ``function``.
    * - H4
      - The variant's rows would claim the extracted core's limits on schematics.
      - medium

@@ -1,6 +1,6 @@
 # purediff-ota
 
-purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2, built from sg13_hv devices, rppd resistors and cap_cmim capacitors for a 2.7 to 3.6 V supply over -40 to 85 C. It drives the switched-capacitor ADC input and the programmable-gain stage of a mixed-signal microcontroller. The macro owns its bias. A beta-multiplier reference, whose branch drains are held equal by a small differential amplifier, sets every gm through one rppd resistor, and a 5-bit ladder trims that resistor in production. The OTA core and its CMFB amplifier are drawn and simulated extracted.
+purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2, built from sg13_hv devices, rppd resistors and cap_cmim capacitors for a 2.7 to 3.6 V supply over -40 to 85 C. It drives the switched-capacitor ADC input and the programmable-gain stage of a mixed-signal microcontroller. The macro owns its bias. A beta-multiplier reference, whose branch drains are held equal by a small differential amplifier, sets every gm through one rppd resistor, and a 5-bit ladder trims that resistor in production. The OTA core and its CMFB amplifier are drawn and simulated extracted. A chopped variant, `purediff_ota_chop`, adds three choppers to the core and a chop pin, for conversions in the flicker region.
 
 ```
               trim4..0  en                              vocm
@@ -19,6 +19,14 @@ purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2
                            vbp vbpc vbnc vbn cascode   |
                                            +-----------+
   itest <-- bias_ref (copy of the reference current)
+```
+
+The chopped variant keeps every block above except the core, and adds the phase clock:
+
+```
+ inp,inn --[CH1]--> PMOS pair --> folding nodes (pair drains, sinks) --[CH2]--> NMOS cascodes --> outn,outp
+                    top sources ----------------------------------------[CH3]--> PMOS cascodes ------^
+ chop --> chop_clock --> NMOS and PMOS phase pairs, make-before-break --> CH1, CH2, CH3   (ota_core_chop)
 ```
 
 ## Results
@@ -103,15 +111,15 @@ The whole of `.ci/run` took 221 s of wall time on 8 cores in a clean clone of co
 |---|---|
 | `make sim` | runs the macro as a switched-capacitor gain-of-two stage at the typical corner and prints its table |
 | `make layout` | builds build/gds/ota_core.gds and build/gds/cmfb_amp.gds from the layout scripts |
-| `make test` | runs the project's own tests (Tcl and Python), builds the layout, then `signoff run` on every configuration in `signoff/` (cmfb_amp, ota_core, then the macro), and prints the open items in `signoff/pending` |
+| `make test` | runs the project's own tests (Tcl and Python), builds the layout, then `signoff run` on every configuration in `signoff/` (cmfb_amp, ota_core, the chopped variant, then the macro), and prints the open items in `signoff/pending` |
 | `make model` | compiles the Verilog-A model into build/model/purediff_ota.osdi |
 | `make plots` | redraws the two layout plots in `doc/` from the built GDS |
-| `make datasheet VALUES=... COMMIT=...` | regenerates doc/datasheet.md from the template doc/datasheet.in.md and a run's spec/values.csv |
+| `make datasheet VALUES=... CHOP_VALUES=... COMMIT=...` | regenerates doc/datasheet.md from the template doc/datasheet.in.md and the spec/values.csv of one run of the macro and one of the chopped variant |
 | `make curves` | runs the datasheet's curve configuration and the trim-code sweep (outside CI) and redraws the datasheet's curves |
-| `make records` | makes the long records outside CI (trim over 500 mismatch samples, the model's linearity and noise spectrum) and regenerates "Records made outside CI" in `doc/` |
+| `make records` | makes the long records outside CI (trim over 500 mismatch samples, the model's linearity and noise spectrum, the chopped variant's streamed noise and pair-average gain) and regenerates "Records made outside CI" in `doc/` |
 | `make crossings` | runs the crossing configuration (outside CI, about 4 minutes on 2 cores) and regenerates "Crossing runs" in `doc/` |
 
-CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Python has the klayout module (and installs it from PyPI if not), checks for ngspice, OpenVAF and signoff, and calls `make test`.
+CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Python has the klayout module (and installs it from PyPI if not), checks for ngspice, OpenVAF and signoff, then runs `make sim` on its clean checkout, as a new user would, and calls `make test`.
 
 ## Tools
 
@@ -129,7 +137,7 @@ CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Pytho
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE file per block, and `purediff_ota.spice`, which wires them and holds the estimated wire loads between blocks |
+| `cells/` | one hand-written SPICE file per block, `purediff_ota.spice`, which wires them and holds the estimated wire loads between blocks, and `purediff_ota_chop.spice`, the chopped variant's top with `ota_core_chop` and `chop_clock` |
 | `layout/` | one KLayout script per drawn cell, and `drawing.py` with the kit's set-up and the drawing primitives that they share |
 | `benches/` | ngspice decks, the trim and model command benches and the own layout-rule measurement |
 | `model/` | the Verilog-A model and its fitting code (Tcl) |
