@@ -1,12 +1,14 @@
 package require Tcl 8.6
 
-# Run from the project's root after `signoff run signoff/purediff_ota.toml`:
-#   tclsh scripts/deck_times.tcl
+# Run from the project's root after `signoff run signoff/NAME.toml`:
+#   tclsh scripts/deck_times.tcl [NAME]
+# NAME is purediff_ota unless given.
 # For each bench it prints the number of runs and the wall time of its first run at the
 # typical corner, from the times of the files that the run wrote. The runs shared the
 # machine's cores, so a time is that of a deck on a loaded core.
 
-set spec_dir [file join build signoff purediff_ota spec]
+set name [expr {$argc > 0 ? [lindex $argv 0] : "purediff_ota"}]
+set spec_dir [file join build signoff $name spec]
 if {![file isdirectory $spec_dir]} {
     puts stderr "deck_times: no $spec_dir; run signoff first"
     exit 1
