@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 # set-up and the drawing primitives that they share are in layout/drawing.py.
 LAYOUT_CELLS := $(filter-out drawing,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
-.PHONY: all sim test unit layout model plots crossings records datasheet curves signoff pending clean
+.PHONY: all sim test unit layout model plots crossings records chop_records datasheet curves signoff pending clean
 
 all: test
 
@@ -93,13 +93,58 @@ records: layout $(PLOT_PYTHON)
 	@$(call record,noise_transistors,signoff sim $(RECORDS_CONFIG) noise_spectrum --corner tt -j 3)
 	@$(call record,noise_model,$(PYTHON) scripts/model_runs.py noise $(MODEL_CARD) $(MODEL_OSDI) build/records/noise_model)
 	@$(call record,plot,$(PLOT_PYTHON) scripts/noise_plot.py $(NOISE_SPECTRUM) build/records/noise_model/noise_spectrum.txt doc/noise_spectrum.png --run "make records on commit $(RECORDS_COMMIT)")
-	$(PYTHON) scripts/fill_doc.py doc/records.in.rst doc/records.rst --command "make records" \
-		--commit $(RECORDS_COMMIT) --steps build/records \
-		--config trim=$(RECORDS_CONFIG) --values trim=build/records/trim/spec/values.csv \
-		--config refusal=records/purediff_ota_refusal.toml --values refusal=build/records/refusal/spec/values.csv \
-		--file card=$(MODEL_CARD) --file transfer_model=build/records/linearity/transfer.txt \
-		--file transfer_transistors=$(LINEARITY_TRANSFER) \
-		--file noise_model=build/records/noise_model/noise_spectrum.txt --file noise_transistors=$(NOISE_SPECTRUM)
+	$(chop_steps)
+	$(fill_records)
+
+# The chopped variant's steps alone, beside the base macro's steps of an earlier make records
+chop_records: layout $(PLOT_PYTHON)
+	@test -f build/records/commit || { echo "no earlier make records in build/records"; exit 1; }
+	$(chop_steps)
+	$(fill_records)
+
+# CHOPPED VARIANT'S RECORDS
+# The streamed noise is sized from .noise at tt, written with a fixed seed and streamed
+# chopped and held straight with the same noise, two transients side by side. The tones sit
+# on bins of the 256 pair averages, 3.9 to 70 kHz. chop_noise is the variant's own bench.
+comma := ,
+CHOP_RECORD_CONFIG := records/purediff_ota_chop_records.toml
+CHOP_RECORD_SIM := build/signoff/purediff_ota_chop_records.sim
+CHOP_RECORD_SIZING := $(CHOP_RECORD_SIM).noise_sizing/spec/noise_sizing/tt
+CHOP_RECORD_STREAM := $(CHOP_RECORD_SIM).stream/spec/stream
+CHOP_RECORD_TONES := $(CHOP_RECORD_SIM).tones/spec/tones/tt
+CHOP_RECORD_ESTIMATE := build/records/chop_estimate/spec/chop_noise/tt
+CHOP_NOISE_SEED := 1
+CHOP_STREAM_PAIRS := 2048
+CHOP_TONE_PAIRS := 256
+CHOP_TONE_BINS := 1 4 8 11 12 14 18
+
+define chop_steps
+rm -rf build/records/chop_* $(CHOP_RECORD_SIM).*
+@mkdir -p build/records
+@echo $(RECORDS_COMMIT) > build/records/chop_commit
+@$(call record,chop_estimate,signoff sim signoff/purediff_ota_chop.toml chop_noise --corner tt --out build/records/chop_estimate)
+@$(call record,chop_sizing,signoff sim $(CHOP_RECORD_CONFIG) noise_sizing --corner tt)
+@$(call record,chop_sources,$(PYTHON) scripts/chop_record_sources.py noise build/records/chop_stream/noise_sources.inc build/records/chop_stream/sizing.txt --sizing $(CHOP_RECORD_SIZING) --seed $(CHOP_NOISE_SEED) --samples $(CHOP_STREAM_PAIRS))
+@$(call record,chop_stream,signoff sim $(CHOP_RECORD_CONFIG) stream --corner tt --at chopping=0$(comma)1 -j 2)
+@$(call record,chop_levels,$(PYTHON) scripts/chop_record_sources.py tones build/records/chop_tones/tone_levels.inc build/records/chop_tones/levels.txt --pairs $(CHOP_TONE_PAIRS) --bins $(CHOP_TONE_BINS) --amplitude 0.04)
+@$(call record,chop_tones,signoff sim $(CHOP_RECORD_CONFIG) tones --corner tt)
+@$(call record,chop_spectrum,$(PYTHON) scripts/chop_record_spectra.py noise $(CHOP_RECORD_STREAM)/tt_chopping_1.0/stream_samples.txt $(CHOP_RECORD_STREAM)/tt_chopping_0.0/stream_samples.txt --sizing $(CHOP_RECORD_SIZING)/sizing_spectra.txt --estimate $(CHOP_RECORD_ESTIMATE)/run.log --figures build/records/chop_spectrum/figures.txt --spectra build/records/chop_spectrum/spectra.txt)
+@$(call record,chop_gain,$(PYTHON) scripts/chop_record_spectra.py tones $(CHOP_RECORD_TONES)/tone_samples.txt --bins $(CHOP_TONE_BINS) --table build/records/chop_gain/gain.csv --figures build/records/chop_gain/figures.txt)
+@$(call record,chop_plot,$(PLOT_PYTHON) scripts/chop_record_plots.py build/records/chop_spectrum build/records/chop_gain $(CHOP_RECORD_SIZING)/sizing_spectra.txt doc/chop_stream_noise.png doc/chop_pair_gain.png --run "make $@ on commit $(RECORDS_COMMIT)")
+endef
+
+define fill_records
+$(PYTHON) scripts/fill_doc.py doc/records.in.rst doc/records.rst --command "make $@" \
+	--commit $$(cat build/records/commit) --steps build/records \
+	--config trim=$(RECORDS_CONFIG) --values trim=build/records/trim/spec/values.csv \
+	--config refusal=records/purediff_ota_refusal.toml --values refusal=build/records/refusal/spec/values.csv \
+	--file card=$(MODEL_CARD) --file transfer_model=build/records/linearity/transfer.txt \
+	--file transfer_transistors=$(LINEARITY_TRANSFER) \
+	--file noise_model=build/records/noise_model/noise_spectrum.txt --file noise_transistors=$(NOISE_SPECTRUM) \
+	--commit chop=$$(cat build/records/chop_commit) --file chop_sizing=build/records/chop_stream/sizing.txt \
+	--file chop_noise=build/records/chop_spectrum/figures.txt --file chop_gain=build/records/chop_gain/figures.txt \
+	--file chop_gain_table=build/records/chop_gain/gain.csv
+endef
 
 # DATASHEET
 # Filled from one sign-off run, for example
@@ -135,7 +180,7 @@ test: unit layout model
 unit:
 	tclsh tests/trim.test
 	tclsh tests/model_fit.test
-	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_records.py tests/test_fill_doc.py
+	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_records.py tests/test_fill_doc.py tests/test_chop_records.py
 
 signoff: layout
 	signoff run $(CONFIG)

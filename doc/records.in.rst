@@ -179,3 +179,140 @@ The plot was drawn from these two spectra on commit {{commit}} with::
 {{else}}
 The plot was not drawn: {{why plot}}. ``doc/noise_spectrum.png`` is not from this run if it exists.
 {{end}}
+
+Chopped variant in use
+----------------------
+
+The chopped variant's own rows judge each static chop state, and its flicker row is an estimate from .noise. These two records run the variant the way the ADC uses it: the gain-of-two stage of the chop_pga testbench (2 pF sampling, 1 pF feedback and 2 pF load a side, the bench's own reset switches) at tt, with one sample every 1 us and chop toggled in every reset. The tone record reads each sample 5 ns before the next reset, as chop_pga reads it, and the noise record 10 ns before, because ngspice writes a read time into a measure with six digits, too few for 5 ns past 1 ms. The pair average is y_k = (x_k + x_(k-1))/2. The records were made on commit {{commit chop}}. ``make records`` runs their steps after the base macro's, and ``make chop_records`` runs them alone, beside the base macro's steps of an earlier run in build/records, and writes this note again. The plots are drawn by ``scripts/chop_record_plots.py`` in the same virtual environment as the noise plot.
+
+Streamed noise
+~~~~~~~~~~~~~~
+
+ngspice's devices make no noise in a transient, so the record injects the flicker noise that
+.noise gives for the core. The noise of the input pair and of the NMOS sinks enters as a
+current gm*v/2 from one folding node to the other, and that of the top sources as the same
+current between the two top nodes. A current of gm*v/2 between the two nodes of a pair
+equals v at the pair's input. A source in series with a gate would need bench parts in the
+cell, which the cells do not carry. Both node pairs lie inside the choppers, so the injected
+noise is modulated as the devices' own would be. The deck reaches the nodes by their
+hierarchical names (``xdut.xmacro.xcore.folda`` and the like) and checks, before it reads a
+sample, that each named node sits at the level of the node it is switched to. A name that
+missed would leave its source on a new node of its own.
+
+{{if passed chop_sizing chop_sources}}
+The sources are sized from .noise of the same macro at tt, in the straight state at vicm
+0.9 V (``records/chop_noise_sizing.sp``, with the drive of the variant's noise bench), run
+on commit {{commit chop}} with::
+
+    {{command chop_sizing}}
+
+Each group's input-referred spectrum is its devices' output noise over the gain. Its flicker part is the density squared less its value at 10 MHz, fitted as K*(1 kHz/f)^alpha from 10 Hz to 10 kHz. The pair gives {{figure chop_sizing pair_flicker_1k_nv}} nV/rtHz at 1 kHz (alpha {{figure chop_sizing pair_alpha}}), the sinks {{figure chop_sizing sinks_flicker_1k_nv}} nV/rtHz (alpha {{figure chop_sizing sinks_alpha}}) and the top sources {{figure chop_sizing tops_flicker_1k_nv}} nV/rtHz (alpha {{figure chop_sizing tops_alpha}}), each law within {{figure chop_sizing pair_fit_error_pct}}%, {{figure chop_sizing sinks_fit_error_pct}}% and {{figure chop_sizing tops_fit_error_pct}}% of its points. Together they hold {{figure chop_sizing group_share_pct}}% of the macro's flicker power at 1 kHz, and the rest (cascodes, bias_gen, cmfb_amp, reference) is left out. The pair's gm at the operating point is {{figure chop_sizing gm_pair_ms}} mS.
+
+The noise was written with::
+
+    {{command chop_sources}}
+
+``scripts/chop_record_sources.py`` draws Gaussian white noise from numpy's default generator with the seed ``CHOP_NOISE_SEED`` of the Makefile, {{figure chop_sizing seed}}, shapes it in the frequency domain to the fitted laws and writes it as two PWL sources on a {{figure chop_sizing step_ns}} ns grid ({{figure chop_sizing points}} points each, half a step off the clock edges). The folding source carries the pair and the sinks, the top source the top sources. The noise is periodic over the run, so it holds no component below 1/(2050 us), about 490 Hz. Both runs include the same file.
+{{else}}
+The noise sources could not be sized or written: {{why chop_sizing chop_sources}}.
+{{end}}
+
+{{if passed chop_stream}}
+The stage streamed {{figure chop_noise samples}} samples at tt, chopped (chop toggled in every reset) and unchopped (chop held high, the straight state, from the first sample on), with its input at vicm, both runs side by side on one core each, with::
+
+    {{command chop_stream}}
+{{else}}
+The streamed runs could not be made: {{why chop_stream}}.
+{{end}}
+
+{{if passed chop_estimate}}
+The variant's own estimate was taken from its chop_noise bench with::
+
+    {{command chop_estimate}}
+{{else}}
+The chop_noise estimate could not be made: {{why chop_estimate}}.
+{{end}}
+
+{{if passed chop_sizing chop_sources chop_stream chop_estimate chop_spectrum}}
+The spectra were computed with::
+
+    {{command chop_spectrum}}
+
+Every figure below is at the stage's input: the {{figure chop_noise pairs}} pair averages are divided by the stage's gain of 2. The spectrum is Welch's estimate with a Hann window, segments of {{figure chop_noise segment}} pair averages overlapping by half ({{figure chop_noise segments}} segments), the mean of each segment removed and the density one-sided. Its lowest bin, {{figure chop_noise bin_hz}} Hz, is the figure at 1 kHz. The .noise spectra are at the pair's input, so they are multiplied by the stage's noise gain over 2. The record measures that noise gain itself, as the transfer from the injected noise to the unchopped samples below 20 kHz: {{figure chop_noise noise_gain}} (the base macro's stage gave 3.78, and CH1 adds to each summing node). A least-squares split of the samples gives {{figure chop_noise read_gain}} on the error at the read and {{figure chop_noise open_gain}} on the error 10 ns before the reset opens. The reset does not sample the error away, and part of the error at its opening stays on the capacitors.
+
+At 1 kHz, at the stage's input:
+
+- unchopped, streamed: {{figure chop_noise unchopped_1k_nv}} nV/rtHz
+- chopped, streamed: {{figure chop_noise chopped_1k_nv}} nV/rtHz, {{figure chop_noise suppression_1k_db}} dB under the unchopped
+- white floor, .noise at 100 kHz: {{figure chop_noise floor_nv}} nV/rtHz
+- chopped with the floor added in quadrature: {{figure chop_noise chopped_with_floor_1k_nv}} nV/rtHz
+- chop_noise estimate: {{figure chop_noise estimate_1k_nv}} nV/rtHz
+
+The chopped record with the floor lies {{figure chop_noise excess_1k_pct}}% over the floor, where the chop_noise estimate lies {{figure chop_noise estimate_excess_pct}}% over it. The injected noise through an ideal stage, in the same estimate, gives {{figure chop_noise ideal_unchopped_1k_nv}} nV/rtHz unchopped and {{figure chop_noise ideal_chopped_1k_nv}} nV/rtHz with an ideal chopper, and the sized law gives {{figure chop_noise sized_flicker_1k_nv}} nV/rtHz unchopped. At the pair's input the floor is {{figure chop_noise floor_pair_nv}} nV/rtHz and the estimate {{figure chop_noise estimate_pair_1k_nv}} nV/rtHz.
+
+From the lowest bin to 45 kHz the injected flicker leaves {{figure chop_noise chopped_band_uv}} uV rms chopped and {{figure chop_noise unchopped_band_uv}} uV rms unchopped, against {{figure chop_noise floor_band_uv}} uV rms of the white floor over the same band.
+
+The chopper moves the flicker near 500 kHz down to low frequency, and the flicker at 1 kHz up to 499 kHz, so the chopped figure is mostly the former. An ideal chopper on the same noise accounts for {{figure chop_noise ideal_chopped_1k_nv}} nV/rtHz of it, and the stage adds the rest. The lowest bin of this estimate sees only about five degrees of freedom, and on synthetic 1/f noise of the same length it read about 12% low in density on average. The unchopped figure is therefore compared with the same estimate of the injected noise, which it matches, rather than with the sized law.
+{{else}}
+The spectra could not be computed: {{why chop_sizing chop_sources chop_stream chop_estimate chop_spectrum}}.
+{{end}}
+
+{{if passed chop_plot}}
+The plot was drawn on commit {{commit chop}} with::
+
+    {{command chop_plot}}
+
+.. image:: chop_stream_noise.png
+   :alt: streamed noise of the chopped variant, chopped and unchopped, beside .noise
+{{else}}
+The plots were not drawn: {{why chop_plot}}. ``doc/chop_stream_noise.png`` and
+``doc/chop_pair_gain.png`` are not from this run if they exist.
+{{end}}
+
+The record leaves out:
+
+- the chopper switches' own noise, including the 8kT*Ron of CH1 at the input
+- the white noise of every device, which is added only as the .noise floor in quadrature
+- the flicker of the cascodes, bias_gen, cmfb_amp and the reference
+- the kT/C noise of the bench's sampling and reset switches, and their charge
+- clock jitter, since every clock is an ideal PWL source
+- mismatch, so the static residual that chop_noise adds is absent
+- flicker below about 490 Hz and above 10 MHz
+
+It is one realization of one seed at one corner.
+
+Gain of the pair averages
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Seven tones on bins 1, 4, 8, 11, 12, 14 and 18 of 256 pair averages (3.9 to 70 kHz), 40 mV of
+differential input each, run through the chopped stage at 1 MS/s (``records/chop_tones.sp``).
+The level of each sample is held through the amplifying phase and returns to vicm in the
+reset, as chop_pga's steps do, and chop toggles in every reset. The 257 samples repeat after
+256 pair averages, so a rectangular DFT over them puts each tone on its bin. The gain is that
+of the pair averages over twice the input the macro saw at the same bin, beside
+|cos(pi f T)| at T = 1 us.
+
+{{if passed chop_levels chop_tones chop_gain}}
+The levels were written with::
+
+    {{command chop_levels}}
+
+The stage was run with::
+
+    {{command chop_tones}}
+
+The gains were computed with::
+
+    {{command chop_gain}}
+
+{{csv_table chop_gain_table "Tone (kHz)" "Pair averages / 2" "cos(pi f T)" "Difference (%)" "Single samples / 2"}}
+
+Within 45 kHz the pair averages follow |cos(pi f T)| within {{figure chop_gain worst_band_pct}}%, and their droop from the lowest tone is {{figure chop_gain droop_band_pct}}%. The difference is the stage's own gain error, which the single samples show too.
+{{else}}
+The tone record could not be made: {{why chop_levels chop_tones chop_gain}}.
+{{end}}
+
+{{if passed chop_plot}}
+.. image:: chop_pair_gain.png
+   :alt: gain of the pair averages against cos(pi f T)
+{{end}}

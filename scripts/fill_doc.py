@@ -643,6 +643,50 @@ def gap(doc, _, first, second, *words):
     return f"{ratio * 100:+.1f}% at {frequency:.3g} Hz"
 
 
+# PRINTED FIGURES AND TABLES OF A RECORD
+# A figures file holds "name = number" lines, and a table file is a CSV of numbers under a
+# header line, with the template giving the column titles.
+def printed(doc, name):
+    def make():
+        path = Path(doc.file(name))
+        if not path.is_file():
+            raise FillError(f"no figures file at {path}")
+        found = figures.read_figures(path.read_text())
+        if not found:
+            raise FillError(f"{path} holds no figure")
+        return found
+    return doc.cached(("printed", name), make)
+
+
+def figure(doc, _, name, key):
+    found = printed(doc, name)
+    if key not in found:
+        raise FillError(f"{doc.file(name)} holds no figure {key}")
+    return number(found[key])
+
+
+def csv_table(doc, _, name, *titles):
+    path = Path(doc.file(name))
+    if not path.is_file():
+        raise FillError(f"no table at {path}")
+    with path.open(newline="") as handle:
+        rows = [row for row in csv.reader(handle) if row]
+    if len(rows) < 2:
+        raise FillError(f"{path} holds no line under its header")
+    if len(titles) != len(rows[0]):
+        raise FillError(f"{path} has {len(rows[0])} columns, and the template names {len(titles)}")
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(titles):
+            raise FillError(f"{path}, line {line}: {len(row)} fields, not {len(titles)}")
+        for field in row:
+            try:
+                if not math.isfinite(float(field)):
+                    raise ValueError
+            except ValueError:
+                raise FillError(f"{path}, line {line}: '{field}' is not a finite number") from None
+    return table(list(titles), rows[1:])
+
+
 # Every field takes the document and the words of its placeholder, its own name first.
 FIELDS = {
     **{kind: row_field for kind in ("min", "typ", "max", "unit", "limit", "where_min", "where_max")},
@@ -677,6 +721,8 @@ FIELDS = {
     "transfer_table": transfer_table,
     "spectra_table": spectra_table,
     "gap": gap,
+    "figure": figure,
+    "csv_table": csv_table,
 }
 LATE = {"not_measured"}
 

@@ -345,6 +345,50 @@ class Records(unittest.TestCase):
         self.assertIn("unknown condition", str(caught.exception))
 
 
+class ChopRecords(unittest.TestCase):
+    def fill(self, template):
+        files = {name: case("chop_records", name) for name in
+                 ("figures.txt", "gain.csv", "gain_garbled.csv", "gain_short.csv", "header_only.csv", "absent.txt")}
+        with tempfile.TemporaryDirectory() as folder:
+            return fill_doc.build(write(folder, "t.rst", template), {"": fill_doc.Run("", commit="0")}, "make",
+                                  files=files)
+
+    def test_figures(self):
+        text = self.fill("{{figure figures.txt noise_gain_unchopped}} {{figure figures.txt chopped_1k_nv}} "
+                         "{{figure figures.txt pairs}} {{figure figures.txt suppression_1k_db}}")
+        self.assertIn("-5.32 3.99 2048 4.57e-4", text)
+
+    def test_figure_on_a_garbled_line_is_missing(self):
+        with self.assertRaises(fill_doc.FillError) as caught:
+            self.fill("{{figure figures.txt noise_gain_chopped}}")
+        self.assertIn("holds no figure noise_gain_chopped", str(caught.exception))
+
+    def test_file_without_figures(self):
+        with self.assertRaises(fill_doc.FillError) as caught:
+            self.fill("{{figure gain.csv pairs}}")
+        self.assertIn("holds no figure", str(caught.exception))
+
+    def test_missing_files(self):
+        for template in ("{{figure absent.txt pairs}}", "{{csv_table absent.txt A B C}}"):
+            with self.assertRaises(fill_doc.FillError) as caught:
+                self.fill(template)
+            self.assertIn("absent.txt", str(caught.exception))
+
+    def test_table(self):
+        text = self.fill('{{csv_table gain.csv "Tone (kHz)" Gain Cosine}}')
+        self.assertIn("Tone (kHz) Gain    Cosine", text)
+        self.assertIn("46.875     0.98700 0.98918", text)
+
+    def test_table_refusals(self):
+        for template, message in (('{{csv_table gain_garbled.csv A B C}}', "'nan' is not a finite number"),
+                                  ('{{csv_table gain_short.csv A B C}}', "line 2: 2 fields, not 3"),
+                                  ('{{csv_table header_only.csv A B C}}', "no line under its header"),
+                                  ('{{csv_table gain.csv A B}}', "has 3 columns, and the template names 2")):
+            with self.assertRaises(fill_doc.FillError) as caught:
+                self.fill(template)
+            self.assertIn(message, str(caught.exception))
+
+
 class Command(unittest.TestCase):
     def run_filler(self, output, values):
         return subprocess.run(
