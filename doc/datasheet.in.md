@@ -246,6 +246,14 @@ Input-referred noise spectrum:
 
 ![Noise spectrum](noise_spectrum.png)
 
+Chopped variant at tt, streamed at 1 MS/s by `make records` with seeded flicker noise injected inside the choppers, chop toggling and chop held, against the estimate of the row flicker_region_noise ("Records made outside CI" says what the record models and leaves out):
+
+![Chopped variant, streamed noise](chop_stream_noise.png)
+
+Gain of the pair averages against |cos(πfT)| at T = 1 us, from tones through the chopped stage at tt (`make records`):
+
+![Chopped variant, pair-average gain](chop_pair_gain.png)
+
 Layouts of the two drawn cells, from their GDS (`make plots`):
 
 | ota_core (118 x 97 um) | cmfb_amp (105 x 212 um) |
