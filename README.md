@@ -31,7 +31,7 @@ The chopped variant keeps every block above except the core, and adds the phase 
 
 ## Results
 
-Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. ota_core and cmfb_amp are drawn, and every deck simulates their netlists extracted from the layout (capacitance only). The reference, the ladder and bias_gen are still schematic netlists with estimated wire loads. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "schematic" because part of the macro is, which is listed in `signoff/pending`. The figures were made by `make test` on commit ac78aef, which ended `SIGNOFF PASS purediff_ota` with both planted circuit faults caught, and `.ci/run` in a clean clone of 156f0d4 gave the same table and values, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row from that run, with its curves.
+Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. ota_core and cmfb_amp are drawn, and every deck simulates their netlists extracted from the layout (capacitance only). The reference, the ladder and bias_gen are still schematic netlists with estimated wire loads. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "schematic" because part of the macro is, which is listed in `signoff/pending`. The figures were made by `make test` on commit ac78aef, which ended `SIGNOFF PASS purediff_ota` with both planted circuit faults caught. `.ci/run` in a clean clone of 386a485, after the chopped variant and the review's repairs, gave the same table and values, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row of the macro and of the chopped variant from the clean-clone run of 386a485, with its curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -60,6 +60,33 @@ The gain-of-two stage is the macro at work. It powers up from 0 V with its own r
 
 Each deck that biases the input pair also prints the pair's gate common mode, and the project's own rows hold it within 10 mV of vicm. The open items, including everything that is not built yet, are listed in `signoff/pending`.
 
+### Chopped variant
+
+`purediff_ota_chop` is the macro with three choppers in its core and a chop pin, for conversions in the flicker region. It keeps the reference, the trim, bias_gen and cmfb_amp, and replaces ota_core with `ota_core_chop`. CH1 crosses the inputs onto the pair's gates, CH2 crosses the folding currents into the NMOS cascodes and CH3 crosses the top sources into the PMOS cascodes, so the offset and flicker of the pair, the sinks and the top sources change sign with chop. `chop_clock` gives the NMOS and the PMOS switches their own phase pairs, and both make before they break. In the gain-of-two stage chop toggles once a sample, while the stage is in reset, and the ADC's controller averages each pair of consecutive samples. The variant needs a sample interval T of at most 1 us, and its band for 1% gain error is f up to 0.045/T (45 kHz at 1 MS/s). The note "Chopped variant" in `doc/` gives the design, and the datasheet its pins, timing and figures.
+
+`signoff/purediff_ota_chop.toml` holds the variant's own rows at the same five corners. None of them is a row of the specification's locked file, which keeps judging `purediff_ota`. ota_core_chop and chop_clock are not drawn yet, so their figures are schematic ones, with cmfb_amp extracted, and `signoff/pending` holds their layouts. The figures below come from the same `make test` run as the table above (`.ci/run` in a clean clone of 386a485), which ended `SIGNOFF PASS purediff_ota_chop` with its planted fault caught. "held" means chop held high (straight) or low (crossed), and crossed is the worse state wherever the two differ.
+
+| Row (own) | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Differential DC gain, chop held | at least 60 dB | 68.5 dB | ff_hot, crossed, vicm 0.6 V | met, schematic core |
+| Unity-gain frequency, chop held | at least 15 MHz | 35.2 MHz | ss_hot, crossed, vicm 1.2 V | met, schematic core |
+| Differential phase margin, chop held | at least 60 deg | 76.2 deg | ff_cold, crossed, vicm 1.2 V | met, schematic core |
+| CMFB loop phase margin, chop held | at least 45 deg | 59.0 deg | ff_cold, crossed, vicm 1.2 V | met, schematic core |
+| Input-referred noise at 100 kHz, chop held | at most 12 nV/rtHz | 9.07 nV/rtHz | ss_hot, crossed, vicm 1.2 V | met, schematic core |
+| Noise at 100 kHz, typical (stretch) | at most 8 nV/rtHz | 7.54 nV/rtHz | tt | met, schematic core |
+| Gain-of-two stage at 1 MS/s, chop toggling, worst pair average | at most 1% | 0.287% | ff_hot, vicm 0.6 V | met, schematic core |
+| Residual offset, mean of the two held states, one sigma of 30 samples | at most 20 uV | 8.11 uV | tt | met, schematic core |
+| Offset in one held state, one sigma of the same samples | reported | 0.78 mV | tt, crossed | schematic core |
+| Static suppression of a 1 mV error at the pair, the sinks, the top sources | at least 40 dB | 120.1, 116.7, 105.8 dB | ff_hot, ss_cold, ff_hot | met, schematic core |
+| Estimated chopped noise at 1 kHz over the noise at 100 kHz | at most 10% | 0.52% | ss_cold | met, schematic core |
+| Overlap of the NMOS and of the PMOS phase lines at a chop edge | at least 1 ns | 2.97, 3.03 ns | ff_cold | met, schematic core |
+| Phase lines settled after a chop edge | at most 50 ns | 9.5 ns | ss_hot | met, schematic core |
+| Supply current at 3.3 V, chop toggling at 1 MS/s | at most 1.1 mA | 0.552 mA | tt | met, schematic core |
+
+The residual offset and the static suppression are DC operating points in each held state, since a transient at the simulator's tolerance cannot resolve microvolts. The chopped noise at 1 kHz is an estimate from .noise in the two held states (ngspice has no periodic noise analysis): the flicker part passes the pair average as sin²(πfT), plus the worst group's static residual, and the cascodes' flicker, outside the choppers, passes whole. At tt it gives 7.58 nV/rtHz at 1 kHz against 54.2 nV/rtHz with chop held. `make records` streams the chopped stage for 2048 samples at tt with seeded flicker noise injected inside the choppers. Chopping took that noise from 87.2 to 3.82 nV/rtHz at 1 kHz, referred to the stage's input (its white floor there is 19.8 nV/rtHz), and the pair averages' gain followed |cos(πfT)| within 0.21% up to 70 kHz ("Records made outside CI").
+
+The planted fault of the variant crosses one pair of CH2's wires, so that CH2 no longer crosses and the crossed state's gain is inverted. It is caught by row pm, whose margin reads -102 deg in that state. The variant was also run once at the six crossings with `make crossings` (ac in both held states, chop_suppression and chop_pga), and every row was met ("Crossing runs").
+
 ### Model and records
 
 The Verilog-A model, `model/purediff_ota.va`, is compiled by OpenVAF and read by ngspice through OSDI. It holds a tanh-limited transconductance, an output resistance and capacitance on each side, a second pole, a common-mode loop to vocm, white and flicker input noise and the supply current. The bench `model` fits its card at every corner from transistor runs of the whole macro with the extracted core (open loop with 2 pF and 4 pF a side, .noise, a large differential step), then runs the same decks on the model. Gain, UGF, phase margin and slew agree by construction at the fitted load, so model_ugf checks the fit and the compiled model together. "Verilog-A model" in `doc/` gives the equations, the fit and the figures of each corner.
@@ -84,26 +111,42 @@ Each block's shortest testbench was run once outside CI at six crossings of the 
 
 ### Run times
 
-The whole of `.ci/run` took 221 s of wall time on 8 cores in a clean clone of commit 156f0d4, with an empty HOME: the Tcl and Python tests, the layout scripts, the model's compilation, the two drawn cells' configurations (DRC, LVS, extraction, their own rows and the layout fault) and the macro's 187 bench runs (120 s) with the reruns of the two planted circuit faults (84 s). The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` after a whole run.
+The whole of `.ci/run` took 362 s of wall time on 8 cores in a clean clone of commit 386a485, with an empty HOME: `make sim` (the gain-of-two stage at tt, with the layout it needs), the Tcl and Python tests, the layout scripts, the model's compilation, the two drawn cells' configurations (DRC, LVS, extraction, their own rows and the layout fault), the chopped variant's 122 bench runs (78 s) with the rerun of its fault (8 s), and the macro's 187 bench runs (142 s) with the reruns of its two planted circuit faults (98 s). The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` (the macro) and `tclsh scripts/deck_times.tcl purediff_ota_chop` (the variant) after a whole run.
+
+The macro:
 
 | Bench | Runs | One run at tt (s) |
 |---|---|---|
-| ac | 10 | 2.5 |
-| cmfb | 10 | 3.1 |
-| cmstep | 10 | 6.4 |
-| model | 5 | 25.7 |
-| noise | 11 | 3.0 |
-| offset | 35 | 1.3 |
-| pga | 11 | 8.7 |
-| psrr | 35 | 3.7 |
-| refloop | 5 | 0.8 |
-| rules | 5 | 0.7 |
-| standby | 5 | 1.1 |
-| startup | 5 | 54.3 |
-| supply | 5 | 2.6 |
-| threshold | 5 | 2.9 |
-| trim | 30 | 1.6 |
+| ac | 10 | 3.1 |
+| cmfb | 10 | 4.4 |
+| cmstep | 10 | 8.0 |
+| model | 5 | 31.2 |
+| noise | 11 | 3.1 |
+| offset | 35 | 1.7 |
+| pga | 11 | 11.3 |
+| psrr | 35 | 4.5 |
+| refloop | 5 | 1.1 |
+| rules | 5 | 0.8 |
+| standby | 5 | 1.4 |
+| startup | 5 | 59.5 |
+| supply | 5 | 3.5 |
+| threshold | 5 | 3.6 |
+| trim | 30 | 2.1 |
 | all | 187 | |
+
+The chopped variant:
+
+| Bench | Runs | One run at tt (s) |
+|---|---|---|
+| ac | 20 | 6.0 |
+| chop_noise | 5 | 20.1 |
+| chop_offset | 35 | 4.1 |
+| chop_pga | 10 | 14.0 |
+| chop_suppression | 5 | 12.9 |
+| cmfb | 20 | 3.5 |
+| noise | 22 | 5.3 |
+| supply | 5 | 7.1 |
+| all | 122 | |
 
 ## Use
 
