@@ -107,7 +107,7 @@ The input pair of ota_core is one row of eight units in the order A B B A A B B 
 
 ### Crossings
 
-Each block's shortest testbench was run once outside CI at six crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, slow transistors with fast passives and the reverse, sf and fs) with `make crossings`. Every row was met at every crossing. "Crossing runs" in `doc/` holds the table, generated from that run.
+Each block's shortest testbench was run once outside CI at six crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, slow transistors with fast passives and the reverse, sf and fs) with `make crossings` on commit c6ed841, and the chopped variant's ac (both held states), chop_suppression and chop_pga with it. Every row of the macro and of the variant was met at every crossing. "Crossing runs" in `doc/` holds the tables, generated from that run.
 
 ### Run times
 
