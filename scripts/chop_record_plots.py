@@ -20,14 +20,10 @@ class PlotError(Exception):
 
 
 def printed(path, names):
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: no such file")
-    with open(path) as handle:
-        found = figures.read_figures(handle.read())
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
-    return found
+    try:
+        return figures.read_figure_file(path, names)
+    except figures.RecordError as error:
+        raise PlotError(str(error)) from None
 
 
 def columns(path, count):

@@ -47,14 +47,10 @@ def read_samples(path, names):
 
 
 def read_printed(path, names):
-    if not os.path.isfile(path):
-        raise SpectrumError(f"{path}: no such file")
-    with open(path) as handle:
-        printed = figures.read_figures(handle.read())
-    missing = [name for name in names if name not in printed]
-    if missing:
-        raise SpectrumError(f"{path}: no {', '.join(missing)}")
-    return printed
+    try:
+        return figures.read_figure_file(path, names)
+    except figures.RecordError as error:
+        raise SpectrumError(str(error)) from None
 
 
 # PAIR AVERAGE AND SPECTRUM

@@ -24,6 +24,18 @@ def read_figures(text):
     return figures
 
 
+# A file of printed figures that must hold every one of the names.
+def read_figure_file(path, names):
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such file")
+    with open(path) as handle:
+        found = read_figures(handle.read())
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
 # ONE TRIM SAMPLE
 # A sample is trimmed only when every figure of the bench was printed. A refusal of the
 # procedure is told apart from any other failure by the bench's own message.

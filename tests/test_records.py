@@ -239,5 +239,29 @@ class SpotValues(unittest.TestCase):
         self.assertAlmostEqual(spots[8], 0.1)
 
 
+class FigureFile(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        return handle.name
+
+    def test_named_figures(self):
+        path = self.write("noise gain\nchopped_1k_nv = 3.82\nvn_100k_nv = -7.5e-1\nchopped_1k_nv 9\n")
+        found = figures.read_figure_file(path, ["chopped_1k_nv", "vn_100k_nv"])
+        self.assertEqual(found["chopped_1k_nv"], 3.82)
+        self.assertEqual(found["vn_100k_nv"], -0.75)
+
+    def test_missing_name(self):
+        path = self.write("chopped_1k_nv = 3.82\nvn_100k_nv = 7.5x\n")
+        with self.assertRaisesRegex(figures.RecordError, "no vn_100k_nv"):
+            figures.read_figure_file(path, ["chopped_1k_nv", "vn_100k_nv"])
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(figures.RecordError, "no such file"):
+            figures.read_figure_file(os.path.join(tempfile.gettempdir(), "nothing_here.txt"), ["a"])
+
+
 if __name__ == "__main__":
     unittest.main()
