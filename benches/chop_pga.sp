@@ -6,9 +6,10 @@ purediff-ota chopped variant as a gain-of-two stage streaming at 1 MS/s
 * Each sample starts with its reset, during which the input returns to vicm and chop toggles,
 * and is read 5 ns before the next reset. The first reset lasts from power-up.
 .param t_first=40u t_sample=1u n_samples=6
-.param t_return=20n t_chop=100n t_open=200n t_step=260n t_read=995n
-.param t2={t_first+t_sample} t3={t_first+2*t_sample} t4={t_first+3*t_sample}
+.param t_return=20n t_step=260n t_read=995n
+.param t3={t_first+2*t_sample} t4={t_first+3*t_sample}
 .param t5={t_first+4*t_sample} t6={t_first+5*t_sample}
+.include chop_clocks.inc
 .csparam t_first={t_first}
 .csparam t_sample={t_sample}
 .csparam n_samples={n_samples}
@@ -17,16 +18,6 @@ purediff-ota chopped variant as a gain-of-two stage streaming at 1 MS/s
 .csparam t_step={t_step}
 .csparam t_read={t_read}
 .csparam full_scale={2*vstep}
-
-* RESET CLOCKS WITH 2 NS EDGES
-* From the first opening on, the 1 us pattern repeats.
-Vrst rst 0 pwl(0 0 5u {vdd} {t_first+t_open} {vdd} {t_first+t_open+2n} 0 {t2} 0 {t2+2n} {vdd} {t2+t_open} {vdd} r={t_first+t_open})
-Vrstb rstb 0 pwl(0 0 {t_first+t_open} 0 {t_first+t_open+2n} {vdd} {t2} {vdd} {t2+2n} 0 {t2+t_open} 0 r={t_first+t_open})
-
-* CHOP THROUGH 1 KOHM WITH 2 NS EDGES
-* Low through power-up, then toggled in every reset. The first sample is straight.
-Vchop chop_source 0 pulse(0 {vdd} {t_first+t_chop} 2n 2n {t_sample-2n} {2*t_sample})
-Rchop chop_source chop 1k
 
 * SAMPLE SEQUENCE
 * Three steps of +0.5 V and three of -0.5 V differential, so that each sign is averaged in

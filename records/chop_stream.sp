@@ -10,8 +10,8 @@ purediff-ota chopped variant streaming at 1 MS/s with injected flicker noise, in
 * Samples are read 10 ns before the next reset, not 5 ns as chop_pga reads them, because
 * ngspice writes a time into a meas line with six digits. Past 1 ms a read 5 ns early would
 * land on the reset edge itself.
-.param chopping=1
-.param t_chop=100n t_open=200n t_read=990n
+.param t_read=990n
+.include ../benches/chop_clocks.inc
 .csparam t_first={t_first}
 .csparam t_sample={t_sample}
 .csparam n_samples={n_samples}
@@ -19,19 +19,6 @@ purediff-ota chopped variant streaming at 1 MS/s with injected flicker noise, in
 .csparam t_read={t_read}
 .csparam noise_start={noise_start}
 .csparam noise_stop={noise_stop}
-.param t2={t_first+t_sample}
-
-* RESET CLOCKS WITH 2 NS EDGES
-Vrst rst 0 pwl(0 0 5u {vdd} {t_first+t_open} {vdd} {t_first+t_open+2n} 0 {t2} 0 {t2+2n} {vdd} {t2+t_open} {vdd} r={t_first+t_open})
-Vrstb rstb 0 pwl(0 0 {t_first+t_open} 0 {t_first+t_open+2n} {vdd} {t2} {vdd} {t2+2n} 0 {t2+t_open} 0 r={t_first+t_open})
-
-* CHOP THROUGH 1 KOHM WITH 2 NS EDGES
-* Low through power-up, then toggled in every reset (chopping = 1) or held high, in the
-* straight state (chopping = 0).
-.param chop_width={chopping > 0.5 ? t_sample - 2n : 1}
-.param chop_period={chopping > 0.5 ? 2*t_sample : 2}
-Vchop chop_source 0 pulse(0 {vdd} {t_first+t_chop} 2n 2n {chop_width} {chop_period})
-Rchop chop_source chop 1k
 
 * INPUT HELD AT VICM
 Vinp inp_source vicm_source 0

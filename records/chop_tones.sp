@@ -7,21 +7,13 @@ purediff-ota chopped variant streaming tones at 1 MS/s, for the gain of the pair
 * SAMPLE TIMING
 * As in the variant's chop_pga bench. The first sample, its interval and the number of samples
 * come with the levels.
-.param t_return=20n t_chop=100n t_open=200n t_step=260n t_read=995n
+.param t_return=20n t_step=260n t_read=995n
+.include ../benches/chop_clocks.inc
 .csparam t_first={t_first}
 .csparam t_sample={t_sample}
 .csparam n_samples={n_samples}
 .csparam t_open={t_open}
 .csparam t_read={t_read}
-.param t2={t_first+t_sample}
-
-* RESET CLOCKS WITH 2 NS EDGES
-Vrst rst 0 pwl(0 0 5u {vdd} {t_first+t_open} {vdd} {t_first+t_open+2n} 0 {t2} 0 {t2+2n} {vdd} {t2+t_open} {vdd} r={t_first+t_open})
-Vrstb rstb 0 pwl(0 0 {t_first+t_open} 0 {t_first+t_open+2n} {vdd} {t2} {vdd} {t2+2n} 0 {t2+t_open} 0 r={t_first+t_open})
-
-* CHOP THROUGH 1 KOHM WITH 2 NS EDGES
-Vchop chop_source 0 pulse(0 {vdd} {t_first+t_chop} 2n 2n {t_sample-2n} {2*t_sample})
-Rchop chop_source chop 1k
 
 * SAMPLE SEQUENCE
 * The level of each sample, in volts of differential input, changes 60 ns into the reset,
