@@ -5,8 +5,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 # One KLayout script a drawn cell, layout/CELL.py, writing build/gds/CELL.gds. The kit's
-# set-up and the drawing primitives that they share are in layout/drawing.py.
+# set-up and the drawing primitives that they share are in layout/drawing.py. The top,
+# layout/purediff_ota.py, places the leaves' GDS.
 LAYOUT_CELLS := $(filter-out drawing,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
+LEAF_CELLS := $(filter-out purediff_ota,$(LAYOUT_CELLS))
+MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
 
 .PHONY: all sim test unit layout model plots crossings records chop_records datasheet curves signoff pending clean
 
@@ -19,11 +22,32 @@ sim: layout
 
 # LAYOUT
 # GDS is always built from the scripts, never committed.
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds) build/lef/purediff_ota.lef build/lvs/purediff_ota.spice
 
 build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
+
+build/gds/purediff_ota.gds: $(LEAF_CELLS:%=build/gds/%.gds)
+
+# LEF ABSTRACT
+# Magic exits 0 even when it has read nothing, so its log is searched for the messages of a
+# failed read or a missing supply port.
+build/lef/%.lef: build/gds/%.gds layout/abstract.tcl
+	@mkdir -p build/lef
+	rm -f $@
+	cd build/lef && CELL=$* magic -dnull -noconsole -T $(MAGIC_TECH) ../../layout/abstract.tcl > $*.magic.log 2>&1
+	@if grep -E "No port found|[Cc]ould not|[Ee]rror" build/lef/$*.magic.log; then rm -f $@; exit 1; fi
+	@grep -q "^MACRO $*$$" $@
+
+# LVS NETLIST OF THE TOP
+# The top's schematic without its wire loads, followed by the leaves' schematics. The wire
+# loads are the capacitances of the top's own extraction, kept for the simulations that run
+# the leaves one by one, and no drawn device.
+build/lvs/purediff_ota.spice: cells/purediff_ota.spice $(LEAF_CELLS:%=cells/%.spice)
+	@mkdir -p build/lvs
+	grep -v cparasitic $< > $@
+	cat $(LEAF_CELLS:%=cells/%.spice) >> $@
 
 # VERILOG-A MODEL
 # Compiled for ngspice's OSDI, never committed. The model bench compiles its own copy.
@@ -35,7 +59,7 @@ build/model/purediff_ota.osdi: model/purediff_ota.va
 
 # LAYOUT PLOTS
 # Committed beside the script that makes them, from the GDS that the layout scripts build.
-PLOTTED_CELLS := ota_core cmfb_amp
+PLOTTED_CELLS := ota_core cmfb_amp purediff_ota
 
 plots: $(PLOTTED_CELLS:%=doc/%_layout.png)
 
@@ -180,7 +204,7 @@ test: unit layout model
 unit:
 	tclsh tests/trim.test
 	tclsh tests/model_fit.test
-	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_records.py tests/test_fill_doc.py tests/test_chop_records.py
+	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_lef_access.py tests/test_records.py tests/test_fill_doc.py tests/test_chop_records.py
 
 signoff: layout
 	signoff run $(CONFIG)

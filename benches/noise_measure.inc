@@ -1,3 +1,12 @@
+* TEST CURRENTS INTO THE BIAS LINES
+* Without DC or AC, they leave the operating point and the noise alone until a line's
+* transfer is measured below.
+iline_vbp 0 xdut.xmacro.vbp dc 0 ac 0
+iline_vbpc 0 xdut.xmacro.vbpc dc 0 ac 0
+iline_vbnc 0 xdut.xmacro.vbnc dc 0 ac 0
+iline_vbn 0 xdut.xmacro.vbn dc 0 ac 0
+iline_vbcm 0 xdut.xmacro.vbcm dc 0 ac 0
+
 .control
 op
 
@@ -15,55 +24,67 @@ echo "vicm_seen = $&vicm_seen"
 echo "vicm_err_mv = $&vicm_err_mv"
 
 * NOISE AT 100 KHZ
-* The summary point (last argument) is needed for ngspice to keep each device's share.
-noise v(outp,outn) vid lin 1 100k 100k 1
+noise v(outp,outn) vid lin 1 100k 100k
 setplot noise1
 let vn_nv = inoise_spectrum*1e9
 echo "vn_nv = $&vn_nv"
 
-* LARGEST CONTRIBUTORS IN BIAS_GEN
+* NOISE THROUGH THE BIAS LINES
 * Drawn cells are simulated as extracted, where every finger is a device with a new name, so
-* only bias_gen, which is never drawn, is listed by name. The core, the CMFB amplifier and the
-* reference are given together, as the rest of the power.
+* no device is listed by name. The bias lines keep their names, so each line's own noise is
+* taken at the line and carried to the output by the line's transfer, found by driving the
+* test current above into it. The lines are summed as uncorrelated. The rest of the power is
+* the core, the CMFB amplifier and the reference together. Running values are kept in
+* variables, because every analysis below starts a plot of its own.
 let total = onoise_spectrum^2
-let listed = 0
-let share1 = 0
-let share2 = 0
-let share3 = 0
+set total_power = "$&total"
+set listed = 0
+set share1 = 0
+set share2 = 0
+set share3 = 0
 set top1 = none
 set top2 = none
 set top3 = none
-foreach name xbias.xm1.nsg13_hv_nmos xbias.xm2.nsg13_hv_nmos xbias.xm3.nsg13_hv_nmos xbias.xm4.nsg13_hv_pmos xbias.xm5.nsg13_hv_pmos xbias.xm6.nsg13_hv_nmos xbias.xm7.nsg13_hv_nmos xbias.xm8.nsg13_hv_nmos xbias.xm9.nsg13_hv_pmos xbias.xm10.nsg13_hv_pmos xbias.xm11.nsg13_hv_nmos xbias.xm12.nsg13_hv_nmos xbias.xm13.nsg13_hv_pmos xbias.xr1.nr1
-  let share = 100*onoise_n.xdut.xmacro.$name^2/total
-  let listed = listed + share
-  if share > share1
-    let share3 = share2
+foreach line vbp vbpc vbnc vbn vbcm
+  alter vid acmag=0
+  alter iline_$line acmag=1
+  ac lin 1 100k 100k
+  let transfer = abs(v(outp,outn)/v(xdut.xmacro.$line))
+  set line_transfer = "$&transfer"
+  alter iline_$line acmag=0
+  alter vid acmag=1
+  noise v(xdut.xmacro.$line) vid lin 1 100k 100k
+  let share = 100*(onoise_spectrum*$line_transfer)^2/$total_power
+  let sum = $listed + share
+  set listed = "$&sum"
+  if share > $share1
+    set share3 = "$share2"
     set top3 = "$top2"
-    let share2 = share1
+    set share2 = "$share1"
     set top2 = "$top1"
-    let share1 = share
-    set top1 = "$name"
+    set share1 = "$&share"
+    set top1 = "$line"
   else
-    if share > share2
-      let share3 = share2
+    if share > $share2
+      set share3 = "$share2"
       set top3 = "$top2"
-      let share2 = share
-      set top2 = "$name"
+      set share2 = "$&share"
+      set top2 = "$line"
     else
-      if share > share3
-        let share3 = share
-        set top3 = "$name"
+      if share > $share3
+        set share3 = "$&share"
+        set top3 = "$line"
       end
     end
   end
 end
-let rest = 100 - listed
-echo "noise_bias_top1_pct = $&share1"
-echo "noise_bias_top2_pct = $&share2"
-echo "noise_bias_top3_pct = $&share3"
-echo "bias_gen noise contributor 1: $top1"
-echo "bias_gen noise contributor 2: $top2"
-echo "bias_gen noise contributor 3: $top3"
-echo "noise_bias_pct = $&listed"
+let rest = 100 - $listed
+echo "noise_bias_top1_pct = $share1"
+echo "noise_bias_top2_pct = $share2"
+echo "noise_bias_top3_pct = $share3"
+echo "bias line noise contributor 1: $top1"
+echo "bias line noise contributor 2: $top2"
+echo "bias line noise contributor 3: $top3"
+echo "noise_bias_pct = $listed"
 echo "noise_rest_pct = $&rest"
 .endc

@@ -8,9 +8,12 @@ rtrim avdd trim4 1k
 
 * REFERENCE
 * The probe sits between ref_amp's output (pg_amp) and the PMOS gates of bias_ref (pg).
+* The reference current is read in vrs, between bias_ref's rs and the ladder, because the
+* names of bias_ref's devices do not survive extraction.
 xref avdd 0 en da db pg ng rs iref itest bias_ref
 xamp avdd 0 da db pg_amp ng ref_amp
-xladder rs 0 trim4 0 0 0 0 trim_ladder
+vrs rs rs_ladder 0
+xladder rs_ladder 0 trim4 0 0 0 0 trim_ladder
 xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen
 xwire iref 0 cparasitic c=40f
 
@@ -20,7 +23,7 @@ iprobe 0 pg_amp dc 0 ac 0
 
 .control
 op
-let iref_ua = (@n.xref.xm2a.nsg13_hv_nmos[ids]+@n.xref.xm2b.nsg13_hv_nmos[ids]+@n.xref.xm2c.nsg13_hv_nmos[ids]+@n.xref.xm2d.nsg13_hv_nmos[ids])*1e6
+let iref_ua = i(vrs)*1e6
 echo "iref_ua = $&iref_ua"
 
 * VOLTAGE AND CURRENT INJECTION

@@ -44,28 +44,78 @@ xloadp_enable outp_enable 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
 xloadn_enable outn_enable 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
 xdut_enable avdd_enable 0 inp_enable inn_enable outp_enable outn_enable vocm en_enable trim4_enable trim_enable trim_enable trim_enable trim_enable itest_enable purediff_ota
 
+* REPLICAS
+* Device names inside bias_ref do not survive extraction, but its nets do. Each case copies
+* terminal voltages from the macro onto bench devices of the same size, through controlled
+* sources that load nothing, and reads the currents there:
+* - the reference current, as four times a 5.2/6 um unit of the resistor branch;
+* - the injector xmpi, on a copy of all four of its terminals, for the start-up waveform;
+* - the injector's settled current, as the current that a copy of its enable switch xmpe
+*   delivers into inject through vsw. The switch is the injector's only supply, so this
+*   reading holds whatever drives the injector's gate, where the copy of xmpi would follow
+*   sense. The copy's drain node carries the same simulator shunt as inject itself, and the
+*   two cancel. The copy's gate sits on avss, where enb rests once the macro is enabled, so
+*   the reading is taken at the end of the run only. A copy driven from enb made the ss_cold
+*   run stop on a time step too small;
+* - the injector's watched PMOS copy xmps.
+e_db_fast rep_db_fast 0 xdut_fast.xmacro.db 0 1
+e_ng_fast rep_ng_fast 0 xdut_fast.xmacro.ng 0 1
+e_rs_fast rep_rs_fast 0 xdut_fast.xmacro.rs 0 1
+e_pg_fast rep_pg_fast 0 xdut_fast.xmacro.pg 0 1
+e_sense_fast rep_sense_fast 0 xdut_fast.xmacro.xref.sense 0 1
+e_inject_fast rep_inject_fast 0 xdut_fast.xmacro.xref.inject 0 1
+vsw_fast rep_inject_fast rep_switch_fast 0
+xrep_ref_fast rep_db_fast rep_ng_fast rep_rs_fast 0 sg13_hv_nmos w=5.2u l=6u
+xrep_inject_fast rep_ng_fast rep_sense_fast rep_inject_fast avdd_fast sg13_hv_pmos w=1u l=20u
+xrep_switch_fast rep_switch_fast 0 avdd_fast avdd_fast sg13_hv_pmos w=1u l=0.5u
+xrep_copy_fast rep_sense_fast rep_pg_fast avdd_fast avdd_fast sg13_hv_pmos w=6.5u l=8u
+
+e_db_slow rep_db_slow 0 xdut_slow.xmacro.db 0 1
+e_ng_slow rep_ng_slow 0 xdut_slow.xmacro.ng 0 1
+e_rs_slow rep_rs_slow 0 xdut_slow.xmacro.rs 0 1
+e_pg_slow rep_pg_slow 0 xdut_slow.xmacro.pg 0 1
+e_sense_slow rep_sense_slow 0 xdut_slow.xmacro.xref.sense 0 1
+e_inject_slow rep_inject_slow 0 xdut_slow.xmacro.xref.inject 0 1
+vsw_slow rep_inject_slow rep_switch_slow 0
+xrep_ref_slow rep_db_slow rep_ng_slow rep_rs_slow 0 sg13_hv_nmos w=5.2u l=6u
+xrep_inject_slow rep_ng_slow rep_sense_slow rep_inject_slow avdd_slow sg13_hv_pmos w=1u l=20u
+xrep_switch_slow rep_switch_slow 0 avdd_slow avdd_slow sg13_hv_pmos w=1u l=0.5u
+xrep_copy_slow rep_sense_slow rep_pg_slow avdd_slow avdd_slow sg13_hv_pmos w=6.5u l=8u
+
+e_db_enable rep_db_enable 0 xdut_enable.xmacro.db 0 1
+e_ng_enable rep_ng_enable 0 xdut_enable.xmacro.ng 0 1
+e_rs_enable rep_rs_enable 0 xdut_enable.xmacro.rs 0 1
+e_pg_enable rep_pg_enable 0 xdut_enable.xmacro.pg 0 1
+e_sense_enable rep_sense_enable 0 xdut_enable.xmacro.xref.sense 0 1
+e_inject_enable rep_inject_enable 0 xdut_enable.xmacro.xref.inject 0 1
+vsw_enable rep_inject_enable rep_switch_enable 0
+xrep_ref_enable rep_db_enable rep_ng_enable rep_rs_enable 0 sg13_hv_nmos w=5.2u l=6u
+xrep_inject_enable rep_ng_enable rep_sense_enable rep_inject_enable avdd_enable sg13_hv_pmos w=1u l=20u
+xrep_switch_enable rep_switch_enable 0 avdd_enable avdd_enable sg13_hv_pmos w=1u l=0.5u
+xrep_copy_enable rep_sense_enable rep_pg_enable avdd_enable avdd_enable sg13_hv_pmos w=6.5u l=8u
+
 * PROBES
 .save v(avdd_fast) v(avdd_slow) v(en_enable)
-.save @n.xdut_fast.xmacro.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_fast.xmacro.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_fast.xmacro.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_fast.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
-.save @n.xdut_fast.xmacro.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_fast.xmacro.xref.xmps.nsg13_hv_pmos[ids]
-.save @n.xdut_slow.xmacro.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_slow.xmacro.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_slow.xmacro.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_slow.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
-.save @n.xdut_slow.xmacro.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_slow.xmacro.xref.xmps.nsg13_hv_pmos[ids]
-.save @n.xdut_enable.xmacro.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut_enable.xmacro.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut_enable.xmacro.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut_enable.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
-.save @n.xdut_enable.xmacro.xref.xmpi.nsg13_hv_pmos[ids] @n.xdut_enable.xmacro.xref.xmps.nsg13_hv_pmos[ids]
+.save @n.xrep_ref_fast.nsg13_hv_nmos[ids] @n.xrep_inject_fast.nsg13_hv_pmos[ids] i(vsw_fast) @n.xrep_copy_fast.nsg13_hv_pmos[ids]
+.save @n.xrep_ref_slow.nsg13_hv_nmos[ids] @n.xrep_inject_slow.nsg13_hv_pmos[ids] i(vsw_slow) @n.xrep_copy_slow.nsg13_hv_pmos[ids]
+.save @n.xrep_ref_enable.nsg13_hv_nmos[ids] @n.xrep_inject_enable.nsg13_hv_pmos[ids] i(vsw_enable) @n.xrep_copy_enable.nsg13_hv_pmos[ids]
 
 .control
 tran 20n 1.05m 0 200n uic
 
 * REFERENCE AND INJECTOR CURRENTS
-let iref_fast = @n.xdut_fast.xmacro.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_fast.xmacro.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_fast.xmacro.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_fast.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
-let inject_fast = abs(@n.xdut_fast.xmacro.xref.xmpi.nsg13_hv_pmos[ids])
-let copy_fast_ua = abs(@n.xdut_fast.xmacro.xref.xmps.nsg13_hv_pmos[ids])*1e6
-let iref_slow = @n.xdut_slow.xmacro.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_slow.xmacro.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_slow.xmacro.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_slow.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
-let inject_slow = abs(@n.xdut_slow.xmacro.xref.xmpi.nsg13_hv_pmos[ids])
-let copy_slow_ua = abs(@n.xdut_slow.xmacro.xref.xmps.nsg13_hv_pmos[ids])*1e6
-let iref_enable = @n.xdut_enable.xmacro.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut_enable.xmacro.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut_enable.xmacro.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut_enable.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
-let inject_enable = abs(@n.xdut_enable.xmacro.xref.xmpi.nsg13_hv_pmos[ids])
-let copy_enable_ua = abs(@n.xdut_enable.xmacro.xref.xmps.nsg13_hv_pmos[ids])*1e6
+let iref_fast = 4*@n.xrep_ref_fast.nsg13_hv_nmos[ids]
+let inject_fast = abs(@n.xrep_inject_fast.nsg13_hv_pmos[ids])
+let supply_fast = abs(i(vsw_fast))
+let copy_fast_ua = abs(@n.xrep_copy_fast.nsg13_hv_pmos[ids])*1e6
+let iref_slow = 4*@n.xrep_ref_slow.nsg13_hv_nmos[ids]
+let inject_slow = abs(@n.xrep_inject_slow.nsg13_hv_pmos[ids])
+let supply_slow = abs(i(vsw_slow))
+let copy_slow_ua = abs(@n.xrep_copy_slow.nsg13_hv_pmos[ids])*1e6
+let iref_enable = 4*@n.xrep_ref_enable.nsg13_hv_nmos[ids]
+let inject_enable = abs(@n.xrep_inject_enable.nsg13_hv_pmos[ids])
+let supply_enable = abs(i(vsw_enable))
+let copy_enable_ua = abs(@n.xrep_copy_enable.nsg13_hv_pmos[ids])*1e6
 
 * TIME ORIGINS
 meas tran start_fast when v(avdd_fast)=2.7 rise=1
@@ -74,11 +124,11 @@ meas tran start_enable when v(en_enable)=1.65 rise=1
 
 * FINAL VALUES
 meas tran final_fast find iref_fast at=1.05m
-meas tran inject_end_fast find inject_fast at=1.05m
+meas tran inject_end_fast find supply_fast at=1.05m
 meas tran final_slow find iref_slow at=1.05m
-meas tran inject_end_slow find inject_slow at=1.05m
+meas tran inject_end_slow find supply_slow at=1.05m
 meas tran final_enable find iref_enable at=1.05m
-meas tran inject_end_enable find inject_enable at=1.05m
+meas tran inject_end_enable find supply_enable at=1.05m
 
 * LAST EXIT FROM THE 1% BAND
 let error_fast = abs(iref_fast/final_fast-1)

@@ -38,14 +38,16 @@ proc circuit {code} {
         "vtrim0 trim0 0 {bit0*supply}\n" \
         "xref avdd 0 en da db pg ng rs iref itest bias_ref\n" \
         "xamp avdd 0 da db pg ng ref_amp\n" \
-        "xladder rs 0 trim4 trim3 trim2 trim1 trim0 trim_ladder\n" \
+        "vrs rs rs_ladder 0\n" \
+        "xladder rs_ladder 0 trim4 trim3 trim2 trim1 trim0 trim_ladder\n" \
         "xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen\n" \
         "xwire iref 0 cparasitic c=40f\n" \
         "vitest itest 0 1.0\n"]
 }
 
-# Sum of the four devices in the resistor branch of the beta multiplier.
-set core_current [join [lmap unit {a b c d} {format "@n.xref.xm2%s.nsg13_hv_nmos\[ids\]" $unit}] +]
+# Current of the resistor branch, read in a source between bias_ref's rs and the ladder, so
+# that it reads the same on the extracted bias_ref, whose devices are renamed.
+set core_current "i(vrs)"
 
 proc value_of {output name} {
     set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}

@@ -35,7 +35,7 @@ xmcb db vpc pb avdd sg13_hv_pmos w=32u l=1u ng=4
 
 * COMPENSATION
 xcc pg zero cap_cmim w=26u l=26u
-xrz zero db avss rppd w=0.5u l=400u
+xrz zero db avss rppd w=0.5u l=27.895u b=13 ps=0.18u   ; 400 um in 14 legs, 208 kOhm as drawn
 
 * CASCODE BIAS
 xmnc vpc ng avss avss sg13_hv_nmos w=1.3u l=6u             ; 2.5 uA

@@ -31,17 +31,22 @@ ctail are 2.5 um apart, against 1.8 um for wells on different nets.
 Ports
 -----
 
-========= ======= ===========================================================
-Port      Layer   Place
-========= ======= ===========================================================
-avdd      Metal3  rail between the two avdd rings, centre
-avss      Metal1  bottom bar of the ptap ring
-outp      Metal2  left output line, beside the left string
-outn      Metal2  right output line, beside the right string
-vocm      Metal2  end of the line from the gate of XM3
-cmc       Metal2  line from the drain of XM4 to the drains of XM3 and XM6
-vbcm      Metal3  rail between the gates of XM1 and XM4
-========= ======= ===========================================================
+Every port is a Metal4 pin that runs from its net's wiring out to the cell's edge, where the
+top connects, and is labelled over its whole length. The outputs leave at the top under the
+bypass capacitor whose bottom plate they are, and the rest leave at the left edge, which faces
+the core. Positions are in the cell's coordinates, with x = 0 on the centre line.
+
+========= ======= ====================================================================
+Port      Edge    Pin
+========= ======= ====================================================================
+outp      top     from the via stack of the left output line, x = -36.9 um
+outn      top     from the via stack of the right output line, x = +36.9 um
+avss      left    3 um wide, three via stacks on the left side of the ptap ring, y = 9 um
+avdd      left    3 um wide, from the left end of the Metal3 avdd rail, y = 22 um
+cmc       left    from the cmc line, y = 25.8 um
+vocm      left    from the line to the gate of XM3, y = 45.9 um
+vbcm      left    from the left end of the Metal3 vbcm rail, y = 51.4 um
+========= ======= ====================================================================
 
 Checks
 ------

@@ -66,9 +66,9 @@ The last column names the bench, row or run that covers it now, or says that it 
      - Every flicker source is budgeted, with sinks of at least 200 um2 and top sources of
        at least 60 um2, made long rather than at high overdrive.
      - Row ``noise`` at every corner. The split between pair, sinks and top sources was
-       measured on the schematic core ("Noise attempt on the OTA core"). With the core
-       extracted, its devices are renamed a finger each, so the noise deck now names only
-       bias_gen's largest contributors and gives the rest as one share.
+       measured on the schematic core ("Noise attempt on the OTA core"). Extracted devices
+       are renamed a finger each, so the noise deck names no device. It gives the noise that
+       reaches the output through each of bias_gen's lines, and the rest as one share.
    * - R7
      - CI runs about 300 decks, not 170, and takes about an hour on 2 cores.
      - medium
@@ -161,8 +161,8 @@ Review of the landed macro and of the chopped variant's plan
 ------------------------------------------------------------
 
 The landed macro was run from a clean clone and through extra cases in a scratch copy (G1
-to G4). The plan of the chopped variant was read by one reviewer who worked concrete cases
-by hand (H1 to H4).
+to G4). The plans of the chopped variant and of the hard macro were read by one reviewer who
+worked concrete cases by hand (H1 to H5).
 
 .. list-table::
    :header-rows: 1
@@ -240,3 +240,15 @@ by hand (H1 to H4).
        chop_clock are drawn.
      - The rows ``layout_ota_core_chop``, ``layout_chop_clock`` and
        ``layout_purediff_ota_chop`` of ``signoff/pending``.
+   * - H5
+     - An obstruction over the edge pins passes signoff's lef check, which tests size, pins
+       on their nets' metal and that all metal is covered, and still leaves the chip's router
+       no access to the macro.
+     - medium
+     - The LEF is written by Magic's ``lef write -hide`` from the built GDS, which cuts every
+       pin out of its layer's obstruction. Every port is labelled over a rectangle that
+       reaches the macro's boundary, and avdd and avss are marked as power and ground.
+     - The own check ``benches/lef_access.py`` on build/lef/purediff_ota.lef (rows
+       ``missing_ports``, ``blocked_pins``, ``inner_pins`` and ``supply_use`` of
+       ``signoff/purediff_ota.toml``), with a planted abstract that obstructs every pin among
+       the cases of ``tests/test_lef_access.py``.

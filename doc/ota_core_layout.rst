@@ -36,22 +36,26 @@ least 2.6 um apart.
 Ports
 -----
 
-Every port is labelled on its Metal2 bus in the top cell.
+Every port is a Metal4 pin that runs from its net's bus out to the cell's edge, where the top
+connects, and is labelled over its whole length. A stack of single vias takes each bus up to
+Metal4, on a spot where the cell has no Metal3 of its own. The positions are in the cell's
+coordinates, with x = 0 on the centre line.
 
-========= ===================================================================
-Port      Place
-========= ===================================================================
-avss      bus of the NMOS sources, joined to both sides of the ptap ring
-avdd      bus of the top row's sources, joined to both sides of its ntap ring
-inp, inn  gate buses above the pair
-outp      output bus of XM9, beside the right PMOS cascode
-outn      output bus of XM8, beside the left PMOS cascode
-vbp       gate bus above the top row
-vbpc      gate bus between the pair's ring and the top row
-vbnc      lowest gate bus under the NMOS row
-vbn       middle gate bus under the NMOS row
-cmc       highest gate bus under the NMOS row, at the CMFB sinks
-========= ===================================================================
+========= ======= ====================================================================
+Port      Edge    Pin
+========= ======= ====================================================================
+inp       top     from the inp gate bus at x = -9 um
+inn       top     from the inn gate bus at x = +9 um
+outn      left    from the output bus of XM8, y = 29.95 um
+outp      right   from the output bus of XM9, y = 29.95 um
+vbp       left    from the left end of the vbp gate bus, y = 94.6 um
+vbpc      left    from the left end of the vbpc gate bus, y = 71.3 um
+avdd      left    3 um wide, three via stacks on the left side of the top row's ntap ring
+avss      right   3 um wide, three via stacks on the right side of the ptap ring
+vbn       bottom  from the vbn gate bus at x = -8 um
+cmc       bottom  from the cmc gate bus at x = 0
+vbnc      bottom  from the vbnc gate bus at x = +8 um
+========= ======= ====================================================================
 
 Checks
 ------
@@ -80,8 +84,9 @@ phase margin still stays above 79 degrees at every corner.
 
 The noise deck named the core's devices to list the largest contributors and the share of the
 pair, the sinks and the top sources. An extracted netlist renames every finger, and a missing
-name is an ngspice error, so the deck now lists only bias_gen's devices by name, with their
-three largest shares, and gives the rest of the noise power (core, CMFB amplifier and
-reference together) by difference. At tt the bias lines give about 1e-8 % of the noise power.
+name is an ngspice error, so the deck names no device. Since bias_gen is drawn too, it gives
+the noise that reaches the output through each of bias_gen's lines, with the three largest
+shares, and the rest of the noise power (core, CMFB amplifier and reference together) by
+difference ("Noise deck on the extracted bias_gen").
 The split within the core (51.6% pair, 37.6% sinks and 10.8% top sources at tt) is known only
 from the schematic, as recorded in the note on the noise attempt.

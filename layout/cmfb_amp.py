@@ -1,12 +1,14 @@
 import sys
 
-from drawing import box, label, layout, place, start, um
+import klayout.db as db
 
-start("cmfb_amp")
+from drawing import box, layout, place, start, um
+
+top = start("cmfb_amp")
 
 POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
-M1, M2, M3, M5, TM1 = (8, 0), (10, 0), (30, 0), (67, 0), (126, 0)
-VIA1 = (19, 0)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+VIA1, VIA2, VIA3 = (19, 0), (29, 0), (49, 0)
 
 
 def wire(layer, points, width=0.4):
@@ -18,6 +20,38 @@ def via1(x, y):
     box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box(M1, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
     box(M2, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+def via(cut, below, above, x, y):
+    box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(below, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+    box(above, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+# PORT PINS
+# Each port is taken up to Metal4 and out to the cell's edge, where the top connects. The
+# stubs are drawn last, out to the finished outline.
+pins = []
+
+
+def pin(net, side, x, y, width=0.8):
+    pins.append((net, side, x, y, width))
+
+
+def draw_pins():
+    outline = top.dbbox()
+    for net, side, x, y, width in pins:
+        half = width / 2
+        if side == "left":
+            stub = (outline.left, y - half, x + 0.195, y + half)
+        elif side == "right":
+            stub = (x - 0.195, y - half, outline.right, y + half)
+        else:
+            stub = (x - half, y - 0.195, x + half, outline.top)
+        box(M4, *stub)
+        box((M4[0], 2), *stub)
+        top.shapes(layout.layer(M4[0], 25)).insert(
+            db.Text(net, db.Trans(um((stub[0] + stub[2]) / 2), um((stub[1] + stub[3]) / 2))))
 
 
 def stack(x, y, bottom, top_layer, columns=1, rows=1):
@@ -78,7 +112,11 @@ for device in (m5, m6):
 box(M1, -13.5, 15.0, 13.5, 15.4)
 via1(-4.03, m5.bottom - 0.39)
 via1(4.03, m6.bottom - 0.39)
-label(M1, "avss", 0, 0.5, 0.15)
+for y in (8.0, 9.0, 10.0):                                                # avss
+    via1(-13.5, y)
+    via(VIA2, M2, M3, -13.5, y)
+    via(VIA3, M3, M4, -13.5, y)
+pin("avss", "left", -13.5, 9.0, 3.0)
 
 # INPUT PAIR, MIRRORED ABOUT X = 0, IN ITS OWN WELL ON CTAIL
 pair_y = 27.5
@@ -116,25 +154,32 @@ via1(18.53, tail_y + 0.3)
 wire(M2, [(-4.03, m5.bottom - 0.39), (-4.03, pair_y + 0.3)])              # dump
 wire(M2, [(4.03, m6.bottom - 0.39), (4.03, pair_y + 0.3)])                # cmc
 wire(M2, [(4.03, tail_y + 0.3), (18.53, tail_y + 0.3)])
-label(M2, "cmc", 11.0, tail_y + 0.3, 0.15)
+via(VIA2, M2, M3, 11.0, tail_y + 0.3)
+via(VIA3, M3, M4, 11.0, tail_y + 0.3)
+pin("cmc", "left", 11.0, tail_y + 0.3)
 via1(-9.0, tail_y + 0.3)                                                  # ctail
 wire(M2, [(-18.53, tail_y + 0.3), (-9.0, tail_y + 0.3)])
 for sign in (-1, 1):                                                      # avdd
     stack(sign * 18.5, tail_y - 3.5, "Metal1", "Metal3")
 wire(M3, [(-18.5, tail_y - 3.5), (18.5, tail_y - 3.5)])
-label(M3, "avdd", 0, tail_y - 3.5, 0.15)
+for x in (-16.5, -17.5, -18.5):
+    via(VIA3, M3, M4, x, tail_y - 3.5)
+pin("avdd", "left", -16.5, tail_y - 3.5, 3.0)
 rail_y = bias_y + 5.5                                                     # vbcm
 for xc in (m1.gates[-1], m4.gates[-1]):
     stack(xc, bias_y, "Metal1", "Metal3")
     wire(M3, [(xc, bias_y), (xc, rail_y)])
 wire(M3, [(m1.gates[-1], rail_y), (m4.gates[-1], rail_y)])
-label(M3, "vbcm", 0, rail_y, 0.15)
+via(VIA3, M3, M4, m1.gates[-1], rail_y)
+pin("vbcm", "left", m1.gates[-1], rail_y)
 via1(m2.gates[-1], gate_y)                                                # sense and vocm
 via1(m3.gates[-1], gate_y)
 sense_y = gate_y + 6.5
 wire(M2, [(m2.gates[-1], gate_y), (m2.gates[-1], sense_y), (0, sense_y)])
 wire(M2, [(m3.gates[-1], gate_y), (m3.gates[-1], sense_y + 2.0)])
-label(M2, "vocm", m3.gates[-1], sense_y + 1.5, 0.15)
+via(VIA2, M2, M3, m3.gates[-1], gate_y + 3.0)
+via(VIA3, M3, M4, m3.gates[-1], gate_y + 3.0)
+pin("vocm", "left", m3.gates[-1], gate_y + 3.0)
 
 # SENSE STRINGS, MIRRORED ABOUT X = 0
 # Four 10-leg rppd a side with both ends at the bottom, joined in series by short Metal1
@@ -168,6 +213,7 @@ for sign, name in ((-1, "outp"), (1, "outn")):
     box(M5, x - 0.35, cap_y - 3.5, x + 0.35, cap_y - 0.3)
     stack(x, cap_y - 3.5, "Metal2", "Metal5", 2, 2)
     wire(M2, [(x, pad_y), (x, cap_y - 3.5)])
-    label(M2, name, x, string_y + 40.0, 0.15)
+    pin(name, "top", x, cap_y - 3.5)
 
+draw_pins()
 layout.write(sys.argv[1])

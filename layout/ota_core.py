@@ -1,12 +1,14 @@
 import sys
 
-from drawing import box, label, layout, place, start, um
+import klayout.db as db
 
-start("ota_core")
+from drawing import box, layout, place, start, um
+
+top = start("ota_core")
 
 POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
-M1, M2, M3 = (8, 0), (10, 0), (30, 0)
-VIA1, VIA2 = (19, 0), (29, 0)
+M1, M2, M3, M4 = (8, 0), (10, 0), (30, 0), (50, 0)
+VIA1, VIA2, VIA3 = (19, 0), (29, 0), (49, 0)
 SIDES = (-1, 1)
 
 
@@ -31,11 +33,55 @@ def via2(x, y):
     via(VIA2, M2, M3, x, y)
 
 
+def via3(x, y):
+    via(VIA3, M3, M4, x, y)
+
+
 def drop(x, y_from, y_to):
     """Metal3 line between two Metal2 buses."""
     via2(x, y_from)
     via2(x, y_to)
     wire(M3, [(x, y_from), (x, y_to)])
+
+
+# PORT PINS
+# Each port is taken up to Metal4 and out to the cell's edge, where the top connects. The
+# stubs are drawn last, out to the finished outline.
+pins = []
+
+
+def pin(net, side, x, y, width=0.8, stack=True):
+    if stack:
+        via2(x, y)
+    via3(x, y)
+    pins.append((net, side, x, y, width))
+
+
+def supply_pin(net, side, x, y):
+    """A 3 um pin on a ring's side bar, fed by three via stacks from its Metal1."""
+    for offset in (-1.0, 0.0, 1.0):
+        via1(x, y + offset)
+        via2(x, y + offset)
+        via3(x, y + offset)
+    pins.append((net, side, x, y, 3.0))
+
+
+def draw_pins():
+    outline = top.dbbox()
+    for net, side, x, y, width in pins:
+        half = width / 2
+        if side == "left":
+            stub = (outline.left, y - half, x + 0.195, y + half)
+        elif side == "right":
+            stub = (x - 0.195, y - half, outline.right, y + half)
+        elif side == "top":
+            stub = (x - half, y - 0.195, x + half, outline.top)
+        else:
+            stub = (x - half, outline.bottom, x + half, y + 0.195)
+        box(M4, *stub)
+        box((M4[0], 2), *stub)
+        top.shapes(layout.layer(M4[0], 25)).insert(
+            db.Text(net, db.Trans(um((stub[0] + stub[2]) / 2), um((stub[1] + stub[3]) / 2))))
 
 
 # SIZES
@@ -135,7 +181,7 @@ nmos_ring = y_out + 2.2
 nmos_edge = 1.5 + width(SINK_CMFB) + width(SINK_FIXED) + width(NMOS_CASCODE) + 4.0 + 2.7
 ring("ptap1", -nmos_edge, 0, nmos_edge, nmos_ring)
 ring_tie(-nmos_edge, nmos_edge, y_avss)
-label(M2, "avss", 0, y_avss, 0.1)
+supply_pin("avss", "right", nmos_edge - 0.5, 12.0)
 
 nmos_out, gate_x = {}, {"cmc": [], "vbn": [], "vbnc": []}
 for side in SIDES:
@@ -155,7 +201,9 @@ for side in SIDES:
     wire(M2, [(min(fold), y_fold), (max(fold), y_fold)])
 for net, bus in (("cmc", y_cmc), ("vbn", y_vbn), ("vbnc", y_vbnc)):
     wire(M2, [(min(gate_x[net]), bus), (max(gate_x[net]), bus)])
-    label(M2, net, 0, bus, 0.1)
+pin("vbn", "bottom", -8.0, y_vbn)
+pin("cmc", "bottom", 0.0, y_cmc)
+pin("vbnc", "bottom", 8.0, y_vbnc)
 
 # INPUT PAIR, COMMON CENTROID
 # One row of eight units, A B B A A B B A, with XM2 on A (inp, foldn) and XM3 on B (inn,
@@ -193,7 +241,8 @@ for side in SIDES:
         dummy.strip_to(k, y_tail)
 for net, bus in (("inp", y_inp), ("inn", y_inn)):
     wire(M2, [(min(pair_gates[net]), bus), (max(pair_gates[net]), bus)])
-    label(M2, net, 0, bus, 0.1)
+pin("inp", "top", -9.0, y_inp)
+pin("inn", "top", 9.0, y_inn)
 for net, bus in (("foldn", y_foldn), ("foldp", y_foldp)):
     wire(M2, [(min(pair_drains[net]), bus), (max(pair_drains[net]), bus)])
 drop(-2 * unit_pitch, y_foldn, y_fold)
@@ -223,10 +272,10 @@ for side in SIDES:
     drop(out_x, y_out_pmos, y_out)
     ends = nmos_out[side] + [out_x]
     wire(M2, [(min(ends), y_out), (max(ends), y_out)])
-    label(M2, "outn" if side < 0 else "outp", out_x, y_out, 0.1)
+    pin("outn" if side < 0 else "outp", "left" if side < 0 else "right", out_x, y_out, stack=False)
     top_drop[side] = cascode.gates[-3]
 wire(M2, [(cascode_gate[-1], y_vbpc), (cascode_gate[1], y_vbpc)])
-label(M2, "vbpc", 0, y_vbpc, 0.1)
+pin("vbpc", "left", cascode_gate[-1], y_vbpc)
 
 # TOP ROW IN AN NTAP RING ON AVDD
 # The tail source sits on the centre line with a top source mirrored on either side.
@@ -237,7 +286,7 @@ y_vbp = top_y + max(height(TAIL), height(TOP_SOURCE)) + 1.7
 top_edge = width(TAIL) / 2 + 2.3 + width(TOP_SOURCE) + 2.8
 ring("ntap1", -top_edge, top_ring, top_edge, y_vbp + 2.1)
 ring_tie(-top_edge, top_edge, y_avdd)
-label(M2, "avdd", 0, y_avdd, 0.1)
+supply_pin("avdd", "left", -top_edge + 0.5, 84.0)
 
 tail = Mos("pmosHV", TAIL, -width(TAIL) / 2, top_y)
 tail.gate_bar("top")
@@ -259,6 +308,7 @@ for side in SIDES:
     wire(M2, [(min(drains + [top_drop[side]]), y_drain), (max(drains + [top_drop[side]]), y_drain)])
     drop(top_drop[side], y_drain, y_top_pmos)
 wire(M2, [(min(vbp_x), y_vbp), (max(vbp_x), y_vbp)])
-label(M2, "vbp", 0, y_vbp, 0.1)
+pin("vbp", "left", min(vbp_x), y_vbp)
 
+draw_pins()
 layout.write(sys.argv[1])

@@ -1,0 +1,250 @@
+import sys
+
+import klayout.db as db
+
+from drawing import box, layout, place, start, um
+
+top = start("purediff_ota")
+
+M1, M2, M3, M4, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (134, 0)
+VIA1, VIA2, VIA3 = (19, 0), (29, 0), (49, 0)
+SIGNAL = 0.6            # every wire between leaves
+SUPPLY = 3.0            # supply straps from the leaves to the trunks
+TRUNK = 4.5             # TopMetal2 trunks, kept at 5 um or less so that 2 um spacing holds
+
+
+# LEAVES
+# Each leaf's GDS is copied in whole, and its ports are found from the Metal4 pin shapes and
+# labels that every leaf draws at its edge.
+class Leaf:
+    def __init__(self, name):
+        source = db.Layout()
+        source.read(f"build/gds/{name}.gds")
+        origin = source.top_cell()
+        self.cell = layout.create_cell(name)
+        self.cell.copy_tree(origin)
+        self.outline = origin.dbbox()
+        self.width, self.height = self.outline.width(), self.outline.height()
+        shapes = [shape.dbox for shape in origin.shapes(source.layer(50, 2)).each()]
+        self.pins = {}
+        for text in origin.shapes(source.layer(50, 25)).each():
+            point = db.DPoint(text.dtext.x, text.dtext.y)
+            self.pins[text.text_string] = next(shape for shape in shapes if shape.contains(point))
+
+    def place(self, x, y):
+        self.dx, self.dy = x - self.outline.left, y - self.outline.bottom
+        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(um(self.dx), um(self.dy))))
+        self.left, self.bottom = x, y
+        self.right, self.top = x + self.width, y + self.height
+
+    def pin(self, net):
+        return self.pins[net].moved(self.dx, self.dy)
+
+    def side(self, net):
+        shape = self.pin(net)
+        for name, distance in (("left", shape.left - self.left), ("right", self.right - shape.right),
+                               ("top", self.top - shape.top), ("bottom", shape.bottom - self.bottom)):
+            if abs(distance) < 0.01:
+                return name
+
+    def end(self, net, outside=2.0):
+        """Where a wire joins the pin. A side pin is carried out on Metal4, so that the via to
+        a Metal3 run lands in the channel and never on the leaf's own Metal3."""
+        shape, side = self.pin(net), self.side(net)
+        if side == "left":
+            box(M4, shape.left - outside - 0.3, shape.bottom, shape.left, shape.top)
+            return shape.left - outside, shape.center().y
+        if side == "right":
+            box(M4, shape.right, shape.bottom, shape.right + outside + 0.3, shape.top)
+            return shape.right + outside, shape.center().y
+        if side == "top":
+            return shape.center().x, shape.top - 0.3
+        return shape.center().x, shape.bottom + 0.3
+
+
+# WIRES
+# Vertical runs are on Metal4 and horizontal runs on Metal3, with a via at every turn and
+# where a Metal3 run meets a leaf's Metal4 pin.
+def wire(layer, points, width=SIGNAL):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(layer, x1 - width / 2, y1 - width / 2, x2 + width / 2, y2 + width / 2)
+
+
+def via3(x, y, pad=SIGNAL):
+    box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for layer in (M3, M4):
+        box(layer, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def route(*points):
+    layers = [M4 if abs(x1 - x2) < 1e-6 else M3 for (x1, _), (x2, _) in zip(points, points[1:])]
+    for layer, start_point, end_point in zip(layers, points, points[1:]):
+        wire(layer, [start_point, end_point])
+    for index, point in enumerate(points):
+        touching = layers[max(index - 1, 0):index + 1]
+        if M3 in touching:
+            via3(*point)
+
+
+def cut(layer, x, y):
+    box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def tie(x, y):
+    """The ring's Metal1 up to a Metal3 strap that crosses it."""
+    cut(VIA1, x, y)
+    box(M2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    cut(VIA2, x, y)
+
+
+def stack(x, y, bottom="Metal3", columns=4):
+    place("via_stack", {"b_layer": bottom, "t_layer": "TopMetal2", "vn_columns": columns,
+                        "vn_rows": columns, "vt1_columns": 2, "vt1_rows": 2,
+                        "vt2_columns": 2, "vt2_rows": 2}, x, y)
+
+
+def supply(leaf, net, trunk_x, track_y=None):
+    """A leaf's supply pin to its trunk: Metal3 across, then a stack up to TopMetal2."""
+    x, y = leaf.end(net)
+    shape = leaf.pin(net)
+    if track_y is not None:
+        box(M4, x - SUPPLY / 2, min(y, track_y), x + SUPPLY / 2, max(y, track_y))
+        y = track_y
+        vias = [(x + offset, y) for offset in (-1.0, 0.0, 1.0)]
+    else:
+        vias = [(x, shape.center().y + offset) for offset in (-1.0, 0.0, 1.0)]
+    for point in vias:
+        via3(*point)
+    box(M3, min(x, trunk_x) - SUPPLY / 2, y - SUPPLY / 2, max(x, trunk_x) + SUPPLY / 2, y + SUPPLY / 2)
+    stack(trunk_x, y)
+
+
+def port(layer, net, x1, y1, x2, y2):
+    """A port of the macro, labelled over its whole rectangle at the boundary."""
+    box(layer, x1, y1, x2, y2)
+    box((layer[0], 2), x1, y1, x2, y2)
+    top.shapes(layout.layer(layer[0], 25)).insert(db.Text(net, db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
+
+
+def ring(x1, y1, x2, y2):
+    place("ptap1", {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y1)
+    place("ptap1", {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y2 - 1)
+    for x in (x1, x2 - 1):
+        place("ptap1", {"w": "1u", "l": f"{round(y2 - y1 - 2.8, 3)}u"}, x, y1 + 1.4)
+        box(M1, x + 0.1, y1 + 0.5, x + 0.9, y1 + 2.0)
+        box(M1, x + 0.1, y2 - 2.0, x + 0.9, y2 - 0.5)
+
+
+core, cmfb, bias, reference, regulator, ladder = (
+    Leaf(name) for name in ("ota_core", "cmfb_amp", "bias_gen", "bias_ref", "ref_amp", "trim_ladder"))
+
+# FLOORPLAN
+# The reference sits in the bottom left corner, inside its own substrate ring, with the
+# ladder under it. bias_gen and the core stand above it, right-aligned, and cmfb_amp is
+# beside the core with its top level with the core's, so the outputs leave at the top right.
+# The left channel holds the avss and avdd trunks, the middle channel the signals between
+# the columns and two more trunks.
+AVSS_LEFT, AVDD_LEFT = 0.0, 6.5                      # left edges of the left trunks
+left_column = AVDD_LEFT + TRUNK + 3.0
+row_width = reference.width + 10.0 + regulator.width
+ladder_y = 2.0
+row_y = ladder_y + ladder.height + 10.0
+bias_y = row_y + reference.height + 8.5
+core_y = bias_y + bias.height + 14.0
+height = core_y + core.height + 11.0
+middle = left_column + row_width + 6.0                 # middle channel
+TRACK_CMC, TRACK_VBCM, TRACK_VOCM, TRACK_OUTP = (middle + 1.0 + 2.0 * k for k in range(4))
+AVDD_MIDDLE, AVSS_MIDDLE = middle + 9.0, middle + 15.5
+cmfb_x = middle + 22.0
+width = cmfb_x + cmfb.width + 2.0
+
+ladder.place(left_column + 36.0, ladder_y)
+reference.place(left_column, row_y)
+regulator.place(left_column + reference.width + 10.0, row_y)
+bias.place(left_column + row_width - bias.width, bias_y)
+core.place(left_column + row_width - core.width, core_y)
+cmfb.place(cmfb_x, core.top - cmfb.height)
+
+# SUPPLY TRUNKS AND STRAPS
+# avss comes in along the bottom edge and up the avss trunks, avdd along the top edge and down
+# the avdd trunks, so the two networks interleave without crossing on TopMetal2.
+port(TM2, "avss", 0.0, 0.0, width, TRUNK)
+port(TM2, "avdd", 0.0, height - TRUNK, width, height)
+for x in (AVSS_LEFT, AVSS_MIDDLE):
+    box(TM2, x, 0.0, x + TRUNK, height - TRUNK - 2.0)
+for x in (AVDD_LEFT, AVDD_MIDDLE):
+    box(TM2, x, TRUNK + 2.0, x + TRUNK, height)
+
+centre = TRUNK / 2
+supply(reference, "avss", AVSS_LEFT + centre)
+supply(reference, "avdd", AVDD_LEFT + centre)
+supply(regulator, "avss", AVSS_MIDDLE + centre, track_y=row_y - 5.5)
+supply(regulator, "avdd", AVDD_MIDDLE + centre, track_y=regulator.top + 4.0)
+supply(bias, "avdd", AVDD_LEFT + centre)
+supply(bias, "avss", AVSS_MIDDLE + centre)
+supply(core, "avdd", AVDD_LEFT + centre)
+supply(core, "avss", AVSS_MIDDLE + centre)
+supply(cmfb, "avss", AVSS_MIDDLE + centre)
+supply(cmfb, "avdd", AVDD_MIDDLE + centre)
+x, y = ladder.end("avss")
+route((x, y), (ladder.right + 4.0, y), (ladder.right + 4.0, TRUNK - 0.5))
+stack(ladder.right + 4.0, TRUNK - 0.5, bottom="Metal4")
+
+# SUBSTRATE RING AROUND THE REFERENCE
+# Tied to avss through the reference's own avss strap, which crosses its left side.
+ring_left, ring_right = left_column - 4.0, left_column + row_width + 3.0
+ring(ring_left, row_y - 4.0, ring_right, row_y + reference.height + 3.0)
+for offset in (-1.0, 0.0, 1.0):
+    tie(ring_left + 0.5, reference.pin("avss").center().y + offset)
+
+# REFERENCE
+for net in ("da", "db", "pg", "ng"):
+    box(M4, reference.right - 0.1, reference.pin(net).bottom, regulator.left + 0.1, reference.pin(net).top)
+x_iref, y_iref = reference.end("iref")
+route((x_iref, y_iref), (x_iref, bias_y - 4.0), (bias.end("iref")[0], bias_y - 4.0), bias.end("iref"))
+x_rs, y_rs = reference.end("rs")
+route((x_rs, y_rs), (x_rs, row_y - 9.0), (ladder.end("rtop")[0], row_y - 9.0), ladder.end("rtop"))
+
+# BIAS LINES UNDER THE CORE
+# Tracks of the channel between bias_gen and the core, from the bottom up.
+channel = [bias.top + 1.5 + 1.5 * k for k in range(7)]
+for net, track in (("vbn", channel[0]), ("vbnc", channel[1])):
+    x_core, y_core = core.end(net)
+    x_bias, y_bias = bias.end(net)
+    route((x_core, y_core), (x_core, track), (x_bias, track), (x_bias, y_bias))
+for net, track, x_gap in (("vbp", channel[3], core.left - 6.0), ("vbpc", channel[4], core.left - 8.0)):
+    x_core, y_core = core.end(net)
+    x_bias, y_bias = bias.end(net)
+    route((x_core, y_core), (x_gap, y_core), (x_gap, track), (x_bias, track), (x_bias, y_bias))
+
+# COMMON-MODE LOOP AND ITS BIAS
+x, y = core.end("cmc")
+route((x, y), (x, channel[2]), (TRACK_CMC, channel[2]), (TRACK_CMC, cmfb.end("cmc")[1]), cmfb.end("cmc"))
+x, y = bias.end("vbcm")
+route((x, y), (x, channel[5]), (TRACK_VBCM, channel[5]), (TRACK_VBCM, cmfb.end("vbcm")[1]), cmfb.end("vbcm"))
+
+# PINS AT THE EDGES
+# Each signal port runs straight out to the boundary on Metal4 and is labelled over its last
+# 2 um there.
+def edge_port(net, x, y):
+    edge = height if y > height / 2 else 0.0
+    route((x, y), (x, edge))
+    port(M4, net, x - SIGNAL / 2, min(edge, abs(edge - 2.0)), x + SIGNAL / 2, max(edge, abs(edge - 2.0)))
+
+
+for leaf, nets in ((core, ("inp", "inn")), (cmfb, ("outp", "outn")), (reference, ("en", "itest")),
+                   (ladder, ("trim4", "trim3", "trim2", "trim1", "trim0"))):
+    for net in nets:
+        edge_port(net, *leaf.end(net))
+
+# OUTPUTS AND VOCM
+# The core's outp and outn join cmfb_amp's output pins in the top channel.
+x, y = core.end("outp")
+route((x, y), (TRACK_OUTP, y), (TRACK_OUTP, core.top + 2.5), (cmfb.end("outp")[0], core.top + 2.5))
+x, y = core.end("outn")
+route((x, y), (core.left - 4.0, y), (core.left - 4.0, core.top + 5.0), (cmfb.end("outn")[0], core.top + 5.0))
+x, y = cmfb.end("vocm")
+route((x, y), (TRACK_VOCM, y))
+edge_port("vocm", TRACK_VOCM, y)
+
+layout.write(sys.argv[1])

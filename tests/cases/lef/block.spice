@@ -1,0 +1,2 @@
+.subckt block avdd avss in out
+.ends block
