@@ -226,16 +226,19 @@ route((x, y), (x, channel[5]), (TRACK_VBCM, channel[5]), (TRACK_VBCM, cmfb.end("
 # PINS AT THE EDGES
 # Each signal port runs straight out to the boundary on Metal4 and is labelled over its last
 # 2 um there.
-def edge_port(net, x, y):
-    edge = height if y > height / 2 else 0.0
-    route((x, y), (x, edge))
-    port(M4, net, x - SIGNAL / 2, min(edge, abs(edge - 2.0)), x + SIGNAL / 2, max(edge, abs(edge - 2.0)))
+def edge_port(net, x, y, edge):
+    """A Metal4 run from (x, y) that ends flush with the top or bottom boundary."""
+    end = height - SIGNAL / 2 if edge == "top" else SIGNAL / 2
+    route((x, y), (x, end))
+    y1, y2 = (height - 2.0, height) if edge == "top" else (0.0, 2.0)
+    port(M4, net, x - SIGNAL / 2, y1, x + SIGNAL / 2, y2)
 
 
-for leaf, nets in ((core, ("inp", "inn")), (cmfb, ("outp", "outn")), (reference, ("en", "itest")),
-                   (ladder, ("trim4", "trim3", "trim2", "trim1", "trim0"))):
+for leaf, nets, edge in ((core, ("inp", "inn"), "top"), (cmfb, ("outp", "outn"), "top"),
+                         (reference, ("en", "itest"), "bottom"),
+                         (ladder, ("trim4", "trim3", "trim2", "trim1", "trim0"), "bottom")):
     for net in nets:
-        edge_port(net, *leaf.end(net))
+        edge_port(net, *leaf.end(net), edge)
 
 # OUTPUTS AND VOCM
 # The core's outp and outn join cmfb_amp's output pins in the top channel.
@@ -245,6 +248,6 @@ x, y = core.end("outn")
 route((x, y), (core.left - 4.0, y), (core.left - 4.0, core.top + 5.0), (cmfb.end("outn")[0], core.top + 5.0))
 x, y = cmfb.end("vocm")
 route((x, y), (TRACK_VOCM, y))
-edge_port("vocm", TRACK_VOCM, y)
+edge_port("vocm", TRACK_VOCM, y, "top")
 
 layout.write(sys.argv[1])
