@@ -1,67 +1,16 @@
 import sys
 
-import drawing
 import klayout.db as db
-from drawing import box, layout, place, start, um
+
+from drawing import (M1, M2, M3, THICK_OXIDE, Mos, box, draw_pins, drop, edge_pin, height, layout,
+                     place, ring, span, start, via1, via_stack, width, wire)
 
 start("bias_gen")
 
-POLY, CONT, TGO = (5, 0), (6, 0), (44, 0)
-M1, M2, M3, M4 = (8, 0), (10, 0), (30, 0), (50, 0)
-VIA1, VIA2 = (19, 0), (29, 0)
-
-
-def wire(layer, points, width=0.39):
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        box(layer, x1 - width / 2, y1 - width / 2, x2 + width / 2, y2 + width / 2)
-
-
-def via(cut, below, above, x, y):
-    box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for layer in (below, above):
-        box(layer, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
-
-
-def via1(x, y):
-    via(VIA1, M1, M2, x, y)
-
-
-def via2(x, y):
-    via(VIA2, M2, M3, x, y)
-
-
-def drop(x, y_from, y_to):
-    """Metal3 line between two Metal2 buses."""
-    via2(x, y_from)
-    via2(x, y_to)
-    wire(M3, [(x, y_from), (x, y_to)])
-
 
 def stack(x, y, bottom, columns=1, rows=1):
-    place("via_stack", {"b_layer": bottom, "t_layer": "Metal4", "vn_columns": columns,
-                        "vn_rows": rows, "vt1_columns": 1, "vt1_rows": 1}, x, y)
+    via_stack(x, y, bottom, "Metal4", columns, rows)
     box(M3, x - 0.195, y - 0.195, x + 0.195, y + 0.195)  # Metal3 minimum area
-
-
-# Port: a Metal4 stub from the net's via stack to the cell's edge, with the pin shape and
-# the label over the same rectangle. Pins are drawn last, so that each stub can run to the
-# outline of everything else (the taps' implant lies 0.03 um outside the ring).
-pins = []
-
-
-def pin(text, x1, y1, x2, y2):
-    pins.append((text, x1, y1, x2, y2))
-
-
-def draw_pins():
-    outline = drawing.top.dbbox()
-    for text, x1, y1, x2, y2 in pins:
-        x1, x2 = (outline.left if x1 <= ring_x1 else x1), (outline.right if x2 >= ring_x2 else x2)
-        y1, y2 = (outline.bottom if y1 <= ring_y1 else y1), (outline.top if y2 >= ring_y2 else y2)
-        for datatype in (0, 2):
-            box((50, datatype), x1, y1, x2, y2)
-        centre = db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))
-        drawing.top.shapes(layout.layer(50, 25)).insert(db.Text(text, centre))
 
 
 # SIZES
@@ -73,80 +22,6 @@ PMOS_DIODE = (2, 2, 1)            # XM4 and XM5
 SOURCE_LINE = (32, 2, 4)          # XM9
 SOURCE_CASCODE = (80, 1, 8)       # XM10
 CMFB_DIODE = (20, 2, 1)           # XM13
-
-
-def width(size):
-    return round(size[2] * (size[1] + 0.38) + 0.3, 3)
-
-
-def height(size):
-    return round(size[0] / size[2], 3)
-
-
-# MOS DEVICES
-# The kit's cells put source and drain strips on Metal1 at 0.15 um and then every l + 0.38 um,
-# with the gate fingers between them. The gate has no contact of its own, so a poly bar with
-# one contact a finger is drawn above or below the active area.
-class Mos:
-    def __init__(self, kind, size, x, y):
-        w, l, ng = size
-        place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x, y)
-        pitch = l + 0.38
-        self.strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
-        self.gates = [x + 0.34 + l / 2 + k * pitch for k in range(ng)]
-        self.left, self.right = x, x + width(size)
-        self.bottom, self.top, self.l, self.ng = y, y + height(size), l, ng
-
-    def even(self):
-        return range(0, self.ng + 1, 2)
-
-    def odd(self):
-        return range(1, self.ng + 1, 2)
-
-    def gate_bar(self, where):
-        yc = self.bottom - 0.39 if where == "bottom" else self.top + 0.39
-        left, right = min(self.gates) - self.l / 2, max(self.gates) + self.l / 2
-        box(POLY, left, yc - 0.21, right, yc + 0.21)
-        for xc in self.gates:
-            box(CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
-        box(M1, min(self.gates) - 0.13, yc - 0.13, max(self.gates) + 0.13, yc + 0.13)
-        self.bar = yc
-        return yc
-
-    def gate_to(self, bus_y, index=0):
-        xc = self.gates[index]
-        wire(M1, [(xc, self.bar), (xc, bus_y)], 0.26)
-        via1(xc, bus_y)
-        return xc
-
-    def strip_to(self, index, bus_y, contact=True):
-        xc = self.strips[index]
-        edge = self.top if bus_y > self.top else self.bottom
-        box(M1, xc - 0.08, edge, xc + 0.08, bus_y)
-        if contact:
-            via1(xc, bus_y)
-        return xc
-
-    def diode(self, index=-1):
-        """Joins the gate bar to a strip."""
-        xc, gate = self.strips[index], self.gates[0 if index == 0 else -1]
-        self.strip_to(index, self.bar, contact=False)
-        box(M1, min(xc - 0.08, gate - 0.13), self.bar - 0.13, max(xc + 0.08, gate + 0.13), self.bar + 0.13)
-
-
-def ring(kind, x1, y1, x2, y2):
-    place(kind, {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y1)
-    place(kind, {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y2 - 1)
-    for x in (x1, x2 - 1):
-        place(kind, {"w": "1u", "l": f"{round(y2 - y1 - 2.8, 3)}u"}, x, y1 + 1.4)
-        box(M1, x + 0.1, y1 + 0.5, x + 0.9, y1 + 2.0)
-        box(M1, x + 0.1, y2 - 2.0, x + 0.9, y2 - 0.5)
-    if kind == "ntap1":
-        box((31, 0), x1 - 0.24, y1 - 0.24, x2 + 0.24, y2 + 0.24)
-
-
-def span(bus_y, xs):
-    wire(M2, [(min(xs), bus_y), (max(xs), bus_y)])
 
 
 # FLOORPLAN
@@ -172,7 +47,7 @@ xm5 = Mos("pmosHV", PMOS_DIODE, xm4.right + 1.5, pmos_y)
 xm9 = Mos("pmosHV", SOURCE_LINE, xm5.right + 2.0, pmos_y)
 nwell_x2 = xm9.right + 2.5
 ring("ntap1", nwell_x1, nwell_y1, nwell_x2, nwell_y2)
-box(TGO, xm13.left - 0.62, pmos_y - 0.62, xm9.right + 0.62, xm13.top + 0.62)
+box(THICK_OXIDE, xm13.left - 0.62, pmos_y - 0.62, xm9.right + 0.62, xm13.top + 0.62)
 bar_top = nwell_y1 + 0.97
 
 vbcm_x, vbp_x, vbpc_x, vbnc_x, pbp_x = [], [], [], [], []
@@ -199,7 +74,7 @@ cascode_x1 = nwell_x2 + 3.08
 xm10 = Mos("pmosHV", SOURCE_CASCODE, cascode_x1 + 2.5, pmos_y)
 cascode_x2 = xm10.right + 2.5
 ring("ntap1", cascode_x1, nwell_y1, cascode_x2, nwell_y2)
-box(TGO, xm10.left - 0.62, pmos_y - 0.62, xm10.right + 0.62, xm10.top + 0.62)
+box(THICK_OXIDE, xm10.left - 0.62, pmos_y - 0.62, xm10.right + 0.62, xm10.top + 0.62)
 xm10.gate_bar("top")
 vbpc_x.append(xm10.gate_to(y_vbpc, xm10.ng // 2))
 for k in xm10.even():
@@ -241,7 +116,7 @@ for column, role in enumerate(roles):
     mirror.append(unit)
     if role in ("xm7", "xm1", "xm11"):
         cascode[column] = Mos("nmosHV", CASCODE_UNIT, unit.strips[1] - 0.15, cascode_y)
-box(TGO, mirror_x - 0.27, mirror_y - 0.8, ring_x2 - 3.0 + 0.27, cascode_y + height(CASCODE_UNIT) + 0.52)
+box(THICK_OXIDE, mirror_x - 0.27, mirror_y - 0.8, ring_x2 - 3.0 + 0.27, cascode_y + height(CASCODE_UNIT) + 0.52)
 span(y_avss, [separator_x + 0.5, ring_x2 - 0.5])
 via1(separator_x + 0.5, y_avss)
 via1(ring_x2 - 0.5, y_avss)
@@ -284,8 +159,7 @@ iref_x.append(iref_top)
 # XR1 is one straight rppd along the bottom, so no bend enters its extracted length. Its right
 # head takes iref and its left head vbn.
 filter_x = ring_x1 + 2.4 + 100
-rotated = layout.create_cell("rppd", "SG13_dev", {"w": "0.5u", "l": "100u", "b": "0", "ps": "0.18u"})
-drawing.top.insert(db.CellInstArray(rotated.cell_index(), db.Trans(db.Trans.R90, um(filter_x), um(filter_y))))
+place("rppd", {"w": "0.5u", "l": "100u", "b": "0", "ps": "0.18u"}, filter_x, filter_y, rotation=db.Trans.R90)
 head_y = filter_y + 0.25
 iref_head, vbn_head = filter_x + 0.28, filter_x - 100.28
 via1(iref_head, head_y)
@@ -307,20 +181,20 @@ for name, bus, xs in (("vbcm", y_vbcm, vbcm_x), ("vbp", y_vbp, vbp_x), ("vbpc", 
     x = top_pins[name]
     span(bus, xs + [x])
     stack(x, bus, "Metal2")
-    pin(name, x - 0.4, bus - 0.4, x + 0.4, ring_y2)
+    edge_pin(name, "top", x - 0.4, bus - 0.4, x + 0.4, ring_y2)
 drop(vbn_x, head_y, y_vbnc + 1.2)
 stack(vbn_x, y_vbnc + 1.2, "Metal3")
-pin("vbn", vbn_x - 0.4, y_vbnc + 0.8, vbn_x + 0.4, ring_y2)
+edge_pin("vbn", "top", vbn_x - 0.4, y_vbnc + 0.8, vbn_x + 0.4, ring_y2)
 
 iref_pin = 100.0
 stack(iref_pin, y_iref, "Metal2")
-pin("iref", iref_pin - 0.4, ring_y1, iref_pin + 0.4, y_iref + 0.4)
+edge_pin("iref", "bottom", iref_pin - 0.4, ring_y1, iref_pin + 0.4, y_iref + 0.4)
 
 supply_y = 15.0
 stack(nwell_x1 + 0.5, supply_y, "Metal1", 2, 4)
-pin("avdd", ring_x1, supply_y - 1.6, nwell_x1 + 1.0, supply_y + 1.6)
+edge_pin("avdd", "left", ring_x1, supply_y - 1.6, nwell_x1 + 1.0, supply_y + 1.6)
 stack(ring_x2 - 0.5, supply_y, "Metal1", 2, 4)
-pin("avss", ring_x2 - 3.0, supply_y - 1.6, ring_x2, supply_y + 1.6)
+edge_pin("avss", "right", ring_x2 - 3.0, supply_y - 1.6, ring_x2, supply_y + 1.6)
 
 draw_pins()
 layout.write(sys.argv[1])

@@ -1,60 +1,20 @@
 import sys
 
-import klayout.db as db
+from drawing import (M1, M2, Mos, box, draw_pins, drop, height, layout, ring, span, start, via1, via2,
+                     via3, via_pin, width, wire)
 
-from drawing import box, layout, place, start, um
+start("ota_core")
 
-top = start("ota_core")
-
-POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
-M1, M2, M3, M4 = (8, 0), (10, 0), (30, 0), (50, 0)
-VIA1, VIA2, VIA3 = (19, 0), (29, 0), (49, 0)
 SIDES = (-1, 1)
 
 
-# Buses are as wide as a via pad, so that no notch under 0.21 um forms where a pad sits on one.
-# 0.39 um is still not wide metal, which starts above 0.39 um on Metal2 and Metal3.
-def wire(layer, points, width=0.39):
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        box(layer, x1 - width / 2, y1 - width / 2, x2 + width / 2, y2 + width / 2)
-
-
-def via(cut, below, above, x, y):
-    box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for layer in (below, above):
-        box(layer, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
-
-
-def via1(x, y):
-    via(VIA1, M1, M2, x, y)
-
-
-def via2(x, y):
-    via(VIA2, M2, M3, x, y)
-
-
-def via3(x, y):
-    via(VIA3, M3, M4, x, y)
-
-
-def drop(x, y_from, y_to):
-    """Metal3 line between two Metal2 buses."""
-    via2(x, y_from)
-    via2(x, y_to)
-    wire(M3, [(x, y_from), (x, y_to)])
-
-
 # PORT PINS
-# Each port is taken up to Metal4 and out to the cell's edge, where the top connects. The
-# stubs are drawn last, out to the finished outline.
-pins = []
-
-
-def pin(net, side, x, y, width=0.8, stack=True):
+# Each port is taken up to Metal4 and out to the cell's edge, where the top connects.
+def pin(net, side, x, y, stack=True):
     if stack:
         via2(x, y)
     via3(x, y)
-    pins.append((net, side, x, y, width))
+    via_pin(net, side, x, y)
 
 
 def supply_pin(net, side, x, y):
@@ -63,25 +23,14 @@ def supply_pin(net, side, x, y):
         via1(x, y + offset)
         via2(x, y + offset)
         via3(x, y + offset)
-    pins.append((net, side, x, y, 3.0))
+    via_pin(net, side, x, y, 3.0)
 
 
-def draw_pins():
-    outline = top.dbbox()
-    for net, side, x, y, width in pins:
-        half = width / 2
-        if side == "left":
-            stub = (outline.left, y - half, x + 0.195, y + half)
-        elif side == "right":
-            stub = (x - 0.195, y - half, outline.right, y + half)
-        elif side == "top":
-            stub = (x - half, y - 0.195, x + half, outline.top)
-        else:
-            stub = (x - half, outline.bottom, x + half, y + 0.195)
-        box(M4, *stub)
-        box((M4[0], 2), *stub)
-        top.shapes(layout.layer(M4[0], 25)).insert(
-            db.Text(net, db.Trans(um((stub[0] + stub[2]) / 2), um((stub[1] + stub[3]) / 2))))
+def ring_tie(x1, x2, bus_y):
+    """Joins a bus to both sides of a ring."""
+    for x in (x1 + 0.5, x2 - 0.5):
+        via1(x, bus_y)
+    wire(M2, [(x1 + 0.5, bus_y), (x2 - 0.5, bus_y)])
 
 
 # SIZES
@@ -95,78 +44,6 @@ NMOS_CASCODE = (56, 1, 4)
 PMOS_CASCODE = (140, 1, 14)
 TAIL = (224, 2, 14)
 TOP_SOURCE = (56, 2, 7)
-
-
-def width(size):
-    return round(size[2] * (size[1] + 0.38) + 0.3, 3)
-
-
-def height(size):
-    return round(size[0] / size[2], 3)
-
-
-# MOS DEVICES
-# A device is placed by the distance of its inner edge from the centre line, on side -1 (left,
-# mirrored) or +1 (right), so the two halves are exact mirror images. The kit's cells put source
-# and drain strips on Metal1 at 0.15 um and then every l + 0.38 um, with the gate fingers
-# between them. The gate has no contact of its own, so a poly bar with one contact a finger is
-# drawn on the side away from the buses.
-class Mos:
-    def __init__(self, kind, size, inner, y, side=1):
-        w, l, ng = size
-        place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, side * inner, y, side < 0)
-        pitch = l + 0.38
-        self.strips = [side * (inner + 0.15 + k * pitch) for k in range(ng + 1)]
-        self.gates = [side * (inner + 0.34 + l / 2 + k * pitch) for k in range(ng)]
-        self.bottom, self.top, self.l, self.ng = y, y + height(size), l, ng
-        self.outer = inner + width(size)
-
-    def even(self):
-        return range(0, self.ng + 1, 2)
-
-    def odd(self):
-        return range(1, self.ng + 1, 2)
-
-    def gate_bar(self, where):
-        yc = self.bottom - 0.39 if where == "bottom" else self.top + 0.39
-        left, right = min(self.gates) - self.l / 2, max(self.gates) + self.l / 2
-        box(POLY, left, yc - 0.21, right, yc + 0.21)
-        for xc in self.gates:
-            box(CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
-        box(M1, min(self.gates) - 0.13, yc - 0.13, max(self.gates) + 0.13, yc + 0.13)
-        self.bar = yc
-        return yc
-
-    def gate_to(self, bus_y, index=0):
-        xc = self.gates[index]
-        wire(M1, [(xc, self.bar), (xc, bus_y)], 0.26)
-        via1(xc, bus_y)
-        return xc
-
-    def strip_to(self, index, bus_y):
-        xc = self.strips[index]
-        edge = self.top if bus_y > self.top else self.bottom
-        box(M1, xc - 0.08, edge, xc + 0.08, bus_y)
-        via1(xc, bus_y)
-        return xc
-
-
-def ring(kind, x1, y1, x2, y2):
-    place(kind, {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y1)
-    place(kind, {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y2 - 1)
-    for x in (x1, x2 - 1):
-        place(kind, {"w": "1u", "l": f"{round(y2 - y1 - 2.8, 3)}u"}, x, y1 + 1.4)
-        box(M1, x + 0.1, y1 + 0.5, x + 0.9, y1 + 2.0)
-        box(M1, x + 0.1, y2 - 2.0, x + 0.9, y2 - 0.5)
-    if kind == "ntap1":
-        box(NWELL, x1 - 0.24, y1 - 0.24, x2 + 0.24, y2 + 0.24)
-
-
-def ring_tie(x1, x2, bus_y):
-    """Joins a bus to both sides of a ring."""
-    for x in (x1 + 0.5, x2 - 0.5):
-        via1(x, bus_y)
-    wire(M2, [(x1 + 0.5, bus_y), (x2 - 0.5, bus_y)])
 
 
 # NMOS ROW IN A PTAP RING ON AVSS
@@ -198,9 +75,9 @@ for side in SIDES:
         fold += [sink.strip_to(k, y_fold) for k in sink.odd()]
     fold += [cascode.strip_to(k, y_fold) for k in cascode.even()]
     nmos_out[side] = [cascode.strip_to(k, y_out) for k in cascode.odd()]
-    wire(M2, [(min(fold), y_fold), (max(fold), y_fold)])
+    span(y_fold, fold)
 for net, bus in (("cmc", y_cmc), ("vbn", y_vbn), ("vbnc", y_vbnc)):
-    wire(M2, [(min(gate_x[net]), bus), (max(gate_x[net]), bus)])
+    span(bus, gate_x[net])
 pin("vbn", "bottom", -8.0, y_vbn)
 pin("cmc", "bottom", 0.0, y_cmc)
 pin("vbnc", "bottom", 8.0, y_vbnc)
@@ -240,11 +117,11 @@ for side in SIDES:
     for k in range(dummy.ng + 1):
         dummy.strip_to(k, y_tail)
 for net, bus in (("inp", y_inp), ("inn", y_inn)):
-    wire(M2, [(min(pair_gates[net]), bus), (max(pair_gates[net]), bus)])
+    span(bus, pair_gates[net])
 pin("inp", "top", -9.0, y_inp)
 pin("inn", "top", 9.0, y_inn)
 for net, bus in (("foldn", y_foldn), ("foldp", y_foldp)):
-    wire(M2, [(min(pair_drains[net]), bus), (max(pair_drains[net]), bus)])
+    span(bus, pair_drains[net])
 drop(-2 * unit_pitch, y_foldn, y_fold)
 drop(2 * unit_pitch, y_foldp, y_fold)
 
@@ -267,11 +144,11 @@ for side in SIDES:
     for k in cascode.even():
         cascode.strip_to(k, y_top_pmos)
     out = [cascode.strip_to(k, y_out_pmos) for k in cascode.odd()]
-    wire(M2, [(min(out), y_out_pmos), (max(out), y_out_pmos)])
+    span(y_out_pmos, out)
     out_x = cascode.gates[2]
     drop(out_x, y_out_pmos, y_out)
     ends = nmos_out[side] + [out_x]
-    wire(M2, [(min(ends), y_out), (max(ends), y_out)])
+    span(y_out, ends)
     pin("outn" if side < 0 else "outp", "left" if side < 0 else "right", out_x, y_out, stack=False)
     top_drop[side] = cascode.gates[-3]
 wire(M2, [(cascode_gate[-1], y_vbpc), (cascode_gate[1], y_vbpc)])
@@ -295,7 +172,7 @@ vbp_x = [tail.gate_to(y_vbp, middle - 1), tail.gate_to(y_vbp, middle)]
 for k in tail.even():
     tail.strip_to(k, y_avdd)
 drains = [tail.strip_to(k, y_drain) for k in tail.odd()]
-wire(M2, [(min(drains), y_drain), (max(drains), y_drain)])
+span(y_drain, drains)
 drop(tail.gates[middle], y_drain, y_tail)
 
 for side in SIDES:
@@ -305,9 +182,9 @@ for side in SIDES:
     for k in source.even():
         source.strip_to(k, y_avdd)
     drains = [source.strip_to(k, y_drain) for k in source.odd()]
-    wire(M2, [(min(drains + [top_drop[side]]), y_drain), (max(drains + [top_drop[side]]), y_drain)])
+    span(y_drain, drains + [top_drop[side]])
     drop(top_drop[side], y_drain, y_top_pmos)
-wire(M2, [(min(vbp_x), y_vbp), (max(vbp_x), y_vbp)])
+span(y_vbp, vbp_x)
 pin("vbp", "left", min(vbp_x), y_vbp)
 
 draw_pins()

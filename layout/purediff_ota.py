@@ -2,12 +2,11 @@ import sys
 
 import klayout.db as db
 
-from drawing import box, layout, place, start, um
+from drawing import (M2, M3, M4, TM2, VIA1, VIA2, VIA3, box, cut, layout, port, ring, start, um, via,
+                     via_stack, wire)
 
 top = start("purediff_ota")
 
-M1, M2, M3, M4, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (134, 0)
-VIA1, VIA2, VIA3 = (19, 0), (29, 0), (49, 0)
 SIGNAL = 0.6            # every wire between leaves
 SUPPLY = 3.0            # supply straps from the leaves to the trunks
 TRUNK = 4.5             # TopMetal2 trunks, kept at 5 um or less so that 2 um spacing holds
@@ -65,29 +64,18 @@ class Leaf:
 # WIRES
 # Vertical runs are on Metal4 and horizontal runs on Metal3, with a via at every turn and
 # where a Metal3 run meets a leaf's Metal4 pin.
-def wire(layer, points, width=SIGNAL):
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        box(layer, x1 - width / 2, y1 - width / 2, x2 + width / 2, y2 + width / 2)
-
-
-def via3(x, y, pad=SIGNAL):
-    box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for layer in (M3, M4):
-        box(layer, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+def via3(x, y):
+    via(VIA3, M3, M4, x, y, pad=SIGNAL)
 
 
 def route(*points):
     layers = [M4 if abs(x1 - x2) < 1e-6 else M3 for (x1, _), (x2, _) in zip(points, points[1:])]
     for layer, start_point, end_point in zip(layers, points, points[1:]):
-        wire(layer, [start_point, end_point])
+        wire(layer, [start_point, end_point], SIGNAL)
     for index, point in enumerate(points):
         touching = layers[max(index - 1, 0):index + 1]
         if M3 in touching:
             via3(*point)
-
-
-def cut(layer, x, y):
-    box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def tie(x, y):
@@ -98,9 +86,8 @@ def tie(x, y):
 
 
 def stack(x, y, bottom="Metal3", columns=4):
-    place("via_stack", {"b_layer": bottom, "t_layer": "TopMetal2", "vn_columns": columns,
-                        "vn_rows": columns, "vt1_columns": 2, "vt1_rows": 2,
-                        "vt2_columns": 2, "vt2_rows": 2}, x, y)
+    via_stack(x, y, bottom, "TopMetal2", columns, columns, vt1_columns=2, vt1_rows=2, vt2_columns=2,
+              vt2_rows=2)
 
 
 def supply(leaf, net, trunk_x, track_y=None):
@@ -117,22 +104,6 @@ def supply(leaf, net, trunk_x, track_y=None):
         via3(*point)
     box(M3, min(x, trunk_x) - SUPPLY / 2, y - SUPPLY / 2, max(x, trunk_x) + SUPPLY / 2, y + SUPPLY / 2)
     stack(trunk_x, y)
-
-
-def port(layer, net, x1, y1, x2, y2):
-    """A port of the macro, labelled over its whole rectangle at the boundary."""
-    box(layer, x1, y1, x2, y2)
-    box((layer[0], 2), x1, y1, x2, y2)
-    top.shapes(layout.layer(layer[0], 25)).insert(db.Text(net, db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
-
-
-def ring(x1, y1, x2, y2):
-    place("ptap1", {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y1)
-    place("ptap1", {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y2 - 1)
-    for x in (x1, x2 - 1):
-        place("ptap1", {"w": "1u", "l": f"{round(y2 - y1 - 2.8, 3)}u"}, x, y1 + 1.4)
-        box(M1, x + 0.1, y1 + 0.5, x + 0.9, y1 + 2.0)
-        box(M1, x + 0.1, y2 - 2.0, x + 0.9, y2 - 0.5)
 
 
 core, cmfb, bias, reference, regulator, ladder = (
@@ -168,8 +139,8 @@ cmfb.place(cmfb_x, core.top - cmfb.height)
 # SUPPLY TRUNKS AND STRAPS
 # avss comes in along the bottom edge and up the avss trunks, avdd along the top edge and down
 # the avdd trunks, so the two networks interleave without crossing on TopMetal2.
-port(TM2, "avss", 0.0, 0.0, width, TRUNK)
-port(TM2, "avdd", 0.0, height - TRUNK, width, height)
+port("avss", 0.0, 0.0, width, TRUNK, TM2)
+port("avdd", 0.0, height - TRUNK, width, height, TM2)
 for x in (AVSS_LEFT, AVSS_MIDDLE):
     box(TM2, x, 0.0, x + TRUNK, height - TRUNK - 2.0)
 for x in (AVDD_LEFT, AVDD_MIDDLE):
@@ -193,7 +164,7 @@ stack(ladder.right + 4.0, TRUNK - 0.5, bottom="Metal4")
 # SUBSTRATE RING AROUND THE REFERENCE
 # Tied to avss through the reference's own avss strap, which crosses its left side.
 ring_left, ring_right = left_column - 4.0, left_column + row_width + 3.0
-ring(ring_left, row_y - 4.0, ring_right, row_y + reference.height + 3.0)
+ring("ptap1", ring_left, row_y - 4.0, ring_right, row_y + reference.height + 3.0)
 for offset in (-1.0, 0.0, 1.0):
     tie(ring_left + 0.5, reference.pin("avss").center().y + offset)
 
@@ -231,7 +202,7 @@ def edge_port(net, x, y, edge):
     end = height - SIGNAL / 2 if edge == "top" else SIGNAL / 2
     route((x, y), (x, end))
     y1, y2 = (height - 2.0, height) if edge == "top" else (0.0, 2.0)
-    port(M4, net, x - SIGNAL / 2, y1, x + SIGNAL / 2, y2)
+    port(net, x - SIGNAL / 2, y1, x + SIGNAL / 2, y2)
 
 
 for leaf, nets, edge in ((core, ("inp", "inn"), "top"), (cmfb, ("outp", "outn"), "top"),

@@ -3,13 +3,10 @@ import sys
 
 import klayout.db as db
 
-from drawing import box, layout, place, start, um
+from drawing import (CONT, M1, M2, M3, POLY, VIA1, VIA2, VIA3, box, cut, draw_pins, edge_pin, layout,
+                     place, ring, start, stubs, um)
 
 top = start("trim_ladder")
-
-POLY, CONT = (5, 0), (6, 0)
-M1, M2, M3, M4 = (8, 0), (10, 0), (30, 0), (50, 0)
-VIA1, VIA2, VIA3 = (19, 0), (29, 0), (49, 0)
 
 # Vias of the wide straps sit on one grid of 0.48 um over the whole cell, so two fills that
 # overlap give the same cuts and every array keeps the 0.29 um space of large arrays.
@@ -17,13 +14,13 @@ VIA_PITCH = 0.48
 cuts = {VIA1: set(), VIA2: set(), VIA3: set()}
 
 
-def fill(cut, x1, y1, x2, y2, enclosure=0.06):
+def fill(cut_layer, x1, y1, x2, y2, enclosure=0.06):
     margin = enclosure + 0.095
     columns = range(math.ceil((x1 + margin) / VIA_PITCH), math.floor((x2 - margin) / VIA_PITCH) + 1)
     rows = range(math.ceil((y1 + margin) / VIA_PITCH), math.floor((y2 - margin) / VIA_PITCH) + 1)
     for i in columns:
         for j in rows:
-            cuts[cut].add((i, j))
+            cuts[cut_layer].add((i, j))
 
 
 def plate(x1, y1, x2, y2):
@@ -35,26 +32,9 @@ def plate(x1, y1, x2, y2):
 
 def stack(x, y):
     """Single cuts from Metal1 up to Metal3, for a Metal4 stub."""
-    for cut, below in ((VIA1, M1), (VIA2, M2), (VIA3, M3)):
-        box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for layer, below in ((VIA1, M1), (VIA2, M2), (VIA3, M3)):
+        cut(layer, x, y)
         box(below, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
-
-
-# Ports are drawn last, each stub running out to its side of the finished outline
-pins = []
-
-
-def pin(text, side, x1, y1, x2, y2):
-    pins.append((text, side, [x1, y1, x2, y2]))
-
-
-def ring(x1, y1, x2, y2):
-    place("ptap1", {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y1)
-    place("ptap1", {"w": f"{round(x2 - x1, 3)}u", "l": "1u"}, x1, y2 - 1)
-    for x in (x1, x2 - 1):
-        place("ptap1", {"w": "1u", "l": f"{round(y2 - y1 - 2.8, 3)}u"}, x, y1 + 1.4)
-        box(M1, x + 0.1, y1 + 0.5, x + 0.9, y1 + 2.0)
-        box(M1, x + 0.1, y2 - 2.0, x + 0.9, y2 - 0.5)
 
 
 # SIZES
@@ -86,7 +66,7 @@ r0_y = row_y + STRIP_LENGTH + 2.2
 width = switch_x[-1] + SWITCH_WIDTH + 3.6
 height = r0_y + R0_WIDTH + 2.2
 
-ring(0, 0, width, height)
+ring("ptap1", 0, 0, width, height)
 
 # SWITCHES
 # Even strips go to the node above the segment (upper bus), odd strips to the node below
@@ -103,7 +83,7 @@ for x0, port in zip(switch_x, PORTS):
         y1, y2 = upper_bus if k % 2 == 0 else lower_bus
         y = y1 + 0.2
         while y + 0.2 <= y2:
-            box(VIA1, xc - 0.095, y - 0.095, xc + 0.095, y + 0.095)
+            cut(VIA1, xc, y)
             y += 0.41
     gates = [x0 + 0.34 + 0.225 + k * FINGER_PITCH for k in range(FINGERS)]
     box(POLY, gates[0] - 0.225, bar_y - 0.21, gates[-1] + 0.225, bar_y + 0.21)
@@ -112,7 +92,7 @@ for x0, port in zip(switch_x, PORTS):
     box(M1, gates[0] - 0.13, bar_y - 0.13, gates[-1] + 0.13, bar_y + 0.13)
     gate_x = gates[FINGERS // 2]
     stack(gate_x, bar_y)
-    pin(port, "bottom", gate_x - 0.4, 0, gate_x + 0.4, bar_y + 0.4)
+    edge_pin(port, "bottom", gate_x - 0.4, 0, gate_x + 0.4, bar_y + 0.4)
 
 # Buses and the bars in the gaps. The bar between two switches joins the lower bus of the
 # left one to the upper bus of the right one, the node that the two share.
@@ -185,8 +165,7 @@ for index, node in enumerate(NODES[:5]):
 # Lying along the top of the row, rotated so that its current runs along x. Its left end is
 # n16 and goes down beside the left dummy, its right end is rtop.
 r0_x = row_x - 1.5
-r0 = layout.create_cell("rppd", "SG13_dev", R0)
-top.insert(db.CellInstArray(r0.cell_index(), db.Trans(db.Trans.R270, um(r0_x), um(r0_y + R0_WIDTH))))
+place("rppd", R0, r0_x, r0_y + R0_WIDTH, rotation=db.Trans.R270)
 head_y = (r0_y + 0.02, r0_y + R0_WIDTH - 0.02)
 box(M1, row_x - 5.0, head_y[0], r0_x - 0.13, head_y[1])
 fill(VIA1, row_x - 5.0, head_y[0], r0_x - 0.7, head_y[1])
@@ -197,7 +176,7 @@ box(M1, r0_x + R0_LENGTH + 0.13, head_y[0], rtop_x + 0.9, head_y[1])
 fill(VIA1, r0_x + R0_LENGTH + 0.7, head_y[0], rtop_x + 0.9, head_y[1])
 plate(r0_x + R0_LENGTH + 0.7, head_y[0], rtop_x + 0.9, head_y[1])
 fill(VIA3, rtop_x - 0.4, head_y[0], rtop_x + 0.4, head_y[1], 0.05)
-pin("rtop", "top", rtop_x - 0.4, head_y[0], rtop_x + 0.4, height)
+edge_pin("rtop", "top", rtop_x - 0.4, head_y[0], rtop_x + 0.4, height)
 
 # AVSS
 # The lower bus of the bit-0 switch runs on into a bar beside the ring, which also takes the
@@ -210,29 +189,21 @@ plate(avss_top[0], avss_top[1], width - 0.3, band_top)
 fill(VIA1, avss_top[0], avss_top[1], avss_top[2], band_top)
 fill(VIA1, width - 0.9, lower_bus[0], width - 0.1, band_top, 0.05)
 fill(VIA3, width - 3.0, lower_bus[0], width - 0.3, lower_bus[1])
-pin("avss", "right", width - 3.0, lower_bus[0], width, lower_bus[1])
+edge_pin("avss", "right", width - 3.0, lower_bus[0], width, lower_bus[1])
 
 # CUTS
-for cut, points in cuts.items():
+for layer, points in cuts.items():
     for i, j in points:
-        x, y = i * VIA_PITCH, j * VIA_PITCH
-        box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        cut(layer, i * VIA_PITCH, j * VIA_PITCH)
 
 # PORTS
 # The ring's pSD reaches 0.03 um beyond its active, so the outline is taken from the cell.
 # The cell is then moved so that the outline starts at the origin.
-outline = top.dbbox()
-for text, side, rect in pins:
-    index = {"left": 0, "bottom": 1, "right": 2, "top": 3}[side]
-    rect[index] = [outline.left, outline.bottom, outline.right, outline.top][index]
-    box(M4, *rect)
-    box((50, 2), *rect)
-    centre = db.Trans(um((rect[0] + rect[2]) / 2), um((rect[1] + rect[3]) / 2))
-    top.shapes(layout.layer(50, 25)).insert(db.Text(text, centre))
+outline = draw_pins()
 top.transform(db.Trans(-um(outline.left), -um(outline.bottom)))
 
 print(f"trim_ladder: {outline.width():.2f} x {outline.height():.2f} um", file=sys.stderr)
-for text, side, (x1, y1, x2, y2) in pins:
+for text, side, (x1, y1, x2, y2) in stubs:
     print(f"  {text:6s} {side:7s} x {(x1 + x2) / 2 - outline.left:7.2f} y {(y1 + y2) / 2 - outline.bottom:6.2f}"
           f"  {x2 - x1:.2f} x {y2 - y1:.2f}", file=sys.stderr)
 layout.write(sys.argv[1])
