@@ -19,14 +19,25 @@ xloadn outn 0 cap_cmim w=36.4u l=36.4u                 ; 2 pF
 * MACRO, ITEST OPEN AS IN USE
 xdut avdd 0 inp inn outp outn vocm en trim4 trim trim trim trim itest purediff_ota
 
+* REPLICAS
+* bias_ref runs extracted, where its devices are renamed, so the currents are read as in the
+* startup testbench: bench copies of one unit of the resistor branch and of the injector xmpi
+* take their terminal voltages from the macro's nets through sources that load nothing.
+e_db rep_db 0 xdut.xmacro.db 0 1
+e_ng rep_ng 0 xdut.xmacro.ng 0 1
+e_rs rep_rs 0 xdut.xmacro.rs 0 1
+e_sense rep_sense 0 xdut.xmacro.xref.sense 0 1
+e_inject rep_inject 0 xdut.xmacro.xref.inject 0 1
+xrep_ref rep_db rep_ng rep_rs 0 sg13_hv_nmos w=5.2u l=6u
+xrep_inject rep_ng rep_sense rep_inject avdd sg13_hv_pmos w=1u l=20u
+
 .save v(avdd) v(outp) v(outn)
-.save @n.xdut.xmacro.xref.xm2a.nsg13_hv_nmos[ids] @n.xdut.xmacro.xref.xm2b.nsg13_hv_nmos[ids] @n.xdut.xmacro.xref.xm2c.nsg13_hv_nmos[ids] @n.xdut.xmacro.xref.xm2d.nsg13_hv_nmos[ids]
-.save @n.xdut.xmacro.xref.xmpi.nsg13_hv_pmos[ids]
+.save @n.xrep_ref.nsg13_hv_nmos[ids] @n.xrep_inject.nsg13_hv_pmos[ids]
 
 .control
 tran 20n 40u 0 50n uic
-let iref_ua = (@n.xdut.xmacro.xref.xm2a.nsg13_hv_nmos[ids]+@n.xdut.xmacro.xref.xm2b.nsg13_hv_nmos[ids]+@n.xdut.xmacro.xref.xm2c.nsg13_hv_nmos[ids]+@n.xdut.xmacro.xref.xm2d.nsg13_hv_nmos[ids])*1e6
-let inject_ua = abs(@n.xdut.xmacro.xref.xmpi.nsg13_hv_pmos[ids])*1e6
+let iref_ua = 4*@n.xrep_ref.nsg13_hv_nmos[ids]*1e6
+let inject_ua = abs(@n.xrep_inject.nsg13_hv_pmos[ids])*1e6
 let vcm = (v(outp) + v(outn))/2
 meas tran iref_end_ua find iref_ua at=40u
 set wr_singlescale
