@@ -97,13 +97,25 @@ The planted OTA fault draws the NMOS folding cascodes at the sinks' 4 um length.
 
 ### Layout
 
-ota_core (118 x 97 um) and cmfb_amp (105 x 212 um) are drawn by one KLayout script each from the kit's PCells, with every wire drawn by the script. Each has its own configuration of kind analog (`signoff/ota_core.toml`, `signoff/cmfb_amp.toml`), which passes the kit's DRC with zero errors and LVS with a match in the same run. The planted layout fault, one crossed gate of the common-centroid pair, is caught by LVS. The notes "Layout of ota_core" and "Layout of cmfb_amp" give the floorplans and ports. The plots are made by `make plots` from the built GDS.
+purediff-ota is a hard macro of 318.2 x 319.2 um (101,560 um2). Each of its six leaves is drawn by a KLayout script of its own from the kit's PCells, with every wire drawn by the script, and the top, `layout/purediff_ota.py`, places the leaves' GDS and wires them on tracks written in the script. `make layout` builds the GDS of every cell and of the top, Magic's LEF abstract of the top (`build/lef/purediff_ota.lef`, with `lef write -hide`) and the top's LVS netlist, none of them committed. The note "Layout of the macro" gives the floorplan, the wiring and the pins, and one note a leaf gives its floorplan, matching and ports.
+
+| Cell | Size (um) | Matching |
+|---|---|---|
+| ota_core | 118.0 x 97.0 | input pair in one row A B B A A B B A with a dummy at each end, halves mirrored |
+| cmfb_amp | 105.2 x 211.6 | pair, sinks and the two sense strings mirrored about the centre line |
+| bias_ref | 113.0 x 114.2 | M1 in the middle of the four M2 units with a dummy at each end, the mirror units on pg in one common-centroid row |
+| ref_amp | 46.0 x 95.0 | pair as a common-centroid quad of half-width units |
+| trim_ladder | 223.4 x 27.3 | 31 equal Ru strips in one row with a dummy at each end, each bit's switch under its segment |
+| bias_gen | 110.7 x 35.3 | every copy of iref from one 6.9/4 um unit in one row with dummies |
+| purediff_ota | 318.2 x 319.2 | the reference in the corner farthest from the outputs, inside its own substrate ring |
+
+Every leaf has its own configuration of kind analog (`signoff/CELL.toml`) with tt, ss_cold and ff_hot and one row on that block alone, and the top has `signoff/purediff_ota_macro.toml`, with the gain-of-two stage's error on the whole extracted macro and signoff's lef check. Each passes the kit's DRC with zero errors and LVS with a match. The project's own check of the abstract (`benches/lef_access.py`) finds every port with a pin on the boundary, no pin under an obstruction of its layer, and avdd and avss marked as power and ground. Two planted layout faults are caught by LVS: one crossed gate of the core's common-centroid pair, and the n4 tap of the ladder drawn two strips early. The plots are made by `make plots` from the built GDS.
+
+![purediff-ota layout](doc/purediff_ota_layout.png)
 
 | ota_core | cmfb_amp |
 |---|---|
 | ![ota_core layout](doc/ota_core_layout.png) | ![cmfb_amp layout](doc/cmfb_amp_layout.png) |
-
-The input pair of ota_core is one row of eight units in the order A B B A A B B A with a dummy at each end. The folding branches, the sinks and the two sense strings are mirror-symmetric about each cell's centre line.
 
 ### Crossings
 
@@ -153,16 +165,16 @@ The chopped variant:
 | Command | What it does |
 |---|---|
 | `make sim` | runs the macro as a switched-capacitor gain-of-two stage at the typical corner and prints its table |
-| `make layout` | builds build/gds/ota_core.gds and build/gds/cmfb_amp.gds from the layout scripts |
-| `make test` | runs the project's own tests (Tcl and Python), builds the layout, then `signoff run` on every configuration in `signoff/` (cmfb_amp, ota_core, the chopped variant, then the macro), and prints the open items in `signoff/pending` |
+| `make layout` | builds the GDS of the six leaves and of the top under build/gds, the top's LEF abstract (build/lef/purediff_ota.lef, by Magic) and its LVS netlist (build/lvs) |
+| `make test` | runs the project's own tests (Tcl and Python), builds the layout, then `signoff run` on every configuration in `signoff/` (the six leaves, the chopped variant and the top, then the macro), and prints the open items in `signoff/pending` |
 | `make model` | compiles the Verilog-A model into build/model/purediff_ota.osdi |
-| `make plots` | redraws the two layout plots in `doc/` from the built GDS |
+| `make plots` | redraws the layout plots of the macro, ota_core and cmfb_amp in `doc/` from the built GDS |
 | `make datasheet VALUES=... CHOP_VALUES=... COMMIT=...` | regenerates doc/datasheet.md from the template doc/datasheet.in.md and the spec/values.csv of one run of the macro and one of the chopped variant |
 | `make curves` | runs the datasheet's curve configuration and the trim-code sweep (outside CI) and redraws the datasheet's curves |
 | `make records` | makes the long records outside CI (trim over 500 mismatch samples, the model's linearity and noise spectrum, the chopped variant's streamed noise and pair-average gain) and regenerates "Records made outside CI" in `doc/` |
 | `make crossings` | runs the crossing configuration (outside CI, about 4 minutes on 2 cores) and regenerates "Crossing runs" in `doc/` |
 
-CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Python has the klayout module (and installs it from PyPI if not), checks for ngspice, OpenVAF and signoff, then runs `make sim` on its clean checkout, as a new user would, and calls `make test`.
+CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Python has the klayout module (and installs it from PyPI if not), checks for ngspice, OpenVAF, Magic and signoff, then runs `make sim` on its clean checkout, as a new user would, and calls `make test`.
 
 ## Tools
 
@@ -171,24 +183,25 @@ CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Pytho
 | `signoff` | the project's sign-off command, installed on the machine. It runs the benches at every corner and judges each row of the specification, and for a drawn cell runs the kit's KLayout DRC, Magic extraction and netgen LVS. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 | every bench, with the kit's PSP models through OSDI |
 | IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2`, with its KLayout PCell library SG13_dev |
-| Python with the klayout module (`$PYTHON_EXE`) | the layout scripts, the own layout-rule measurement and its tests, the layout plots and the crossing document |
+| Python with the klayout module (`$PYTHON_EXE`) | the layout scripts, the own layout-rule measurement, the check of the LEF abstract and their tests, the layout plots, the top's wire loads and the crossing document |
 | tclsh 8.6 with tcltest | the production trim procedure and its tester entry, the model fit, their tests, and the trim and model benches |
 | OpenVAF | compiles the Verilog-A model, in `make model` and in the model bench |
+| Magic 8.3 | writes the top's LEF abstract in `make layout`, with the kit's tech file |
 | matplotlib | the records' and the datasheet's curves, installed from PyPI into build/plot_venv by `make records` and `make curves`, outside CI |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE file per block, `purediff_ota.spice`, which wires them and holds the estimated wire loads between blocks, and `purediff_ota_chop.spice`, the chopped variant's top with `ota_core_chop` and `chop_clock` |
-| `layout/` | one KLayout script per drawn cell, and `drawing.py` with the kit's set-up and the drawing primitives that they share |
-| `benches/` | ngspice decks, the trim and model command benches and the own layout-rule measurement |
+| `cells/` | one hand-written SPICE file per block, `purediff_ota.spice`, which wires them and holds the top's extracted wire loads between blocks (written by `scripts/wire_loads.py`), and `purediff_ota_chop.spice`, the chopped variant's top with `ota_core_chop` and `chop_clock` |
+| `layout/` | one KLayout script per drawn cell and one for the top, `drawing.py` with the kit's set-up and the drawing primitives that they share, and `abstract.tcl`, Magic's LEF recipe |
+| `benches/` | ngspice decks, the trim and model command benches, the own layout-rule measurement and the check of the LEF abstract |
 | `model/` | the Verilog-A model and its fitting code (Tcl) |
 | `trim/` | the production trim procedure (Tcl), with its tester entry `tclsh trim/purediff_trim.tcl READING` |
 | `signoff/` | the sign-off configurations, the locked limits of the specification and the open items |
 | `crossings/` | the crossing configuration, kept out of `signoff/` so that CI does not run it |
 | `records/` | the records' configurations and decks, run by `make records` |
 | `datasheet/` | the configuration and decks of the datasheet's curves, run by `make curves` |
-| `tests/` | tests of the trim procedure, the model fit, the layout-rule measurement, the records' figures and the document filler, their cases, and the planted faults |
+| `tests/` | tests of the trim procedure, the model fit, the layout-rule measurement, the LEF check, the records' figures and the document filler, their cases, and the planted faults |
 | `scripts/` | the layout plots, the one filler (`fill_doc.py`) that makes the datasheet, the crossings note and the records note from their hand-written templates in `doc/`, the curve plots, and runs made outside CI: the reference's supply sweep and trim-exponent fit, the model's record runs, and the deck-time table |
 | `doc/` | the datasheet and its template, the design review, notes on the reference, the noise attempt, the layouts, the model, the records, the crossings and the settling, and the design failures met on the way |

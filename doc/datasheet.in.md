@@ -40,6 +40,27 @@ The subcircuit is `purediff_ota` in `cells/purediff_ota.spice`, with its ports i
 
 A higher code means a lower resistance and a higher current, about 2% a code. Code 16 (trim4 high, the rest low) is the nominal resistor and the code at which the tester reads itest.
 
+## Hard macro
+
+The macro is delivered as a GDS and a LEF abstract, both built from the project's scripts (`make layout` writes `build/gds/purediff_ota.gds` and `build/lef/purediff_ota.lef`). It is 318.2 x 319.2 um, CLASS BLOCK, with its origin at the lower left corner. Every block is drawn from the kit's device cells, and the macro uses Metal1 to Metal5, TopMetal1 (in the cap_cmim capacitors and the supply via stacks) and TopMetal2. Every pin reaches the boundary, and the abstract obstructs each used layer with the pins cut out.
+
+| Pin | Layer | Edge | Centre from the lower left corner (um) | Width (um) |
+|---|---|---|---|---|
+| avdd | TopMetal2 | top | strap across the full width | 4.5 |
+| avss | TopMetal2 | bottom | strap across the full width | 4.5 |
+| inp | Metal4 | top | x = 115.0 | 0.6 |
+| inn | Metal4 | top | x = 133.0 | 0.6 |
+| vocm | Metal4 | top | x = 194.0 | 0.6 |
+| outp | Metal4 | top | x = 226.7 | 0.6 |
+| outn | Metal4 | top | x = 300.5 | 0.6 |
+| en | Metal4 | bottom | x = 27.0 | 0.6 |
+| itest | Metal4 | bottom | x = 34.0 | 0.6 |
+| trim4, trim3, trim2, trim1, trim0 | Metal4 | bottom | x = 73.5, 117.7, 161.8, 205.9, 250.1 | 0.6 |
+
+The reference sits in the lower left corner inside its own substrate ring, and the outputs leave at the upper right, away from it. The wiring and the floorplan are described in "Layout of the macro" in `doc/`.
+
+![purediff-ota layout](purediff_ota_layout.png)
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -61,11 +82,11 @@ Every figure in the tables below was simulated by `make test` at the specificati
 
 The Source column says what was simulated:
 
-- extracted core: the whole macro, with ota_core and cmfb_amp from netlists extracted from their layouts (capacitance only) and the reference, the trim ladder and bias_gen from their schematics with estimated wire loads,
-- schematic: the reference, the trim ladder and bias_gen alone, from their schematics,
+- extracted: the whole macro, with each of its six leaves from the netlist extracted from its layout (capacitance only), wired as in the top's schematic with the top's own extracted capacitance on each net between them,
+- extracted reference: the reference, the trim ladder and bias_gen alone, from their extracted netlists,
 - model: the Verilog-A model of the amplifier, fitted at each corner from the transistors.
 
-The run simulated {{netlists}}. The signoff tool labels every figure of its own table "schematic", which is known to be wrong for the drawn cells, so the Source column below is taken from the netlists of the run, not from that label. The Row column names the row of the sign-off configuration (`signoff/purediff_ota.toml` and the specification's locked limits) and its testbench, so each figure can be found in the run's `spec/values.csv`.
+The run simulated {{netlists}}. The Source column below is taken from the netlists of the run. The Row column names the row of the sign-off configuration (`signoff/purediff_ota.toml` and the specification's locked limits) and its testbench, so each figure can be found in the run's `spec/values.csv`.
 
 ## Electrical characteristics
 
@@ -75,14 +96,14 @@ The run simulated {{netlists}}. The signoff tool labels every figure of its own 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
 |---|---|---|---|---|---|---|---|---|
-| Differential DC gain | open loop, at 10 Hz | {{min gain}} | {{typ gain}} | {{max gain}} | {{unit gain}} | {{limit gain}} | extracted core | gain (ac) |
-| Unity-gain frequency | open loop | {{min ugf}} | {{typ ugf}} | {{max ugf}} | {{unit ugf}} | {{limit ugf}} | extracted core | ugf (ac) |
-| Differential phase margin | open loop | {{min pm}} | {{typ pm}} | {{max pm}} | {{unit pm}} | {{limit pm}} | extracted core | pm (ac) |
-| Input-referred noise | 100 kHz | {{min noise}} | {{typ noise}} | {{max noise}} | {{unit noise}} | {{limit noise}} | extracted core | noise (noise) |
-| Input-referred noise, typical | 100 kHz, tt | | {{typ noise_tt}} | | {{unit noise_tt}} | {{limit noise_tt}}, stretch | extracted core | noise_tt (noise) |
-| Differential PSRR | 100 kHz, 6 mismatch samples a corner | {{min psrr}} | {{typ psrr}} | {{max psrr}} | {{unit psrr}} | {{limit psrr}}, stretch | extracted core | psrr (psrr) |
-| Input offset, untrimmed, one sigma | 30 mismatch samples at tt | | {{typ offset}} | | {{unit offset}} | {{limit offset}} | extracted core | offset (offset) |
-| Slew rate, smaller of rising and falling | transistors, on the model bench | {{min model_transistor_slew}} | {{typ model_transistor_slew}} | {{max model_transistor_slew}} | V/us | reported | extracted core | model_transistor_slew (model) |
+| Differential DC gain | open loop, at 10 Hz | {{min gain}} | {{typ gain}} | {{max gain}} | {{unit gain}} | {{limit gain}} | extracted | gain (ac) |
+| Unity-gain frequency | open loop | {{min ugf}} | {{typ ugf}} | {{max ugf}} | {{unit ugf}} | {{limit ugf}} | extracted | ugf (ac) |
+| Differential phase margin | open loop | {{min pm}} | {{typ pm}} | {{max pm}} | {{unit pm}} | {{limit pm}} | extracted | pm (ac) |
+| Input-referred noise | 100 kHz | {{min noise}} | {{typ noise}} | {{max noise}} | {{unit noise}} | {{limit noise}} | extracted | noise (noise) |
+| Input-referred noise, typical | 100 kHz, tt | | {{typ noise_tt}} | | {{unit noise_tt}} | {{limit noise_tt}}, stretch | extracted | noise_tt (noise) |
+| Differential PSRR | 100 kHz, 6 mismatch samples a corner | {{min psrr}} | {{typ psrr}} | {{max psrr}} | {{unit psrr}} | {{limit psrr}}, stretch | extracted | psrr (psrr) |
+| Input offset, untrimmed, one sigma | 30 mismatch samples at tt | | {{typ offset}} | | {{unit offset}} | {{limit offset}} | extracted | offset (offset) |
+| Slew rate, smaller of rising and falling | transistors, on the model bench | {{min model_transistor_slew}} | {{typ model_transistor_slew}} | {{max model_transistor_slew}} | V/us | reported | extracted | model_transistor_slew (model) |
 
 The offset is not trimmed. The production trim sets the reference current only.
 
@@ -92,12 +113,12 @@ The macro runs as the switched-capacitor stage that it serves: 2 pF sampling cap
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
 |---|---|---|---|---|---|---|---|---|
-| Output error | 200 ns after each step | {{min function_200ns}} | {{typ function_200ns}} | {{max function_200ns}} | {{unit function_200ns}} | {{limit function_200ns}} | extracted core | function_200ns (pga) |
-| Output error | 500 ns after each step | {{min function}} | {{typ function}} | {{max function}} | {{unit function}} | {{limit function}} | extracted core | function (pga) |
-| Output error, typical | 500 ns after each step, tt, vicm 0.9 V | | {{typ function_tt}} | | {{unit function_tt}} | {{limit function_tt}} | extracted core | function_tt (pga) |
-| Output error | 1 us after each step | {{min function_1us}} | {{typ function_1us}} | {{max function_1us}} | {{unit function_1us}} | {{limit function_1us}} | extracted core | function_1us (pga) |
-| Lowest output level | outp, +0.5 V step | {{min swing_low}} | {{typ swing_low}} | {{max swing_low}} | {{unit swing_low}} | {{limit swing_low}} | extracted core | swing_low (pga) |
-| Highest output level | outp, -0.5 V step | {{min swing_high}} | {{typ swing_high}} | {{max swing_high}} | {{unit swing_high}} | {{limit swing_high}} | extracted core | swing_high (pga) |
+| Output error | 200 ns after each step | {{min function_200ns}} | {{typ function_200ns}} | {{max function_200ns}} | {{unit function_200ns}} | {{limit function_200ns}} | extracted | function_200ns (pga) |
+| Output error | 500 ns after each step | {{min function}} | {{typ function}} | {{max function}} | {{unit function}} | {{limit function}} | extracted | function (pga) |
+| Output error, typical | 500 ns after each step, tt, vicm 0.9 V | | {{typ function_tt}} | | {{unit function_tt}} | {{limit function_tt}} | extracted | function_tt (pga) |
+| Output error | 1 us after each step | {{min function_1us}} | {{typ function_1us}} | {{max function_1us}} | {{unit function_1us}} | {{limit function_1us}} | extracted | function_1us (pga) |
+| Lowest output level | outp, +0.5 V step | {{min swing_low}} | {{typ swing_low}} | {{max swing_low}} | {{unit swing_low}} | {{limit swing_low}} | extracted | swing_low (pga) |
+| Highest output level | outp, -0.5 V step | {{min swing_high}} | {{typ swing_high}} | {{max swing_high}} | {{unit swing_high}} | {{limit swing_high}} | extracted | swing_high (pga) |
 
 The error barely falls after 500 ns, because what remains is the static error of the stage, set by the open-loop gain and the feedback factor ("Settling of the gain-of-two stage").
 
@@ -105,12 +126,12 @@ The error barely falls after 500 ns, because what remains is the static error of
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
 |---|---|---|---|---|---|---|---|---|
-| CMFB loop phase margin | loop broken at cmc | {{min cmfb_pm}} | {{typ cmfb_pm}} | {{max cmfb_pm}} | {{unit cmfb_pm}} | {{limit cmfb_pm}} | extracted core | cmfb_pm (cmfb) |
-| Common-mode settling, 1 us after a step | 1 uA step into each output, share of the final shift still to go | {{min cm_settle}} | {{typ cm_settle}} | {{max cm_settle}} | {{unit cm_settle}} | {{limit cm_settle}}, own row | extracted core | cm_settle (cmstep) |
-| Final common-mode shift | same step | {{min cm_step_shift}} | {{typ cm_step_shift}} | {{max cm_step_shift}} | {{unit cm_step_shift}} | {{limit cm_step_shift}} | extracted core | cm_step_shift (cmstep) |
-| Peak common-mode shift | same step | {{min cm_step_peak}} | {{typ cm_step_peak}} | {{max cm_step_peak}} | {{unit cm_step_peak}} | {{limit cm_step_peak}} | extracted core | cm_step_peak (cmstep) |
-| Overshoot of the peak over the final shift | same step, same place | {{min cm_step_peak over cm_step_shift}} | {{typ cm_step_peak over cm_step_shift}} | {{max cm_step_peak over cm_step_shift}} | % | reported | extracted core | cm_step_peak over cm_step_shift (cmstep) |
-| Output common mode against vocm, one sigma | 30 mismatch samples at tt | | {{typ cm_error}} | | {{unit cm_error}} | {{limit cm_error}} | extracted core | cm_error (offset) |
+| CMFB loop phase margin | loop broken at cmc | {{min cmfb_pm}} | {{typ cmfb_pm}} | {{max cmfb_pm}} | {{unit cmfb_pm}} | {{limit cmfb_pm}} | extracted | cmfb_pm (cmfb) |
+| Common-mode settling, 1 us after a step | 1 uA step into each output, share of the final shift still to go | {{min cm_settle}} | {{typ cm_settle}} | {{max cm_settle}} | {{unit cm_settle}} | {{limit cm_settle}}, own row | extracted | cm_settle (cmstep) |
+| Final common-mode shift | same step | {{min cm_step_shift}} | {{typ cm_step_shift}} | {{max cm_step_shift}} | {{unit cm_step_shift}} | {{limit cm_step_shift}} | extracted | cm_step_shift (cmstep) |
+| Peak common-mode shift | same step | {{min cm_step_peak}} | {{typ cm_step_peak}} | {{max cm_step_peak}} | {{unit cm_step_peak}} | {{limit cm_step_peak}} | extracted | cm_step_peak (cmstep) |
+| Overshoot of the peak over the final shift | same step, same place | {{min cm_step_peak over cm_step_shift}} | {{typ cm_step_peak over cm_step_shift}} | {{max cm_step_peak over cm_step_shift}} | % | reported | extracted | cm_step_peak over cm_step_shift (cmstep) |
+| Output common mode against vocm, one sigma | 30 mismatch samples at tt | | {{typ cm_error}} | | {{unit cm_error}} | {{limit cm_error}} | extracted | cm_error (offset) |
 
 ### Supply
 
@@ -118,9 +139,9 @@ itest open, outputs idle at vocm.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
 |---|---|---|---|---|---|---|---|---|
-| Supply current, en high | 3.3 V, tt | | {{typ supply_current}} | | {{unit supply_current}} | {{limit supply_current}} | extracted core | supply_current (supply) |
-| Supply current, en high | each corner's supply | {{min supply_current_corners}} | {{typ supply_current_corners}} | {{max supply_current_corners}} | {{unit supply_current_corners}} | {{limit supply_current_corners}} | extracted core | supply_current_corners (supply) |
-| Supply current, en low | each corner's supply | {{min standby_current}} | {{typ standby_current}} | {{max standby_current}} | {{unit standby_current}} | {{limit standby_current}} | extracted core | standby_current (standby) |
+| Supply current, en high | 3.3 V, tt | | {{typ supply_current}} | | {{unit supply_current}} | {{limit supply_current}} | extracted | supply_current (supply) |
+| Supply current, en high | each corner's supply | {{min supply_current_corners}} | {{typ supply_current_corners}} | {{max supply_current_corners}} | {{unit supply_current_corners}} | {{limit supply_current_corners}} | extracted | supply_current_corners (supply) |
+| Supply current, en low | each corner's supply | {{min standby_current}} | {{typ standby_current}} | {{max standby_current}} | {{unit standby_current}} | {{limit standby_current}} | extracted | standby_current (standby) |
 
 The current with en low is the average over the last 10 us of a 30 us run that ramps the supply with en held low. It includes the current of the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options). At tt the deck of commit 6c1451f gave 4.36 nA through `signoff sim signoff/purediff_ota.toml standby --corner tt`, and 2.84 nA from `ngspice -b run.sp` in a copy of that run's folder with rshunt deleted from the deck's .option line. The figure is therefore an upper bound on the macro's own leakage, most of all at the cold corners.
 
@@ -128,15 +149,15 @@ The current with en low is the average over the last 10 us of a 30 us run that r
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
 |---|---|---|---|---|---|---|---|---|
-| Reference settling to 1% | after a supply ramp of 10 us or 1 ms, or an en edge | {{min startup_time}} | {{typ startup_time}} | {{max startup_time}} | {{unit startup_time}} | {{limit startup_time}} | extracted core | startup_time (startup) |
-| Start-up injector current once settled | share of the reference current | {{min startup_release}} | {{typ startup_release}} | {{max startup_release}} | {{unit startup_release}} | {{limit startup_release}} | extracted core | startup_release (startup) |
-| Reference loop phase margin | | {{min ref_loop_pm}} | {{typ ref_loop_pm}} | {{max ref_loop_pm}} | {{unit ref_loop_pm}} | {{limit ref_loop_pm}} | schematic | ref_loop_pm (refloop) |
-| en switching threshold | DC, reference current halfway between off and on, higher of the two sweep directions | {{min en_threshold}} | {{typ en_threshold}} | {{max en_threshold}} | {{unit en_threshold}} | {{limit en_threshold}} | schematic | en_threshold (threshold) |
-| en switching threshold, share of avdd | same | {{min en_threshold_share}} | {{typ en_threshold_share}} | {{max en_threshold_share}} | {{unit en_threshold_share}} | {{limit en_threshold_share}} | schematic | en_threshold_share (threshold) |
-| trim4 switching threshold | DC, current halfway between codes 0 and 16, higher of the two sweep directions | {{min trim_threshold}} | {{typ trim_threshold}} | {{max trim_threshold}} | {{unit trim_threshold}} | {{limit trim_threshold}} | schematic | trim_threshold (threshold) |
-| itest at code 16 | 3.3 V, 27 C, itest at 1.0 V, 10 mismatch samples at tt, ss_hot and ff_cold | {{min trim_reading}} | {{typ trim_reading}} | {{max trim_reading}} | {{unit trim_reading}} | {{limit trim_reading}} | schematic | trim_reading (trim) |
-| Code chosen by the trim | same | {{min trim_code}} | {{typ trim_code}} | {{max trim_code}} | | {{limit trim_code}} | schematic | trim_code (trim) |
-| Reference current after trim, error against 10 uA | same samples, worst of 2.7, 3.3 and 3.6 V | {{min trim}} | {{typ trim}} | {{max trim}} | {{unit trim}} | {{limit trim}} | schematic | trim (trim) |
+| Reference settling to 1% | after a supply ramp of 10 us or 1 ms, or an en edge | {{min startup_time}} | {{typ startup_time}} | {{max startup_time}} | {{unit startup_time}} | {{limit startup_time}} | extracted | startup_time (startup) |
+| Start-up injector current once settled | share of the reference current | {{min startup_release}} | {{typ startup_release}} | {{max startup_release}} | {{unit startup_release}} | {{limit startup_release}} | extracted | startup_release (startup) |
+| Reference loop phase margin | | {{min ref_loop_pm}} | {{typ ref_loop_pm}} | {{max ref_loop_pm}} | {{unit ref_loop_pm}} | {{limit ref_loop_pm}} | extracted reference | ref_loop_pm (refloop) |
+| en switching threshold | DC, reference current halfway between off and on, higher of the two sweep directions | {{min en_threshold}} | {{typ en_threshold}} | {{max en_threshold}} | {{unit en_threshold}} | {{limit en_threshold}} | extracted reference | en_threshold (threshold) |
+| en switching threshold, share of avdd | same | {{min en_threshold_share}} | {{typ en_threshold_share}} | {{max en_threshold_share}} | {{unit en_threshold_share}} | {{limit en_threshold_share}} | extracted reference | en_threshold_share (threshold) |
+| trim4 switching threshold | DC, current halfway between codes 0 and 16, higher of the two sweep directions | {{min trim_threshold}} | {{typ trim_threshold}} | {{max trim_threshold}} | {{unit trim_threshold}} | {{limit trim_threshold}} | extracted reference | trim_threshold (threshold) |
+| itest at code 16 | 3.3 V, 27 C, itest at 1.0 V, 10 mismatch samples at tt, ss_hot and ff_cold | {{min trim_reading}} | {{typ trim_reading}} | {{max trim_reading}} | {{unit trim_reading}} | {{limit trim_reading}} | extracted reference | trim_reading (trim) |
+| Code chosen by the trim | same | {{min trim_code}} | {{typ trim_code}} | {{max trim_code}} | | {{limit trim_code}} | extracted reference | trim_code (trim) |
+| Reference current after trim, error against 10 uA | same samples, worst of 2.7, 3.3 and 3.6 V | {{min trim}} | {{typ trim}} | {{max trim}} | {{unit trim}} | {{limit trim}} | extracted reference | trim (trim) |
 
 The en threshold follows avdd, because a single inverter on avdd sees the pin. With en below it the reference is off, and every current of the macro with it. The trim4 threshold is where its switch, whose gate the pin drives directly, becomes conductive enough to short its segment. The other trim pins drive identical switches.
 
@@ -181,7 +202,7 @@ Each sample holds twice the input step plus the amplifier's offset times the sta
 
 ### Characteristics
 
-The figures below come from `signoff run signoff/purediff_ota_chop.toml` in the same `make test` run, on commit {{commit chop}}, at the same five corners. ota_core_chop and chop_clock are not drawn yet, so these are schematic figures of the core and the clock, with cmfb_amp extracted ({{netlists chop}}). The amplifier rows ran with chop held high and held low, and Min and Max cover both states. The offset and suppression figures are DC operating points in each static state, since a transient at the simulator's tolerance cannot resolve microvolts. The flicker-region figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+The figures below come from `signoff run signoff/purediff_ota_chop.toml` in the same `make test` run, on commit {{commit chop}}, at the same five corners. ota_core_chop and chop_clock are not drawn yet, so these are schematic figures of the core and the clock, with the leaves shared with the base macro extracted ({{netlists chop}}). The amplifier rows ran with chop held high and held low, and Min and Max cover both states. The offset and suppression figures are DC operating points in each static state, since a transient at the simulator's tolerance cannot resolve microvolts. The flicker-region figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
 |---|---|---|---|---|---|---|---|---|
