@@ -88,8 +88,13 @@ def read_config(path, root="."):
     if config.get("include"):
         for spec in read_config(Path(root) / config["include"], root)["specs"].values():
             specs.setdefault(spec["name"], spec)
+    # A [[cell]] entry overrides the [library] defaults of its cell, as signoff reads them.
+    library = config.get("library", {})
+    cells = {name: {"name": name, "layout": library.get("layout", "")} for name in library.get("cells", [])}
+    for cell in config.get("cell", []):
+        cells.setdefault(cell["name"], {"name": cell["name"], "layout": library.get("layout", "")}).update(cell)
     return {"name": config.get("name", path.stem), "specs": specs,
-            "corners": config.get("corner", []), "cells": config.get("cell", [])}
+            "corners": config.get("corner", []), "cells": list(cells.values())}
 
 
 def read_pending(path):

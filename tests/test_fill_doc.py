@@ -227,6 +227,10 @@ class Crossings(unittest.TestCase):
     def test_run_and_corners(self):
         text = self.build()
         self.assertIn("Run with ota_core and cmfb_amp drawn, on commit 1234567, ended FAIL", text)
+
+    def test_drawn_from_the_library_default(self):
+        text = self.build(config="config_library.toml")
+        self.assertIn("Run with ota_core and cmfb_amp drawn, on commit 1234567, ended FAIL", text)
         self.assertIn("slow   ss      high (wcs) 2.7 V 85 C        slow and hot", text)
         self.assertIn("fast   ff      low (bcs)  3.6 V -40 C       fast and cold", text)
 
