@@ -1,6 +1,6 @@
 # purediff-ota
 
-purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2, built from sg13_hv devices, rppd resistors and cap_cmim capacitors for a 2.7 to 3.6 V supply over -40 to 85 C. It drives the switched-capacitor ADC input and the programmable-gain stage of a mixed-signal microcontroller. The macro owns its bias. A beta-multiplier reference, whose branch drains are held equal by a small differential amplifier, sets every gm through one rppd resistor, and a 5-bit ladder trims that resistor in production. The OTA core and its CMFB amplifier are drawn and simulated extracted. A chopped variant, `purediff_ota_chop`, adds three choppers to the core and a chop pin, for conversions in the flicker region.
+purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2, built from sg13_hv devices, rppd resistors and cap_cmim capacitors for a 2.7 to 3.6 V supply over -40 to 85 C. It drives the switched-capacitor ADC input and the programmable-gain stage of a mixed-signal microcontroller. The macro owns its bias. A beta-multiplier reference, whose branch drains are held equal by a small differential amplifier, sets every gm through one rppd resistor, and a 5-bit ladder trims that resistor in production. It is delivered as a hard macro, GDS and LEF, built by script from the kit's device cells, and every row is simulated on the netlists extracted from its layout. A chopped variant, `purediff_ota_chop`, adds three choppers to the core and a chop pin, for conversions in the flicker region.
 
 ```
               trim4..0  en                              vocm
@@ -89,7 +89,7 @@ The planted fault of the variant crosses one pair of CH2's wires, so that CH2 no
 
 ### Model and records
 
-The Verilog-A model, `model/purediff_ota.va`, is compiled by OpenVAF and read by ngspice through OSDI. It holds a tanh-limited transconductance, an output resistance and capacitance on each side, a second pole, a common-mode loop to vocm, white and flicker input noise and the supply current. The bench `model` fits its card at every corner from transistor runs of the whole macro with the extracted core (open loop with 2 pF and 4 pF a side, .noise, a large differential step), then runs the same decks on the model. Gain, UGF, phase margin and slew agree by construction at the fitted load, so model_ugf checks the fit and the compiled model together. "Verilog-A model" in `doc/` gives the equations, the fit and the figures of each corner.
+The Verilog-A model, `model/purediff_ota.va`, is compiled by OpenVAF and read by ngspice through OSDI. It holds a tanh-limited transconductance, an output resistance and capacitance on each side, a second pole, a common-mode loop to vocm, white and flicker input noise and the supply current. The bench `model` fits its card at every corner from transistor runs of the whole macro with every leaf extracted (open loop with 2 pF and 4 pF a side, .noise, a large differential step), then runs the same decks on the model. Gain, UGF, phase margin and slew agree by construction at the fitted load, so model_ugf checks the fit and the compiled model together. "Verilog-A model" in `doc/` gives the equations, the fit and the figures of each corner.
 
 The planted OTA fault draws the NMOS folding cascodes at the sinks' 4 um length. In the `make test` run on ac78aef the fitted second pole fell from about 300 MHz to 71 to 81 MHz, and model_pm failed at ff_cold (56.6 deg) and ff_hot (58.5 deg), so the fault was caught.
 
