@@ -1,7 +1,16 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
+
+# While it loads, the kit's library writes and then deletes files of fixed names in the
+# temporary folder, so two scripts that load it at once can delete each other's file and
+# stop. Each script gives it a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sg13_dev_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.insert(0, os.path.join(TECH, "python"))

@@ -119,7 +119,7 @@ Every leaf has its own configuration of kind analog (`signoff/CELL.toml`) with t
 
 ### Crossings
 
-Each block's shortest testbench was run once outside CI at six crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, slow transistors with fast passives and the reverse, sf and fs) with `make crossings` on commit c6ed841, and the chopped variant's ac (both held states), chop_suppression and chop_pga with it. Every row of the macro and of the variant was met at every crossing. "Crossing runs" in `doc/` holds the tables, generated from that run.
+Each block's shortest testbench was run once outside CI at six crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, slow transistors with fast passives and the reverse, sf and fs) with `make crossings` on commit 0ba3222, with every leaf extracted, and the chopped variant's ac (both held states), chop_suppression and chop_pga with it. Every row of the macro and of the variant was met at every crossing. "Crossing runs" in `doc/` holds the tables, generated from that run. Against the run on c6ed841, with the reference, the ladder and bias_gen on their schematics, the reference loop's margin fell by 2.1 to 2.4 deg and its settling grew by 0.6 to 1.7 us, and the amplifier's figures moved by under 1%. The injector's settled share, now read on a replica of its enable switch, includes the switch's leakage (2.2e-8 % at ss_cold, where the old reading gave 3e-12 %).
 
 ### Run times
 
