@@ -31,32 +31,40 @@ The chopped variant keeps every block above except the core, and adds the phase 
 
 ## Results
 
-Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. ota_core and cmfb_amp are drawn, and every deck simulates their netlists extracted from the layout (capacitance only). The reference, the ladder and bias_gen are still schematic netlists with estimated wire loads. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "schematic" because part of the macro is, which is listed in `signoff/pending`. The figures were made by `make test` on commit ac78aef, which ended `SIGNOFF PASS purediff_ota` with both planted circuit faults caught. `.ci/run` in a clean clone of 386a485, after the chopped variant and the review's repairs, gave the same table and values, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row of the macro and of the chopped variant from the clean-clone run of 386a485, with its curves.
+Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. All six leaves are drawn, and every deck simulates the netlists extracted from their layouts (capacitance only), wired as in the top's schematic with the top's own extracted capacitance on each net between them. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "configured", which names the netlists that the configuration gives. The figures were made by `.ci/run` in a clean clone of commit e958291, which ended `SIGNOFF PASS purediff_ota` with both planted circuit faults caught, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. The column "Two leaves drawn" gives the figure of the clean-clone run of 386a485, when only ota_core and cmfb_amp ran extracted and the reference, the ladder and bias_gen were schematics with estimated wire loads. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row of the macro and of the chopped variant from the run of e958291, with its curves.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Differential DC gain | at least 60 dB | 68.5 dB | ff_hot, vicm 0.6 V | met, extracted core |
-| Unity-gain frequency | at least 15 MHz | 35.4 MHz | ss_hot, vicm 0.6 V | met, extracted core |
-| Differential phase margin | at least 60 deg | 79.9 deg | ff_cold, vicm 0.6 V | met, extracted core |
-| CMFB loop phase margin | at least 45 deg | 59.6 deg | ff_cold, vicm 1.2 V | met, extracted core |
-| Input-referred noise at 100 kHz | at most 12 nV/rtHz | 8.60 nV/rtHz | ss_hot, vicm 0.6 V | met, extracted core |
-| Noise at 100 kHz, typical (stretch) | at most 8 nV/rtHz | 7.31 nV/rtHz | tt | met, extracted core |
-| Differential PSRR at 100 kHz (stretch, 6 mismatch samples a corner) | at least 50 dB | 97.0 dB | ss_hot, sample 3 | met, extracted core |
-| Gain-of-two stage error, typical | at most 0.5% | 0.173% | tt | met, extracted core |
-| Gain-of-two stage error | at most 1% | 0.213% | ff_hot, vicm 0.6 V | met, extracted core |
-| Supply current at 3.3 V | at most 1.1 mA | 0.550 mA | tt | met, extracted core |
-| Reference settling after power-up or enable | at most 20 us | 5.59 us | ss_hot | met, schematic reference |
-| Injector current once settled | at most 0.1% | 2.2e-6 % | ff_hot | met, schematic reference |
-| Reference loop phase margin | at least 45 deg | 64.2 deg | ff_hot | met, schematic reference |
-| Reference current after trim (10 mismatch samples at tt, ss_hot and ff_cold, 27 C) | at most 3% | 1.12% | ff_cold, sample 6 | met, schematic reference |
-| Model against transistors, UGF | at most 10% | 0.002% | ff_cold | met, model |
-| Model phase margin (own row) | at least 60 deg | 79.9 deg | ff_cold | met, model |
-| Untrimmed input offset, one sigma of 30 samples | reported | 0.43 mV | tt | extracted core |
-| Output common-mode settling 1 us after a 1 uA step (own row) | at most 10% | 6.78% | ff_cold, vicm 0.6 V | met, extracted core |
-| Output common mode against vocm, one sigma of 30 samples (own row) | reported | 13.4 mV | tt | extracted core |
-| LU.b and wide-metal spacing, own measurement on both drawn cells (own rows) | no violation | 0 | | met, layout |
+| Row | Limit | Worst | Where | Two leaves drawn | Status |
+|---|---|---|---|---|---|
+| Differential DC gain | at least 60 dB | 68.5 dB | ff_hot, vicm 0.6 V | 68.5 dB | met |
+| Unity-gain frequency | at least 15 MHz | 35.6 MHz | ss_hot, vicm 0.6 V | 35.4 MHz | met |
+| Differential phase margin | at least 60 deg | 79.8 deg | ff_cold, vicm 0.6 V | 79.9 deg | met |
+| CMFB loop phase margin | at least 45 deg | 59.4 deg | ff_cold, vicm 1.2 V | 59.6 deg | met |
+| Input-referred noise at 100 kHz | at most 12 nV/rtHz | 8.60 nV/rtHz | ss_hot, vicm 0.6 V | 8.60 nV/rtHz | met |
+| Noise at 100 kHz, typical (stretch) | at most 8 nV/rtHz | 7.31 nV/rtHz | tt | 7.31 nV/rtHz | met |
+| Differential PSRR at 100 kHz (stretch, 6 mismatch samples a corner) | at least 50 dB | 95.0 dB | ss_hot, sample 2 | 97.0 dB | met |
+| Gain-of-two stage error, typical | at most 0.5% | 0.172% | tt | 0.173% | met |
+| Gain-of-two stage error | at most 1% | 0.212% | ff_hot, vicm 0.6 V | 0.213% | met |
+| Gain-of-two stage error, whole macro extracted flat (own row, tt, ss_cold, ff_hot) | at most 1% | 0.212% | ff_hot, vicm 0.6 V | | met |
+| Supply current at 3.3 V | at most 1.1 mA | 0.550 mA | tt | 0.550 mA | met |
+| Reference settling after power-up or enable | at most 20 us | 6.38 us | ss_hot | 5.59 us | met |
+| Injector current once settled | at most 0.1% | 2.2e-6 % | ff_hot | 2.2e-6 % | met |
+| Reference loop phase margin | at least 45 deg | 61.9 deg | ff_hot | 64.2 deg | met |
+| Reference current after trim (10 mismatch samples at tt, ss_hot and ff_cold, 27 C) | at most 3% | 1.24% | ss_hot, sample 9 | 1.12% | met |
+| Model against transistors, UGF | at most 10% | 0.002% | ff_cold | 0.002% | met, model |
+| Model phase margin (own row) | at least 60 deg | 79.9 deg | ff_cold | 79.9 deg | met, model |
+| Untrimmed input offset, one sigma of 30 samples | reported | 0.52 mV | tt | 0.43 mV | reported |
+| Output common-mode settling 1 us after a 1 uA step (own row) | at most 10% | 6.78% | ff_cold, vicm 0.6 V | 6.78% | met |
+| Output common mode against vocm, one sigma of 30 samples (own row) | reported | 10.5 mV | tt | 13.4 mV | reported |
+| LU.b and wide-metal spacing, own measurement on the six leaves and the top (own rows) | no violation | 0 | | 0 (two cells) | met, layout |
+| Pin access of the LEF, own check (own rows) | no fault | 0 | | | met, layout |
 
-The gain-of-two stage is the macro at work. It powers up from 0 V with its own reference and CMFB at trim code 16, then takes steps of +0.5 V and -0.5 V differential through 2 pF sampling capacitors into 1 pF feedback capacitors, so each output reaches both ends of 1.35 V +- 0.5 V. The error is read 500 ns after each step against twice the step. At tt each output reached 0.844 and 1.854 V, and the error was 0.204%, 0.173% and 0.172% at 200 ns, 500 ns and 1 us (`make sim`).
+Drawing the reference, the ladder and bias_gen moved few figures, and none near its limit:
+
+- The reference settles later, 6.38 against 5.59 us at ss_hot, and its loop's margin fell from 64.2 to 61.9 deg at ff_hot. Between the two runs the reference gained its extracted capacitances, and its schematic two drawn details (the zero resistor bent in 14 legs, ref_amp's pair in two fingers). We did not separate the two effects.
+- The trim's worst error rose from 1.12 to 1.24%, and the UGF, the phase margins and the stage's error moved by under 1%.
+- The two mismatch statistics moved more (offset 0.43 to 0.52 mV, output common mode 13.4 to 10.5 mV, PSRR 97.0 to 95.0 dB). The kit draws mismatch for each device of the netlist, and an extracted netlist has a device for each finger in a different order, so the 30 samples are other samples. Thirty samples give about 13% on a sigma.
+
+The gain-of-two stage is the macro at work. It powers up from 0 V with its own reference and CMFB at trim code 16, then takes steps of +0.5 V and -0.5 V differential through 2 pF sampling capacitors into 1 pF feedback capacitors, so each output reaches both ends of 1.35 V +- 0.5 V. The error is read 500 ns after each step against twice the step. At tt (vicm 0.9 V) each output reached 0.844 and 1.855 V, and the error was 0.203%, 0.172% and 0.171% at 200 ns, 500 ns and 1 us (`make sim` in the clean-clone run of e958291).
 
 Each deck that biases the input pair also prints the pair's gate common mode, and the project's own rows hold it within 10 mV of vicm. The open items, including everything that is not built yet, are listed in `signoff/pending`.
 
@@ -64,7 +72,7 @@ Each deck that biases the input pair also prints the pair's gate common mode, an
 
 `purediff_ota_chop` is the macro with three choppers in its core and a chop pin, for conversions in the flicker region. It keeps the reference, the trim, bias_gen and cmfb_amp, and replaces ota_core with `ota_core_chop`. CH1 crosses the inputs onto the pair's gates, CH2 crosses the folding currents into the NMOS cascodes and CH3 crosses the top sources into the PMOS cascodes, so the offset and flicker of the pair, the sinks and the top sources change sign with chop. `chop_clock` gives the NMOS and the PMOS switches their own phase pairs, and both make before they break. In the gain-of-two stage chop toggles once a sample, while the stage is in reset, and the ADC's controller averages each pair of consecutive samples. The variant needs a sample interval T of at most 1 us, and its band for 1% gain error is f up to 0.045/T (45 kHz at 1 MS/s). The note "Chopped variant" in `doc/` gives the design, and the datasheet its pins, timing and figures.
 
-`signoff/purediff_ota_chop.toml` holds the variant's own rows at the same five corners. None of them is a row of the specification's locked file, which keeps judging `purediff_ota`. ota_core_chop and chop_clock are not drawn yet, so their figures are schematic ones, with cmfb_amp extracted, and `signoff/pending` holds their layouts. The figures below come from the same `make test` run as the table above (`.ci/run` in a clean clone of 386a485), which ended `SIGNOFF PASS purediff_ota_chop` with its planted fault caught. "held" means chop held high (straight) or low (crossed), and crossed is the worse state wherever the two differ.
+`signoff/purediff_ota_chop.toml` holds the variant's own rows at the same five corners. None of them is a row of the specification's locked file, which keeps judging `purediff_ota`. ota_core_chop and chop_clock are not drawn yet, so their figures are schematic ones, with the five leaves shared with the base macro extracted, and `signoff/pending` holds their layouts. The figures below come from the same run as the table above (`.ci/run` in a clean clone of e958291), which ended `SIGNOFF PASS purediff_ota_chop` with its planted fault caught. "held" means chop held high (straight) or low (crossed), and crossed is the worse state wherever the two differ.
 
 | Row (own) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -75,13 +83,15 @@ Each deck that biases the input pair also prints the pair's gate common mode, an
 | Input-referred noise at 100 kHz, chop held | at most 12 nV/rtHz | 9.07 nV/rtHz | ss_hot, crossed, vicm 1.2 V | met, schematic core |
 | Noise at 100 kHz, typical (stretch) | at most 8 nV/rtHz | 7.54 nV/rtHz | tt | met, schematic core |
 | Gain-of-two stage at 1 MS/s, chop toggling, worst pair average | at most 1% | 0.287% | ff_hot, vicm 0.6 V | met, schematic core |
-| Residual offset, mean of the two held states, one sigma of 30 samples | at most 20 uV | 8.11 uV | tt | met, schematic core |
-| Offset in one held state, one sigma of the same samples | reported | 0.78 mV | tt, crossed | schematic core |
-| Static suppression of a 1 mV error at the pair, the sinks, the top sources | at least 40 dB | 120.1, 116.7, 105.8 dB | ff_hot, ss_cold, ff_hot | met, schematic core |
+| Residual offset, mean of the two held states, one sigma of 30 samples | at most 20 uV | 5.64 uV | tt | met, schematic core |
+| Offset in one held state, one sigma of the same samples | reported | 1.04 mV | tt, crossed | schematic core |
+| Static suppression of a 1 mV error at the pair, the sinks, the top sources | at least 40 dB | 120.1, 100.5, 105.8 dB | ff_hot, ss_hot, ff_hot | met, schematic core |
 | Estimated chopped noise at 1 kHz over the noise at 100 kHz | at most 10% | 0.52% | ss_cold | met, schematic core |
 | Overlap of the NMOS and of the PMOS phase lines at a chop edge | at least 1 ns | 2.97, 3.03 ns | ff_cold | met, schematic core |
 | Phase lines settled after a chop edge | at most 50 ns | 9.5 ns | ss_hot | met, schematic core |
 | Supply current at 3.3 V, chop toggling at 1 MS/s | at most 1.1 mA | 0.552 mA | tt | met, schematic core |
+
+With the shared leaves extracted, the amplifier rows of the variant moved by under 0.2%. The held-state offset rose from 0.78 to 1.04 mV and the residual fell from 8.11 to 5.64 uV: the mismatch samples are other samples once the leaves' devices are a finger each, as for the base macro. The sinks' static suppression at ss_hot reads 100.5 dB, a residual of about 9 nV for the 1 mV error, where it sat at the deck's 1 nV floor (about 117 dB) before. It is 60 dB over its limit. We did not look further into either.
 
 The residual offset and the static suppression are DC operating points in each held state, since a transient at the simulator's tolerance cannot resolve microvolts. The chopped noise at 1 kHz is an estimate from .noise in the two held states (ngspice has no periodic noise analysis): the flicker part passes the pair average as sin²(πfT), plus the worst group's static residual, and the cascodes' flicker, outside the choppers, passes whole. At tt it gives 7.58 nV/rtHz at 1 kHz against 54.2 nV/rtHz with chop held. `make records` streams the chopped stage for 2048 samples at tt with seeded flicker noise injected inside the choppers. Chopping took that noise from 87.2 to 3.82 nV/rtHz at 1 kHz, referred to the stage's input (its white floor there is 19.8 nV/rtHz), and the pair averages' gain followed |cos(πfT)| within 0.21% up to 70 kHz ("Records made outside CI").
 
