@@ -69,6 +69,10 @@ The width is measured along the edge. The top pins are 3.1 to 7.3 um long and ir
 Checks
 ------
 
+The clean-clone run of ``.ci/run`` on commit e958291 ended ``SIGNOFF PASS bias_gen`` on the
+same checks, and the macro's configuration in the same run simulated the cell as extracted in
+every row. The figures below are from the runs made while the cell was drawn.
+
 ``signoff run signoff/bias_gen.toml -j 2`` on commit c63a9e5 with uncommitted changes ended
 SIGNOFF PASS: DRC with zero errors, LVS with a unique match, and the cell's own row ugf from
 the ac deck with bias_gen extracted and the other leaves as schematics, 38.15 MHz at worst

@@ -79,6 +79,10 @@ by straight Metal4 lines when ref_amp sits 10 um to the right with both bottom e
 Checks
 ------
 
+The clean-clone run of ``.ci/run`` on commit e958291 ended ``SIGNOFF PASS bias_ref`` on the
+same checks, and the macro's configuration in the same run simulated the cell as extracted in
+every row. The figures below are from the runs made while the cell was drawn.
+
 On commit c63a9e5 with uncommitted changes, ``signoff run signoff/bias_ref.toml -j 2`` passed
 DRC with zero errors, LVS with a match and the cell's own row startup_release, the injector's
 settled current as a share of the reference current, on the extracted bias_ref in the whole

@@ -58,6 +58,10 @@ avdd   top    Metal4  (23.00, 93.75)   3.0    top side of the ntap ring
 Checks
 ------
 
+The clean-clone run of ``.ci/run`` on commit e958291 ended ``SIGNOFF PASS ref_amp`` on the
+same checks, and the macro's configuration in the same run simulated the cell as extracted in
+every row. The figures below are from the runs made while the cell was drawn.
+
 On commit c63a9e5 with uncommitted changes, ``signoff run signoff/ref_amp.toml -j 2`` passed
 DRC with zero errors, LVS with a match and the cell's own row ref_loop_pm, the phase margin of
 the regulation loop with the extracted ref_amp and the schematic bias_ref:

@@ -98,6 +98,11 @@ avss      right   Metal4       221.84    5.48      3.03 x 4.50
 Checks
 ------
 
+The clean-clone run of ``.ci/run`` on commit e958291 ended ``SIGNOFF PASS trim_ladder`` on the
+same checks, with the planted fault ``tests/faults/ladder_tap_moved.patch`` (the n4 tap drawn
+two Ru strips early, so that bits 3 and 2 short six strips each) caught by LVS, and the
+macro's configuration in the same run simulated the cell as extracted in every row. The figures below are from the runs made while the cell was drawn.
+
 ``signoff run signoff/trim_ladder.toml -j 2`` on commit c63a9e5 with uncommitted changes
 (among them other blocks' changes to bias_ref, ref_amp and the trim bench's reading of the
 reference current) ended SIGNOFF PASS: DRC with zero errors, LVS with a unique match, and the

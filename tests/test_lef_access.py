@@ -25,6 +25,11 @@ def macro(text):
     return lef_access.read_lef(text, "block")
 
 
+def good():
+    with open(os.path.join(CASES, "good.lef")) as lef:
+        return lef.read()
+
+
 # KNOWN ANSWERS
 class AccessTest(unittest.TestCase):
 
@@ -54,19 +59,19 @@ class AccessTest(unittest.TestCase):
         self.assertEqual(figures["supply_use"], 1)
 
     def test_obstruction_on_another_layer_or_abutting_is_no_block(self):
-        good = open(os.path.join(CASES, "good.lef")).read()
-        block = macro(good)
+        text = good()
+        block = macro(text)
         block.obstructions.append(("Metal3", -10.0, 0.0, 10.0, 30.0))
         block.obstructions.append(("Metal4", -7.0, 20.0, 0.0, 24.0))
         self.assertEqual(lef_access.check(block, ["avdd", "avss", "in", "out"])["blocked_pins"], [])
 
     def test_obstruction_one_grid_step_into_a_pin_blocks_it(self):
-        block = macro(open(os.path.join(CASES, "good.lef")).read())
+        block = macro(good())
         block.obstructions.append(("Metal4", -7.005, 20.0, 0.0, 24.0))
         self.assertEqual(len(lef_access.check(block, ["avdd"])["blocked_pins"]), 1)
 
     def test_boundary_follows_the_origin(self):
-        block = macro(open(os.path.join(CASES, "good.lef")).read())
+        block = macro(good())
         self.assertEqual(block.boundary(), (-10.0, 0.0, 10.0, 30.0))
 
 
@@ -92,10 +97,10 @@ class RefusalTest(unittest.TestCase):
 
     def test_other_macro_only(self):
         with self.assertRaises(lef_access.LefError):
-            lef_access.read_lef(open(os.path.join(CASES, "good.lef")).read(), "other_block")
+            lef_access.read_lef(good(), "other_block")
 
     def test_unknown_statement(self):
-        text = open(os.path.join(CASES, "good.lef")).read().replace("CLASS BLOCK ;", "DENSITY 12 ;")
+        text = good().replace("CLASS BLOCK ;", "DENSITY 12 ;")
         with self.assertRaises(lef_access.LefError):
             macro(text)
 

@@ -133,41 +133,42 @@ Each block's shortest testbench was run once outside CI at six crossings of the 
 
 ### Run times
 
-The whole of `.ci/run` took 362 s of wall time on 8 cores in a clean clone of commit 386a485, with an empty HOME: `make sim` (the gain-of-two stage at tt, with the layout it needs), the Tcl and Python tests, the layout scripts, the model's compilation, the two drawn cells' configurations (DRC, LVS, extraction, their own rows and the layout fault), the chopped variant's 122 bench runs (78 s) with the rerun of its fault (8 s), and the macro's 187 bench runs (142 s) with the reruns of its two planted circuit faults (98 s). The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` (the macro) and `tclsh scripts/deck_times.tcl purediff_ota_chop` (the variant) after a whole run.
+The whole of `.ci/run` took 1,743 s (29 minutes) of wall time on 8 cores in a clean clone of commit e958291, with an empty HOME, while `make records` ran its streamed record of the chopped variant on two more cores of the same machine. It ran `make sim` (the gain-of-two stage at tt, with the layout it needs), the Tcl and Python tests, the layout scripts, the LEF and the model's compilation, the six leaves' configurations (DRC, LVS, extraction, one row each and the two layout faults), the chopped variant's 122 bench runs (494 s) with the rerun of its fault (38 s), the top's configuration with the whole macro extracted (50 s for its row), and the macro's 192 bench runs (593 s) with the reruns of its two planted circuit faults (392 s). The clean-clone run of 386a485, with two leaves drawn and an idle machine, took 362 s. Every deck now carries the extracted capacitance of all six leaves, which makes the startup testbench's 1.05 ms transient of three macros the longest run, and the noise testbench runs one more .ac and .noise for each of bias_gen's five lines. The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` (the macro) and `tclsh scripts/deck_times.tcl purediff_ota_chop` (the variant) after a whole run.
 
 The macro:
 
 | Bench | Runs | One run at tt (s) |
 |---|---|---|
-| ac | 10 | 3.1 |
-| cmfb | 10 | 4.4 |
-| cmstep | 10 | 8.0 |
-| model | 5 | 31.2 |
-| noise | 11 | 3.1 |
-| offset | 35 | 1.7 |
-| pga | 11 | 11.3 |
-| psrr | 35 | 4.5 |
-| refloop | 5 | 1.1 |
-| rules | 5 | 0.8 |
-| standby | 5 | 1.4 |
-| startup | 5 | 59.5 |
-| supply | 5 | 3.5 |
-| threshold | 5 | 3.6 |
-| trim | 30 | 2.1 |
-| all | 187 | |
+| abstract | 5 | 0.0 |
+| ac | 10 | 12.3 |
+| cmfb | 10 | 17.7 |
+| cmstep | 10 | 20.4 |
+| model | 5 | 107.6 |
+| noise | 11 | 50.4 |
+| offset | 35 | 4.1 |
+| pga | 11 | 39.7 |
+| psrr | 35 | 12.2 |
+| refloop | 5 | 6.2 |
+| rules | 5 | 11.9 |
+| standby | 5 | 2.9 |
+| startup | 5 | 243.6 |
+| supply | 5 | 12.6 |
+| threshold | 5 | 19.7 |
+| trim | 30 | 12.2 |
+| all | 192 | |
 
 The chopped variant:
 
 | Bench | Runs | One run at tt (s) |
 |---|---|---|
-| ac | 20 | 6.0 |
-| chop_noise | 5 | 20.1 |
-| chop_offset | 35 | 4.1 |
-| chop_pga | 10 | 14.0 |
-| chop_suppression | 5 | 12.9 |
-| cmfb | 20 | 3.5 |
-| noise | 22 | 5.3 |
-| supply | 5 | 7.1 |
+| ac | 20 | 10.0 |
+| chop_noise | 5 | 93.5 |
+| chop_offset | 35 | 15.5 |
+| chop_pga | 10 | 60.1 |
+| chop_suppression | 5 | 61.4 |
+| cmfb | 20 | 14.0 |
+| noise | 22 | 93.1 |
+| supply | 5 | 31.6 |
 | all | 122 | |
 
 ## Use

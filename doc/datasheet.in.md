@@ -163,7 +163,7 @@ The en threshold follows avdd, because a single inverter on avdd sees the pin. W
 
 ### Verilog-A model
 
-The model has a differential gain, two poles, tanh-limited slew and white and flicker input noise. It is fitted at each corner from transistor runs of the macro with the extracted core.
+The model has a differential gain, two poles, tanh-limited slew and white and flicker input noise. It is fitted at each corner from transistor runs of the macro with every leaf extracted.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
 |---|---|---|---|---|---|---|---|---|
@@ -245,7 +245,7 @@ The procedure predicts the current at every code from the reading as I(16)·(R(1
 
 ## Curves
 
-The curves are drawn by `make curves` (outside CI) from the configuration `datasheet/purediff_ota_curves.toml`, whose decks run the same netlists as sign-off (ota_core and cmfb_amp extracted), and from `tclsh scripts/reference_runs.tcl alpha` for the trim codes. The plots below were made by `make curves` on commit 2ffaf17, and each names its commit in its lower right corner. The open-loop curves ran at an input common mode of 0.9 V, between the two of the table's rows.
+The curves are drawn by `make curves` (outside CI) from the configuration `datasheet/purediff_ota_curves.toml`, whose decks run the same netlists as sign-off (every leaf extracted), and from `tclsh scripts/reference_runs.tcl alpha` for the trim codes, which runs the reference's schematics in plain ngspice. The plots below were made by `make curves` on commit 5286a5d, and each names its commit in its lower right corner. The open-loop curves ran at an input common mode of 0.9 V, between the two of the table's rows.
 
 Open-loop gain and phase at tt, ss_hot and ff_cold, vicm 0.9 V, 2 pF on each output:
 
@@ -275,7 +275,7 @@ Gain of the pair averages against |cos(πfT)| at T = 1 us, from tones through th
 
 ![Chopped variant, pair-average gain](chop_pair_gain.png)
 
-Layouts of the two drawn cells, from their GDS (`make plots`):
+Layouts of the core and of the CMFB amplifier, from their GDS (`make plots`). The whole macro is shown under "Hard macro".
 
 | ota_core (118 x 97 um) | cmfb_amp (105 x 212 um) |
 |---|---|
@@ -285,7 +285,7 @@ Layouts of the two drawn cells, from their GDS (`make plots`):
 
 - {{not_measured}}
 - The noise spectrum plot comes from a separate run and is not drawn by `make curves`.
-- The reference, the trim ladder and bias_gen are schematic netlists with estimated wire loads. Only ota_core and cmfb_amp are drawn and extracted, and their extraction holds capacitance only.
+- Every extraction holds capacitance only, so the resistance of the wiring is not in any figure. The trim ladder's switch paths were read once with Magic's resistance extraction ("Layout of trim_ladder"). The macro's density and antenna rules were not run.
 - The offset and the output common-mode error were simulated with mismatch at tt only, 30 samples. PSRR ran 6 samples at every corner and the trim 10 samples at tt, ss_hot and ff_cold. Every other figure is without mismatch.
 - The chopped variant's core and clock are schematic netlists, and its offset ran with mismatch at tt only, 30 samples. Its suppression, noise and gain-of-two figures are without mismatch, and its noise in chopped use is an estimate from .noise in the two held states, not a periodic noise analysis.
 - The static inputs were checked for their DC thresholds only, en and trim4. trim3 to trim0 drive identical switches and were not swept, and no figure covers slow or noisy edges on any of them.
