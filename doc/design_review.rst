@@ -76,7 +76,8 @@ The last column names the bench, row or run that covers it now, or says that it 
        stay .op, .ac and .noise, and transients stay short.
      - The deck-time table and the whole CI time in the README. With ota_core and cmfb_amp
        drawn, the whole of CI (168 bench runs, DRC, LVS and extraction of both cells, and
-       two planted faults) took 174 s on 8 cores.
+       two planted faults) took 174 s on 8 cores. With every leaf drawn and the top, the
+       clean-clone run of e958291 took 1,743 s, beside another run on two cores.
    * - R8
      - At the 15 to 16 carry four closed switches become one, and a 20 Ohm switch takes the
        quantisation error to 1.3%.

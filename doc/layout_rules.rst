@@ -3,8 +3,8 @@ Own layout-rule measurement
 
 Two of the kit's rules are measured again on every drawn cell by a script of the project,
 ``benches/layout_rules.py``, on the klayout module. It runs as the command bench ``rules``
-of the sign-off configuration on ota_core and cmfb_amp, reading ``build/gds/CELL.gds``, and
-the own rows hold each cell to zero violations of each rule.
+of the sign-off configuration on the six leaves and on the whole top, reading
+``build/gds/CELL.gds``, and the own rows hold each cell to zero violations of each rule.
 
 Layers
 ------

@@ -120,7 +120,7 @@ The model's transfer could not be made: {{why model_build model_fit linearity}}.
 {{end}}
 
 {{if passed linearity_transistors}}
-The same network around the macro, with ota_core and cmfb_amp extracted (``records/linearity.sp``), was run on commit {{commit}} with::
+The same network around the macro, with {{drawn trim}} extracted (``records/linearity.sp``), was run on commit {{commit}} with::
 
     {{command linearity_transistors}}
 {{else}}
@@ -142,8 +142,8 @@ Noise spectrum, model beside transistors
 
 Both spectra use the open-loop set-up of the noise bench: 2 pF cap_cmim on each output, the
 slow offset loop and noiseless 100 Ohm sources, at tt, 27 C, 3.3 V and vicm 0.9 V, from 1 Hz
-to 100 MHz with 20 points a decade. The transistors run through signoff with ota_core and
-cmfb_amp extracted (``records/noise_spectrum.sp``), and the model in plain ngspice
+to 100 MHz with 20 points a decade. The transistors run through signoff with every
+leaf extracted (``records/noise_spectrum.sp``), and the model in plain ngspice
 (``records/model_noise.sp``). Each writes its input-referred spectrum with wrdata into its
 run folder.
 

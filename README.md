@@ -101,9 +101,9 @@ The planted fault of the variant crosses one pair of CH2's wires, so that CH2 no
 
 The Verilog-A model, `model/purediff_ota.va`, is compiled by OpenVAF and read by ngspice through OSDI. It holds a tanh-limited transconductance, an output resistance and capacitance on each side, a second pole, a common-mode loop to vocm, white and flicker input noise and the supply current. The bench `model` fits its card at every corner from transistor runs of the whole macro with every leaf extracted (open loop with 2 pF and 4 pF a side, .noise, a large differential step), then runs the same decks on the model. Gain, UGF, phase margin and slew agree by construction at the fitted load, so model_ugf checks the fit and the compiled model together. "Verilog-A model" in `doc/` gives the equations, the fit and the figures of each corner.
 
-The planted OTA fault draws the NMOS folding cascodes at the sinks' 4 um length. In the `make test` run on ac78aef the fitted second pole fell from about 300 MHz to 71 to 81 MHz, and model_pm failed at ff_cold (56.6 deg) and ff_hot (58.5 deg), so the fault was caught.
+The planted OTA fault draws the NMOS folding cascodes at the sinks' 4 um length. In the `make test` run on ac78aef the fitted second pole fell from about 300 MHz to 71 to 81 MHz. In the clean-clone run of e958291, with every leaf drawn, model_pm failed at ff_cold (56.5 deg) and ff_hot (58.4 deg), so the fault was caught. The other planted circuit fault straps the start-up injector's gate to the ng track beside sense, in the layout and the schematic, and startup_release read 3.9 to 22.1% against 0.1% at the five corners in a scratch run ("Injector fault stopped on a time step at ss_cold").
 
-`make records` makes the long records outside CI, and writes "Records made outside CI" in `doc/` from what they left. On commit ef9fcd7 the production trim over 100 mismatch samples at each of tt, ss, ff, sf and fs (27 C) gave a worst error of 1.56% with no refused reading. The gain-of-two stage's DC transfer over +-0.5 V on the model left a residual below 1 uV, and the model's noise spectrum lies within 0.2% of the transistors' from 1 kHz to 1 MHz and 7.4% below them at 1 Hz.
+`make records` makes the long records outside CI, and writes "Records made outside CI" in `doc/` from what they left. On commit dbb4b3a, with every leaf drawn, the production trim over 100 mismatch samples at each of tt, ss, ff, sf and fs (27 C) gave a worst error of 1.47% with no refused reading (1.56% on ef9fcd7 with the reference on its schematics). The gain-of-two stage's DC transfer over +-0.5 V on the model left a residual below 1 uV, and the model's noise spectrum lies within 0.2% of the transistors' from 1 kHz to 1 MHz and 7.4% below them at 1 Hz.
 
 ### Layout
 
@@ -133,7 +133,7 @@ Each block's shortest testbench was run once outside CI at six crossings of the 
 
 ### Run times
 
-The whole of `.ci/run` took 1,743 s (29 minutes) of wall time on 8 cores in a clean clone of commit e958291, with an empty HOME, while `make records` ran its streamed record of the chopped variant on two more cores of the same machine. It ran `make sim` (the gain-of-two stage at tt, with the layout it needs), the Tcl and Python tests, the layout scripts, the LEF and the model's compilation, the six leaves' configurations (DRC, LVS, extraction, one row each and the two layout faults), the chopped variant's 122 bench runs (494 s) with the rerun of its fault (38 s), the top's configuration with the whole macro extracted (50 s for its row), and the macro's 192 bench runs (593 s) with the reruns of its two planted circuit faults (392 s). The clean-clone run of 386a485, with two leaves drawn and an idle machine, took 362 s. Every deck now carries the extracted capacitance of all six leaves, which makes the startup testbench's 1.05 ms transient of three macros the longest run, and the noise testbench runs one more .ac and .noise for each of bias_gen's five lines. The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` (the macro) and `tclsh scripts/deck_times.tcl purediff_ota_chop` (the variant) after a whole run.
+The whole of `.ci/run` took 1,743 s (29 minutes) of wall time on 8 cores in a clean clone of commit e958291, with an empty HOME, while `make records` ran its streamed record of the chopped variant on two more cores of the same machine. It ran `make sim` (the gain-of-two stage at tt, with the layout it needs), the Tcl and Python tests, the layout scripts, the LEF and the model's compilation, the six leaves' configurations (DRC, LVS, extraction, one row each and the two layout faults), the chopped variant's 122 bench runs (494 s) with the rerun of its fault (38 s), the top's configuration with the whole macro extracted (50 s for its row), and the macro's 192 bench runs (593 s) with the reruns of its two planted circuit faults (392 s). The clean-clone run of 4484b28, which adds only documents and a test's file handling to e958291, gave the same tables in 2,011 s beside the same record. The clean-clone run of 386a485, with two leaves drawn and an idle machine, took 362 s. Every deck now carries the extracted capacitance of all six leaves, which makes the startup testbench's 1.05 ms transient of three macros the longest run, and the noise testbench runs one more .ac and .noise for each of bias_gen's five lines. The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` (the macro) and `tclsh scripts/deck_times.tcl purediff_ota_chop` (the variant) after a whole run.
 
 The macro:
 
