@@ -133,7 +133,7 @@ Each block's shortest testbench was run once outside CI at six crossings of the 
 
 ### Run times
 
-The whole of `.ci/run` took 1,743 s (29 minutes) of wall time on 8 cores in a clean clone of commit e958291, with an empty HOME, while `make records` ran its streamed record of the chopped variant on two more cores of the same machine. It ran `make sim` (the gain-of-two stage at tt, with the layout it needs), the Tcl and Python tests, the layout scripts, the LEF and the model's compilation, the six leaves' configurations (DRC, LVS, extraction, one row each and the two layout faults), the chopped variant's 122 bench runs (494 s) with the rerun of its fault (38 s), the top's configuration with the whole macro extracted (50 s for its row), and the macro's 192 bench runs (593 s) with the reruns of its two planted circuit faults (392 s). The clean-clone run of 4484b28, which adds only documents and a test's file handling to e958291, gave the same tables in 2,011 s beside the same record. The clean-clone run of 386a485, with two leaves drawn and an idle machine, took 362 s. Every deck now carries the extracted capacitance of all six leaves, which makes the startup testbench's 1.05 ms transient of three macros the longest run, and the noise testbench runs one more .ac and .noise for each of bias_gen's five lines. The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` (the macro) and `tclsh scripts/deck_times.tcl purediff_ota_chop` (the variant) after a whole run.
+The whole of `.ci/run` took 1,743 s (29 minutes) of wall time on 8 cores in a clean clone of commit e958291, with an empty HOME, while `make records` ran its streamed record of the chopped variant on two more cores of the same machine. It ran `make sim` (the gain-of-two stage at tt, with the layout it needs), the Tcl and Python tests, the layout scripts, the LEF and the model's compilation, the six leaves' configurations (DRC, LVS, extraction, one row each and the two layout faults), the chopped variant's 122 bench runs (494 s) with the rerun of its fault (38 s), the top's configuration with the whole macro extracted (50 s for its row), and the macro's 192 bench runs (593 s) with the reruns of its two planted circuit faults (392 s). The clean-clone run of 4484b28, which adds only documents, the streamed record's time limit and a test's file handling to e958291, gave the same tables in 2,011 s beside the same record. The clean-clone run of 386a485, with two leaves drawn and an idle machine, took 362 s. Every deck now carries the extracted capacitance of all six leaves, which makes the startup testbench's 1.05 ms transient of three macros the longest run, and the noise testbench runs one more .ac and .noise for each of bias_gen's five lines. The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` (the macro) and `tclsh scripts/deck_times.tcl purediff_ota_chop` (the variant) after a whole run.
 
 The macro:
 
