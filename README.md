@@ -93,7 +93,7 @@ Each deck that biases the input pair also prints the pair's gate common mode, an
 
 With the shared leaves extracted, the amplifier rows of the variant moved by under 0.2%. The held-state offset rose from 0.78 to 1.04 mV and the residual fell from 8.11 to 5.64 uV: the mismatch samples are other samples once the leaves' devices are a finger each, as for the base macro. The sinks' static suppression at ss_hot reads 100.5 dB, a residual of about 9 nV for the 1 mV error, where it sat at the deck's 1 nV floor (about 117 dB) before. It is 60 dB over its limit. We did not look further into either.
 
-The residual offset and the static suppression are DC operating points in each held state, since a transient at the simulator's tolerance cannot resolve microvolts. The chopped noise at 1 kHz is an estimate from .noise in the two held states (ngspice has no periodic noise analysis): the flicker part passes the pair average as sin²(πfT), plus the worst group's static residual, and the cascodes' flicker, outside the choppers, passes whole. At tt it gives 7.58 nV/rtHz at 1 kHz against 54.2 nV/rtHz with chop held. `make records` streams the chopped stage for 2048 samples at tt with seeded flicker noise injected inside the choppers. Chopping took that noise from 87.2 to 3.82 nV/rtHz at 1 kHz, referred to the stage's input (its white floor there is 19.8 nV/rtHz), and the pair averages' gain followed |cos(πfT)| within 0.21% up to 70 kHz ("Records made outside CI").
+The residual offset and the static suppression are DC operating points in each held state, since a transient at the simulator's tolerance cannot resolve microvolts. The chopped noise at 1 kHz is an estimate from .noise in the two held states (ngspice has no periodic noise analysis): the flicker part passes the pair average as sin²(πfT), plus the worst group's static residual, and the cascodes' flicker, outside the choppers, passes whole. At tt it gives 7.58 nV/rtHz at 1 kHz against 54.2 nV/rtHz with chop held. `make records` streams the chopped stage for 2048 samples at tt with seeded flicker noise injected inside the choppers. On a748c6d, with the shared leaves on their schematics, chopping took that noise from 87.2 to 3.82 nV/rtHz at 1 kHz, referred to the stage's input (its white floor there is 19.8 nV/rtHz). With the leaves drawn the two streamed runs take longer: on dbb4b3a both stopped at their 45-minute limit, and a second try with 120 minutes was stopped after 75 minutes with the chopped run unfinished, so that record stays open in `signoff/pending`. The tone record did run on dbb4b3a, and the pair averages' gain followed |cos(πfT)| within 0.21% up to 70 kHz ("Records made outside CI").
 
 The planted fault of the variant crosses one pair of CH2's wires, so that CH2 no longer crosses and the crossed state's gain is inverted. It is caught by row pm, whose margin reads -102 deg in that state. The variant was also run once at the six crossings with `make crossings` (ac in both held states, chop_suppression and chop_pga), and every row was met ("Crossing runs").
 
