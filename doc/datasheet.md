@@ -287,6 +287,7 @@ Layouts of the core and of the CMFB amplifier, from their GDS (`make plots`). Th
 
 - Every row of this sheet was measured in the run.
 - The noise spectrum plot comes from a separate run and is not drawn by `make curves`.
+- The chopped variant's streamed-noise plot is from the record on commit a748c6d, with the shared leaves on their schematics. Its rerun with the leaves drawn did not finish, and stands in `signoff/pending`.
 - Every extraction holds capacitance only, so the resistance of the wiring is not in any figure. The trim ladder's switch paths were read once with Magic's resistance extraction ("Layout of trim_ladder"). The macro's density and antenna rules were not run.
 - The offset and the output common-mode error were simulated with mismatch at tt only, 30 samples. PSRR ran 6 samples at every corner and the trim 10 samples at tt, ss_hot and ff_cold. Every other figure is without mismatch.
 - The chopped variant's core and clock are schematic netlists, and its offset ran with mismatch at tt only, 30 samples. Its suppression, noise and gain-of-two figures are without mismatch, and its noise in chopped use is an estimate from .noise in the two held states, not a periodic noise analysis.
