@@ -6,9 +6,11 @@ export KLAYOUT_PATH
 
 # One KLayout script a drawn cell, layout/CELL.py, writing build/gds/CELL.gds. The kit's
 # set-up and the drawing primitives that they share are in layout/drawing.py. The top,
-# layout/purediff_ota.py, places the leaves' GDS.
-LAYOUT_CELLS := $(filter-out drawing,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
-LEAF_CELLS := $(filter-out purediff_ota,$(LAYOUT_CELLS))
+# layout/purediff_ota.py, places the leaves' GDS, and draws the chopped variant's top too.
+LEAF_CELLS := $(filter-out drawing purediff_ota,$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
+BASE_LEAVES := bias_ref ref_amp trim_ladder bias_gen ota_core cmfb_amp
+CHOP_LEAVES := bias_ref ref_amp trim_ladder bias_gen ota_core_chop cmfb_amp chop_clock
+TOPS := purediff_ota purediff_ota_chop
 MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
 
 .PHONY: all sim test unit layout model plots crossings records chop_records datasheet curves signoff pending clean
@@ -22,13 +24,19 @@ sim: layout
 
 # LAYOUT
 # GDS is always built from the scripts, never committed.
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds) build/lef/purediff_ota.lef build/lvs/purediff_ota.spice
+layout: $(LEAF_CELLS:%=build/gds/%.gds) $(TOPS:%=build/gds/%.gds) $(TOPS:%=build/lef/%.lef) \
+	$(TOPS:%=build/lvs/%.spice)
 
 build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
 
-build/gds/purediff_ota.gds: $(LEAF_CELLS:%=build/gds/%.gds)
+build/gds/ota_core_chop.gds: layout/ota_core.py
+
+build/gds/purediff_ota.gds: $(BASE_LEAVES:%=build/gds/%.gds)
+
+build/gds/purediff_ota_chop.gds: layout/purediff_ota.py layout/drawing.py $(CHOP_LEAVES:%=build/gds/%.gds)
+	$(PYTHON) layout/purediff_ota.py $@ --chopped
 
 # LEF ABSTRACT
 # Magic exits 0 even when it has read nothing, so its log is searched for the messages of a
@@ -44,10 +52,15 @@ build/lef/%.lef: build/gds/%.gds layout/abstract.tcl
 # The top's schematic without its wire loads, followed by the leaves' schematics. The wire
 # loads are the capacitances of the top's own extraction, kept for the simulations that run
 # the leaves one by one, and no drawn device.
-build/lvs/purediff_ota.spice: cells/purediff_ota.spice $(LEAF_CELLS:%=cells/%.spice)
+build/lvs/purediff_ota.spice: cells/purediff_ota.spice $(BASE_LEAVES:%=cells/%.spice)
 	@mkdir -p build/lvs
 	grep -v cparasitic $< > $@
-	cat $(LEAF_CELLS:%=cells/%.spice) >> $@
+	cat $(BASE_LEAVES:%=cells/%.spice) >> $@
+
+build/lvs/purediff_ota_chop.spice: cells/purediff_ota_chop.spice $(CHOP_LEAVES:%=cells/%.spice)
+	@mkdir -p build/lvs
+	grep -v cparasitic $< > $@
+	cat $(CHOP_LEAVES:%=cells/%.spice) >> $@
 
 # VERILOG-A MODEL
 # Compiled for ngspice's OSDI, never committed. The model bench compiles its own copy.

@@ -20,7 +20,7 @@ xcore avdd avss inp inn outp outn vbp vbpc vbnc vbn cmc_core straight_n cross_n 
 xcmfb avdd avss outp outn vocm cmc_amp vbcm cmfb_amp
 
 * CHOPPER PHASES
-xclock avdd avss chop straight_n cross_n straight_p cross_p chop_clock
+xclock avdd avss en chop straight_n cross_n straight_p cross_p chop_clock
 
 * WIRE LOADS
 * The macro's estimates, with the four phase lines added along the core.

@@ -5,7 +5,11 @@ import klayout.db as db
 from drawing import (M2, M3, M4, TM2, VIA1, VIA2, VIA3, box, cut, layout, port, ring, start, um, via,
                      via_stack, wire)
 
-top = start("purediff_ota")
+# The chopped variant is the same top with ota_core_chop in place of ota_core and chop_clock
+# beside it.
+CHOPPED = "--chopped" in sys.argv[2:]
+top = start("purediff_ota_chop" if CHOPPED else "purediff_ota")
+PHASES = ("straight_n", "cross_n", "straight_p", "cross_p") if CHOPPED else ()
 
 SIGNAL = 0.6            # every wire between leaves
 SUPPLY = 3.0            # supply straps from the leaves to the trunks
@@ -107,7 +111,8 @@ def supply(leaf, net, trunk_x, track_y=None):
 
 
 core, cmfb, bias, reference, regulator, ladder = (
-    Leaf(name) for name in ("ota_core", "cmfb_amp", "bias_gen", "bias_ref", "ref_amp", "trim_ladder"))
+    Leaf(name) for name in ("ota_core_chop" if CHOPPED else "ota_core", "cmfb_amp", "bias_gen", "bias_ref",
+                            "ref_amp", "trim_ladder"))
 
 # FLOORPLAN
 # The reference sits in the bottom left corner, inside its own substrate ring, with the
@@ -121,12 +126,13 @@ row_width = reference.width + 10.0 + regulator.width
 ladder_y = 2.0
 row_y = ladder_y + ladder.height + 10.0
 bias_y = row_y + reference.height + 8.5
-core_y = bias_y + bias.height + 14.0
+core_y = bias_y + bias.height + 14.0 + 1.5 * len(PHASES)
 height = core_y + core.height + 11.0
 middle = left_column + row_width + 6.0                 # middle channel
 TRACK_CMC, TRACK_VBCM, TRACK_VOCM, TRACK_OUTP = (middle + 1.0 + 2.0 * k for k in range(4))
-AVDD_MIDDLE, AVSS_MIDDLE = middle + 9.0, middle + 15.5
-cmfb_x = middle + 22.0
+TRACK_PHASES = [middle + 9.0 + 2.0 * k for k in range(len(PHASES))]
+AVDD_MIDDLE, AVSS_MIDDLE = middle + 9.0 + 2.0 * len(PHASES), middle + 15.5 + 2.0 * len(PHASES)
+cmfb_x = middle + 22.0 + 2.0 * len(PHASES)
 width = cmfb_x + cmfb.width + 2.0
 
 ladder.place(left_column + 36.0, ladder_y)
@@ -220,5 +226,27 @@ route((x, y), (core.left - 4.0, y), (core.left - 4.0, core.top + 5.0), (cmfb.end
 x, y = cmfb.end("vocm")
 route((x, y), (TRACK_VOCM, y))
 edge_port("vocm", TRACK_VOCM, y, "top")
+
+
+# CHOPPER PHASES
+# chop_clock sits under cmfb_amp, on the side of the core away from inp and inn, with supply
+# straps of its own to the middle trunks. Each phase line climbs the middle channel on its own
+# track and reaches the core's bottom edge through the channel under the core.
+if CHOPPED:
+    clock = Leaf("chop_clock")
+    clock.place(cmfb_x, ladder_y + ladder.height + 12.0)
+    supply(clock, "avdd", AVDD_MIDDLE + centre)
+    supply(clock, "avss", AVSS_MIDDLE + centre)
+    for k, net in enumerate(PHASES):
+        x_core, y_core = core.end(net)
+        x_clock, y_clock = clock.end(net)
+        upper, lower = channel[0] + 1.5 * (7 + k), clock.top + 2.0 + 1.5 * k
+        route((x_core, y_core), (x_core, upper), (TRACK_PHASES[k], upper), (TRACK_PHASES[k], lower),
+              (x_clock, lower), (x_clock, y_clock))
+
+    # en joins the reference's enable under the ladder, and chop leaves straight down.
+    x, y = clock.end("en")
+    route((x, y), (x, 1.0), (reference.end("en")[0], 1.0))
+    edge_port("chop", *clock.end("chop"), "bottom")
 
 layout.write(sys.argv[1])
