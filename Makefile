@@ -72,7 +72,7 @@ build/model/purediff_ota.osdi: model/purediff_ota.va
 
 # LAYOUT PLOTS
 # Committed beside the script that makes them, from the GDS that the layout scripts build.
-PLOTTED_CELLS := ota_core cmfb_amp purediff_ota
+PLOTTED_CELLS := ota_core cmfb_amp purediff_ota purediff_ota_chop
 
 plots: $(PLOTTED_CELLS:%=doc/%_layout.png)
 
@@ -94,7 +94,8 @@ crossings: layout
 
 # PLOTTING PYTHON, OUTSIDE CI
 # The EDA Python has no matplotlib, so the records' and the datasheet's plots run in a venv
-# of their own under build/, which sees the EDA Python's numpy.
+# of their own under build/, which sees the EDA Python's numpy. scripts/records.py imports
+# matplotlib only in the commands that draw.
 PLOT_PYTHON := build/plot_venv/bin/python
 
 $(PLOT_PYTHON):
@@ -104,6 +105,7 @@ $(PLOT_PYTHON):
 # RECORDS, OUTSIDE CI
 # Every step runs whatever the others did and leaves its command, log and exit status in
 # build/records, and doc/records.rst is written from them, so that failures are recorded too.
+# The *_figures steps read the records' tables and figures out of the runs' own files.
 # The model's and the records' sim folders are emptied first, so that no record takes an
 # earlier card or spectrum.
 RECORDS_CONFIG := records/purediff_ota_records.toml
@@ -123,13 +125,16 @@ records: layout $(PLOT_PYTHON)
 	@echo $(RECORDS_COMMIT) > build/records/commit
 	@$(call record,trim,signoff run $(RECORDS_CONFIG) --only spec -j 3 --out build/records/trim)
 	@$(call record,refusal,signoff run records/purediff_ota_refusal.toml --only spec -j 3 --out build/records/refusal)
+	@$(call record,trim_figures,$(PYTHON) scripts/records.py trim build/records/trim $(RECORDS_CONFIG) build/records/trim_figures)
+	@$(call record,refusal_figures,$(PYTHON) scripts/records.py trim build/records/refusal records/purediff_ota_refusal.toml build/records/refusal_figures)
 	@$(call record,model_build,$(MAKE) --no-print-directory model)
 	@$(call record,model_fit,signoff sim $(CONFIG) model --corner tt -j 3)
 	@$(call record,linearity,$(PYTHON) scripts/model_runs.py linearity $(MODEL_CARD) $(MODEL_OSDI) build/records/linearity)
 	@$(call record,linearity_transistors,signoff sim $(RECORDS_CONFIG) linearity --corner tt -j 3)
 	@$(call record,noise_transistors,signoff sim $(RECORDS_CONFIG) noise_spectrum --corner tt -j 3)
 	@$(call record,noise_model,$(PYTHON) scripts/model_runs.py noise $(MODEL_CARD) $(MODEL_OSDI) build/records/noise_model)
-	@$(call record,plot,$(PLOT_PYTHON) scripts/noise_plot.py $(NOISE_SPECTRUM) build/records/noise_model/noise_spectrum.txt doc/noise_spectrum.png --run "make records on commit $(RECORDS_COMMIT)")
+	@$(call record,model_figures,$(PYTHON) scripts/records.py model $(MODEL_CARD) build/records/model_figures --transfer Model=build/records/linearity/transfer.txt Transistors=$(LINEARITY_TRANSFER) --noise Transistors=$(NOISE_SPECTRUM) Model=build/records/noise_model/noise_spectrum.txt)
+	@$(call record,plot,$(PLOT_PYTHON) scripts/records.py noise_plot $(NOISE_SPECTRUM) build/records/noise_model/noise_spectrum.txt doc/noise_spectrum.png --run "make records on commit $(RECORDS_COMMIT)")
 	$(chop_steps)
 	$(fill_records)
 
@@ -161,26 +166,18 @@ rm -rf build/records/chop_* $(CHOP_RECORD_SIM).*
 @echo $(RECORDS_COMMIT) > build/records/chop_commit
 @$(call record,chop_estimate,signoff sim signoff/purediff_ota_chop.toml chop_noise --corner tt --out build/records/chop_estimate)
 @$(call record,chop_sizing,signoff sim $(CHOP_RECORD_CONFIG) noise_sizing --corner tt)
-@$(call record,chop_sources,$(PYTHON) scripts/chop_record_sources.py noise build/records/chop_stream/noise_sources.inc build/records/chop_stream/sizing.txt --sizing $(CHOP_RECORD_SIZING) --seed $(CHOP_NOISE_SEED) --samples $(CHOP_STREAM_PAIRS))
+@$(call record,chop_sources,$(PYTHON) scripts/records.py chop_sources build/records/chop_stream/noise_sources.inc build/records/chop_stream/sizing.txt --sizing $(CHOP_RECORD_SIZING) --seed $(CHOP_NOISE_SEED) --samples $(CHOP_STREAM_PAIRS))
 @$(call record,chop_stream,signoff sim $(CHOP_RECORD_CONFIG) stream --corner tt --at chopping=0$(comma)1 -j 2)
-@$(call record,chop_levels,$(PYTHON) scripts/chop_record_sources.py tones build/records/chop_tones/tone_levels.inc build/records/chop_tones/levels.txt --pairs $(CHOP_TONE_PAIRS) --bins $(CHOP_TONE_BINS) --amplitude 0.04)
+@$(call record,chop_levels,$(PYTHON) scripts/records.py chop_levels build/records/chop_tones/tone_levels.inc --pairs $(CHOP_TONE_PAIRS) --bins $(CHOP_TONE_BINS) --amplitude 0.04)
 @$(call record,chop_tones,signoff sim $(CHOP_RECORD_CONFIG) tones --corner tt)
-@$(call record,chop_spectrum,$(PYTHON) scripts/chop_record_spectra.py noise $(CHOP_RECORD_STREAM)/tt_chopping_1.0/stream_samples.txt $(CHOP_RECORD_STREAM)/tt_chopping_0.0/stream_samples.txt --sizing $(CHOP_RECORD_SIZING)/sizing_spectra.txt --estimate $(CHOP_RECORD_ESTIMATE)/run.log --figures build/records/chop_spectrum/figures.txt --spectra build/records/chop_spectrum/spectra.txt)
-@$(call record,chop_gain,$(PYTHON) scripts/chop_record_spectra.py tones $(CHOP_RECORD_TONES)/tone_samples.txt --bins $(CHOP_TONE_BINS) --table build/records/chop_gain/gain.csv --figures build/records/chop_gain/figures.txt)
-@$(call record,chop_plot,$(PLOT_PYTHON) scripts/chop_record_plots.py build/records/chop_spectrum build/records/chop_gain $(CHOP_RECORD_SIZING)/sizing_spectra.txt doc/chop_stream_noise.png doc/chop_pair_gain.png --run "make $@ on commit $(RECORDS_COMMIT)")
+@$(call record,chop_spectrum,$(PYTHON) scripts/records.py chop_spectrum $(CHOP_RECORD_STREAM)/tt_chopping_1.0/stream_samples.txt $(CHOP_RECORD_STREAM)/tt_chopping_0.0/stream_samples.txt --sizing $(CHOP_RECORD_SIZING)/sizing_spectra.txt --estimate $(CHOP_RECORD_ESTIMATE)/run.log --figures build/records/chop_spectrum/figures.txt --spectra build/records/chop_spectrum/spectra.txt)
+@$(call record,chop_gain,$(PYTHON) scripts/records.py chop_gain $(CHOP_RECORD_TONES)/tone_samples.txt --bins $(CHOP_TONE_BINS) --table build/records/chop_gain/gain.csv --figures build/records/chop_gain/figures.txt)
+@$(call record,chop_plot,$(PLOT_PYTHON) scripts/records.py chop_plots build/records/chop_spectrum build/records/chop_gain $(CHOP_RECORD_SIZING)/sizing_spectra.txt doc/chop_stream_noise.png doc/chop_pair_gain.png --run "make $@ on commit $(RECORDS_COMMIT)")
 endef
 
 define fill_records
-$(PYTHON) scripts/fill_doc.py doc/records.in.rst doc/records.rst --command "make $@" \
-	--commit $$(cat build/records/commit) --steps build/records \
-	--config trim=$(RECORDS_CONFIG) --values trim=build/records/trim/spec/values.csv \
-	--config refusal=records/purediff_ota_refusal.toml --values refusal=build/records/refusal/spec/values.csv \
-	--file card=$(MODEL_CARD) --file transfer_model=build/records/linearity/transfer.txt \
-	--file transfer_transistors=$(LINEARITY_TRANSFER) \
-	--file noise_model=build/records/noise_model/noise_spectrum.txt --file noise_transistors=$(NOISE_SPECTRUM) \
-	--commit chop=$$(cat build/records/chop_commit) --file chop_sizing=build/records/chop_stream/sizing.txt \
-	--file chop_noise=build/records/chop_spectrum/figures.txt --file chop_gain=build/records/chop_gain/figures.txt \
-	--file chop_gain_table=build/records/chop_gain/gain.csv
+$(PYTHON) scripts/fill_doc.py doc/records.in.rst doc/records.rst --command "make $@" --steps build/records \
+	--commit $$(cat build/records/commit) --commit chop=$$(cat build/records/chop_commit) --config trim=$(RECORDS_CONFIG)
 endef
 
 # DATASHEET
@@ -204,7 +201,7 @@ curves: layout $(PLOT_PYTHON)
 	git describe --always --dirty > build/curves.commit
 	signoff run datasheet/purediff_ota_curves.toml -j 2 --out build/curves
 	tclsh scripts/reference_runs.tcl alpha > build/curves.trim_codes.txt
-	$(PLOT_PYTHON) scripts/datasheet_plots.py build/curves build/curves.trim_codes.txt doc \
+	$(PLOT_PYTHON) scripts/records.py curves build/curves build/curves.trim_codes.txt doc \
 		--commit $$(cat build/curves.commit)
 
 # OWN TESTS, THEN SIGN-OFF
@@ -217,7 +214,7 @@ test: unit layout model
 unit:
 	tclsh tests/trim.test
 	tclsh tests/model_fit.test
-	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_lef_access.py tests/test_records.py tests/test_fill_doc.py tests/test_chop_records.py
+	$(PYTHON) -m unittest tests/test_layout_rules.py tests/test_lef_access.py tests/test_fill_doc.py tests/test_records.py
 
 signoff: layout
 	signoff run $(CONFIG)

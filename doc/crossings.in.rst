@@ -1,7 +1,15 @@
 Crossing runs
 =============
 
-The locked corners of the specification pair slow transistors with high resistance and capacitance, and fast transistors with low, each at its own end of the supply and temperature ranges. The crossings below take the same ranges the other way round. Each block's shortest testbench was run once at each crossing, outside CI, with {{drawn}} extracted from their layouts and wired as in the top's schematic with its extracted wire loads: refloop and startup for the reference, ac for ota_core with bias_gen, cmfb for cmfb_amp, pga for the whole macro, and trim at 27 C without mismatch. The rows and limits are those of the specification's locked file, unchanged, and the two bias-point rows of the ac and cmfb testbenches.
+The locked corners of the specification pair slow transistors with high resistance and
+capacitance, and fast transistors with low, each at its own end of the supply and
+temperature ranges. The crossings below take the same ranges the other way round. Each
+block's shortest testbench was run once at each crossing, outside CI, with {{drawn}}
+extracted from their layouts and wired as in the top's schematic with its extracted wire
+loads: refloop and startup for the reference, ac for ota_core with bias_gen, cmfb for
+cmfb_amp, pga for the whole macro, and trim at 27 C without mismatch. The rows and limits
+are those of the specification's locked file, unchanged, and the two bias-point rows of the
+ac and cmfb testbenches.
 
 Corners
 -------
@@ -29,7 +37,7 @@ The figures below were made on commit {{commit}} with::
 
     make crossings
 
-which runs ``signoff run {{config}} -j 2 --out {{folder}}``.
+which runs ``signoff run crossings/purediff_ota_crossings.toml -j 2 --out build/crossings``.
 Each cell holds the worst figure at that corner over both input common modes where the
 row has them, and trim is read at 27 C at each corner's process and passives.
 The run ended with SIGNOFF {{verdict}}.
@@ -45,11 +53,12 @@ Chopped variant
 ---------------
 
 The chopped variant's two new blocks were run at the same crossings in the same ``make
-crossings``, with ``signoff run {{config chop}} -j 2 --out {{folder chop}}``, and
-{{drawn chop}} extracted from their layouts: ac in both held states of chop for ota_core_chop,
-chop_suppression for the choppers' topology, and chop_pga for chop_clock and the variant at
-work. ota_core_chop and chop_clock are schematic netlists. The rows and limits are the
-variant's own, as in its sign-off configuration. The run ended with SIGNOFF {{verdict chop}}.
+crossings``, with ``signoff run crossings/purediff_ota_chop_crossings.toml -j 2 --out
+build/crossings_chop``, and {{drawn chop}} extracted from their layouts: ac in both held
+states of chop for ota_core_chop, chop_suppression for the choppers' topology, and chop_pga
+for chop_clock and the variant at work. ota_core_chop and chop_clock are schematic netlists.
+The rows and limits are the variant's own, as in its sign-off configuration. The run ended
+with SIGNOFF {{verdict chop}}.
 
 {{worst_table chop}}
 

@@ -4,26 +4,11 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = {"linearity": "records/model_linearity.sp", "noise": "records/model_noise.sp"}
 CARD_LINE = re.compile(r"^\.model\s+purediff_ota_fit\s+purediff_ota_model\b", re.MULTILINE)
-
-
-def fail(message):
-    print(f"model_runs: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def kit_libraries():
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    return "\n".join([
-        f".lib {models}/cornerMOShv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        ".temp 27",
-        "",
-    ])
 
 
 def main():
@@ -33,51 +18,38 @@ def main():
     parser.add_argument("osdi", help="the compiled model")
     parser.add_argument("out", help="run folder, emptied first")
     arguments = parser.parse_args()
-
     if "PDK_ROOT" not in os.environ:
-        fail("PDK_ROOT is not set")
+        sys.exit("model_runs: PDK_ROOT is not set")
     for path in (arguments.card, arguments.osdi):
         if not os.path.isfile(path):
-            fail(f"{path}: no such file")
-    with open(arguments.card) as handle:
-        card = handle.read()
-    if not CARD_LINE.search(card):
-        fail(f"{arguments.card}: no .model purediff_ota_fit purediff_ota_model line")
+            sys.exit(f"model_runs: {path}: no such file")
+    if not CARD_LINE.search(Path(arguments.card).read_text()):
+        sys.exit(f"model_runs: {arguments.card}: no .model purediff_ota_fit purediff_ota_model line")
 
     # RUN FOLDER
-    shutil.rmtree(arguments.out, ignore_errors=True)
-    os.makedirs(arguments.out)
-    shutil.copyfile(os.path.join(ROOT, DECKS[arguments.mode]), os.path.join(arguments.out, "run.sp"))
-    shutil.copyfile(arguments.card, os.path.join(arguments.out, "model_card.inc"))
-    shutil.copyfile(arguments.osdi, os.path.join(arguments.out, "purediff_ota.osdi"))
-    with open(os.path.join(arguments.out, "kit.inc"), "w") as handle:
-        handle.write(kit_libraries())
-    with open(os.path.join(arguments.out, "card_source.txt"), "w") as handle:
-        handle.write(os.path.relpath(os.path.abspath(arguments.card), ROOT) + "\n")
-
     # The kit's .spiceinit loads its OSDI device models and must sit beside the deck.
-    init = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copyfile(init, os.path.join(arguments.out, ".spiceinit"))
-    with open(os.path.join(arguments.out, ".spiceinit"), "a") as handle:
-        handle.write("\nset num_threads=1\n")
+    kit, out = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice"), Path(arguments.out)
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    shutil.copyfile(os.path.join(ROOT, DECKS[arguments.mode]), out / "run.sp")
+    shutil.copyfile(arguments.card, out / "model_card.inc")
+    shutil.copyfile(arguments.osdi, out / "purediff_ota.osdi")
+    (out / "kit.inc").write_text("".join(f".lib {kit}/models/{library}\n" for library in (
+        "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ")) + ".temp 27\n")
+    (out / "card_source.txt").write_text(os.path.relpath(os.path.abspath(arguments.card), ROOT) + "\n")
+    (out / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
 
     # NGSPICE
     # The two streams go to two files, so that a note on standard error cannot split a figure.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(os.path.join(arguments.out, "run.log"), "w") as log, \
-            open(os.path.join(arguments.out, "run.err"), "w") as errors:
-        status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=arguments.out, stdout=log,
-                                 stderr=errors, env=environment)
-    texts = []
-    for name in ("run.log", "run.err"):
-        with open(os.path.join(arguments.out, name)) as handle:
-            texts.append(handle.read())
+    with open(out / "run.log", "w") as log, open(out / "run.err", "w") as errors:
+        status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=errors,
+                                 env=dict(os.environ, PDK="ihp-sg13g2"))
+    texts = [(out / name).read_text() for name in ("run.log", "run.err")]
     if status != 0:
-        fail(f"ngspice exited with {status} in {arguments.out}")
-    for text in texts:
-        match = re.search(r"^.*\berror\b.*$", text, re.MULTILINE | re.IGNORECASE)
+        sys.exit(f"model_runs: ngspice exited with {status} in {arguments.out}")
+    for match in (re.search(r"^.*\berror\b.*$", text, re.MULTILINE | re.IGNORECASE) for text in texts):
         if match:
-            fail(f"ngspice reported in {arguments.out}: {match.group(0).strip()}")
+            sys.exit(f"model_runs: ngspice reported in {arguments.out}: {match.group(0).strip()}")
     sys.stdout.write(texts[0])
 
 

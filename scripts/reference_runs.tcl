@@ -17,7 +17,6 @@ set code [expr {$argc > 1 ? [lindex $argv 1] : 16}]
 if {![string is integer -strict $code] || $code < 0 || $code > 31} {
     fail "code '$code' is not an integer from 0 to 31"
 }
-
 set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set work_dir [file join build reference_runs $mode]
 file mkdir $work_dir
@@ -26,22 +25,14 @@ file mkdir $work_dir
 # Typical corner, 27 C, no mismatch, itest held at 1.0 V as on the tester.
 proc circuit {code} {
     global models
-    set lines [list \
-        ".lib $models/cornerMOShv.lib mos_tt" \
-        ".lib $models/cornerRES.lib res_typ" \
-        ".lib $models/cornerCAP.lib cap_typ" \
-        ".temp 27"]
+    set lines [list ".lib $models/cornerMOShv.lib mos_tt" ".lib $models/cornerRES.lib res_typ" \
+        ".lib $models/cornerCAP.lib cap_typ" ".temp 27"]
     foreach cell {bias_ref ref_amp trim_ladder bias_gen} {
         lappend lines ".include [file normalize cells/$cell.spice]"
     }
-    lappend lines \
-        "vsupply avdd 0 3.3" \
-        "renable avdd en 1k" \
-        "xref avdd 0 en da db pg ng rs iref itest bias_ref" \
-        "xamp avdd 0 da db pg ng ref_amp" \
-        "xladder rs 0 trim4 trim3 trim2 trim1 trim0 trim_ladder" \
-        "xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen" \
-        "vitest itest 0 1.0"
+    lappend lines "vsupply avdd 0 3.3" "renable avdd en 1k" "xref avdd 0 en da db pg ng rs iref itest bias_ref" \
+        "xamp avdd 0 da db pg ng ref_amp" "xladder rs 0 trim4 trim3 trim2 trim1 trim0 trim_ladder" \
+        "xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen" "vitest itest 0 1.0"
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend lines "vtrim$bit trim$bit 0 [expr {(($code >> $bit) & 1) ? 3.3 : 0}]"
     }
@@ -49,20 +40,17 @@ proc circuit {code} {
     return [join $lines \n]
 }
 
+# The kit's .spiceinit loads the OSDI models and must sit beside the deck.
 proc simulate {title control} {
     global work_dir code
     set handle [open [file join $work_dir run.sp] w]
     puts $handle "$title\n[circuit $code]\n.control\n$control\n.endc\n.end"
     close $handle
-
-    # The kit's .spiceinit loads the OSDI models and must sit beside the deck.
     set ::env(PDK) ihp-sg13g2
-    set init [file join $work_dir .spiceinit]
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $init
-    set handle [open $init a]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $work_dir .spiceinit]
+    set handle [open [file join $work_dir .spiceinit] a]
     puts $handle "set num_threads=1"
     close $handle
-
     if {[catch {exec sh -c "cd $work_dir && ngspice -b run.sp" 2>@1} output]} {
         fail "ngspice failed:\n$output"
     }
@@ -74,13 +62,8 @@ set core_current [join [lmap unit {a b c d} {format "@n.xref.xm2%s.nsg13_hv_nmos
 
 # SUPPLY SWEEP
 if {$mode eq "sweep"} {
-    set output [simulate "Reference supply sweep at code $code" [join [list \
-        "op" \
-        "let core = $core_current" \
-        "echo \"core_a = \$&core\"" \
-        "dc vsupply 3.3 2.7 -0.05" \
-        "print i(vitest)" \
-        "dc vsupply 3.3 3.6 0.05" \
+    set output [simulate "Reference supply sweep at code $code" [join [list "op" "let core = $core_current" \
+        "echo \"core_a = \$&core\"" "dc vsupply 3.3 2.7 -0.05" "print i(vitest)" "dc vsupply 3.3 3.6 0.05" \
         "print i(vitest)"] \n]]
     if {![regexp -line {^core_a = (\S+)$} $output -> core] || $core < 5e-6} {
         fail "reference not running at 3.3 V"
@@ -89,15 +72,13 @@ if {$mode eq "sweep"} {
     foreach {-> supply current} [regexp -all -inline -line {^\d+\s+(\S+)\s+(\S+)\s*$} $output] {
         dict set points [format %.2f $supply] $current
     }
-    foreach supply {2.70 3.30 3.60} {
-        if {![dict exists $points $supply]} {
-            fail "sweep output has no point at $supply V"
-        }
+    if {![dict exists $points 2.70] || ![dict exists $points 3.30] || ![dict exists $points 3.60]} {
+        fail "sweep output has no point at 2.70, 3.30 or 3.60 V"
     }
-    set nominal [dict get $points 3.30]
     foreach supply [lsort -real [dict keys $points]] {
         set current [dict get $points $supply]
-        puts [format "%s V  %.5f uA  %+.4f %%" $supply [expr {$current * 1e6}] [expr {($current / $nominal - 1) * 100}]]
+        puts [format "%s V  %.5f uA  %+.4f %%" $supply [expr {$current * 1e6}] \
+            [expr {($current / [dict get $points 3.30] - 1) * 100}]]
     }
     exit 0
 }
@@ -115,35 +96,30 @@ set output [simulate "Reference current at every trim code" $control]
 
 # FIT OF ALPHA
 # Least squares of ln I against ln R(code), with the drawn ladder of the trim procedure.
-set count 0
-set sum_x 0.0
-set sum_y 0.0
-set sum_xx 0.0
-set sum_xy 0.0
+set xs {}
+set ys {}
 foreach {-> step current} [regexp -all -inline -line {^code (\d+) core_a = (\S+)$} $output] {
     if {$current < 5e-6} {
         fail "reference not running at code $step"
     }
-    set x [expr {log([::purediff_trim::ladder_resistance $step])}]
-    set y [expr {log($current)}]
-    set sum_x [expr {$sum_x + $x}]
-    set sum_y [expr {$sum_y + $y}]
-    set sum_xx [expr {$sum_xx + $x * $x}]
-    set sum_xy [expr {$sum_xy + $x * $y}]
+    lappend xs [expr {log([::purediff_trim::ladder_resistance $step])}]
+    lappend ys [expr {log($current)}]
     dict set currents $step $current
-    incr count
 }
+set count [llength $xs]
 if {$count != 32} {
     fail "read $count of 32 codes"
 }
-set alpha [expr {-($count * $sum_xy - $sum_x * $sum_y) / ($count * $sum_xx - $sum_x * $sum_x)}]
+set sum_x [tcl::mathop::+ {*}$xs]
+set sum_xx [tcl::mathop::+ {*}[lmap x $xs {expr {$x * $x}}]]
+set sum_xy [tcl::mathop::+ {*}[lmap x $xs y $ys {expr {$x * $y}}]]
+set alpha [expr {-($count * $sum_xy - $sum_x * [tcl::mathop::+ {*}$ys]) / ($count * $sum_xx - $sum_x * $sum_x)}]
 puts [format "alpha = %.4f" $alpha]
 
 # PREDICTION FROM CODE 16
-set reading [dict get $currents 16]
 set worst 0.0
 dict for {step current} $currents {
-    set predicted [::purediff_trim::predicted_current $reading $step [dict create alpha $alpha]]
+    set predicted [::purediff_trim::predicted_current [dict get $currents 16] $step [dict create alpha $alpha]]
     set worst [expr {max($worst, abs($predicted / $current - 1.0) * 100.0)}]
     puts [format "code %2d  %.4f uA  predicted %.4f uA" $step [expr {$current * 1e6}] [expr {$predicted * 1e6}]]
 }

@@ -11,11 +11,9 @@ from collections import defaultdict
 def capacitance(path):
     total = defaultdict(float)
     with open(path) as netlist:
-        for line in netlist:
-            words = line.split()
-            if len(words) >= 4 and words[0][0] in "Cc":
-                for net in words[1:3]:
-                    total[net] += float(words[3])
+        for words in (line.split() for line in netlist):
+            for net in words[1:3] if len(words) >= 4 and words[0][0] in "Cc" else []:
+                total[net] += float(words[3])
     if not total:
         raise ValueError(f"{path} holds no capacitance")
     return total
@@ -31,49 +29,40 @@ def subcircuit(text, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the top's wire capacitance on each net between leaves")
-    parser.add_argument("schematic", help="cells/purediff_ota.spice")
-    parser.add_argument("--top", default="build/extracted/purediff_ota.spice")
+    parser.add_argument("schematic", help="cells/purediff_ota.spice or cells/purediff_ota_chop.spice")
+    parser.add_argument("--top", default="build/extracted/{cell}.spice")
     parser.add_argument("--leaves", default="build/extracted/{cell}.spice")
     parser.add_argument("--prefix", default="xmacro_", help="the extraction's name for nets of the wiring level")
     args = parser.parse_args(argv)
-
     try:
         with open(args.schematic) as schematic:
             text = schematic.read()
-        ports, instances = subcircuit(text, "purediff_ota_split")
-        top = capacitance(args.top)
-        leaf_share = defaultdict(float)
-        for words in instances:
-            cell, nets = words[-1], words[1:-1]
-            if "=" in cell:
-                continue
+        name = args.schematic.split("/")[-1].removesuffix(".spice")
+        ports, instances = subcircuit(text, name + "_split")
+        top, leaf_share = capacitance(args.top.format(cell=name)), defaultdict(float)
+        for cell, nets in ((words[-1], words[1:-1]) for words in instances if "=" not in words[-1]):
             with open(f"cells/{cell}.spice") as source:
                 leaf_ports, _ = subcircuit(source.read(), cell)
             own = capacitance(args.leaves.format(cell=cell))
             for port, net in zip(leaf_ports, nets):
                 leaf_share[net] += own.get(port, 0.0)
     except (OSError, ValueError) as error:
-        print(f"wire_loads: {error}", file=sys.stderr)
-        return 1
+        sys.exit(f"wire_loads: {error}")
 
     # Ports of the wiring level are named in the extraction as the top's nets that join
     # them (cmc_amp and cmc_core are both cmc), and the top's share of such a net is split
     # evenly between them.
-    _, wrappers = subcircuit(text, "purediff_ota")
-    outer = dict(zip(ports, wrappers[0][1:-1]))
+    outer = dict(zip(ports, subcircuit(text, name)[1][0][1:-1]))
     groups = defaultdict(list)
-    for net in leaf_share:
-        if net not in ("avdd", "avss"):
-            groups[outer.get(net, args.prefix + net)].append(net)
-    for name, nets in sorted(groups.items()):
-        if name not in top:
-            print(f"wire_loads: no net {name} in {args.top}", file=sys.stderr)
-            return 1
-        share = (top[name] - sum(leaf_share[net] for net in nets)) / len(nets)
+    for net in (net for net in leaf_share if net not in ("avdd", "avss")):
+        groups[outer.get(net, args.prefix + net)].append(net)
+    for joined, nets in sorted(groups.items()):
+        if joined not in top:
+            sys.exit(f"wire_loads: no net {joined} in the top's extraction")
+        share = (top[joined] - sum(leaf_share[net] for net in nets)) / len(nets)
         for net in nets:
             print(f"{net} = {max(share, 0.0) * 1e15:.1f}f")
-    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

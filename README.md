@@ -213,6 +213,6 @@ CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Pytho
 | `crossings/` | the crossing configuration, kept out of `signoff/` so that CI does not run it |
 | `records/` | the records' configurations and decks, run by `make records` |
 | `datasheet/` | the configuration and decks of the datasheet's curves, run by `make curves` |
-| `tests/` | tests of the trim procedure, the model fit, the layout-rule measurement, the LEF check, the records' figures and the document filler, their cases, and the planted faults |
-| `scripts/` | the layout plots, the one filler (`fill_doc.py`) that makes the datasheet, the crossings note and the records note from their hand-written templates in `doc/`, the curve plots, and runs made outside CI: the reference's supply sweep and trim-exponent fit, the model's record runs, and the deck-time table |
+| `tests/` | tests of the trim procedure, the model fit, the layout-rule measurement, the LEF check, the records' figures and the document filler, their cases (`tests/cases/`, written for the tests) and fixtures (`tests/fixtures/`, output of earlier runs), and the planted faults |
+| `scripts/` | the layout plots (`layout_plot.py`), the one filler (`fill_doc.py`) that makes the datasheet, the crossings note and the records note from their hand-written templates in `doc/`, `records.py`, which reads the records' tables and figures out of their runs, writes the chopped variant's stimuli and spectra and draws the records' plots and the datasheet's curves, and runs made outside CI: the reference's supply sweep and trim-exponent fit (`reference_runs.tcl`), the model's record runs (`model_runs.py`), and the deck-time table (`deck_times.tcl`) |
 | `doc/` | the datasheet and its template, the design review, notes on the reference, the noise attempt, the layouts, the model, the records, the crossings and the settling, and the design failures met on the way |

@@ -6,5 +6,4 @@
 | threshold | 1.33 | 1.64 | 1.81 | V | reported |
 | current | 7.30 | 9.70 | 13.2 | uA | reported |
 
-Lowest current at ss_cold, sigma of 30 samples, highest at ff_hot.
 Awaited: not measured, not measured. Not measured in the run, as the pending list gives it: `awaited`, `awaited_later` (the bench of this row is not built). Run 0000000, ota_core extracted from layout, and bias_ref and ref_amp from schematic.

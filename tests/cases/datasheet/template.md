@@ -6,5 +6,4 @@
 | threshold | {{min threshold}} | {{typ threshold}} | {{max threshold}} | {{unit threshold}} | {{limit threshold}} |
 | current | {{min current}} | {{typ current}} | {{max current}} | {{unit current}} | {{limit current}} |
 
-Lowest current at {{where_min current}}, highest at {{where_max current}}.
 Awaited: {{typ awaited}}, {{max awaited_later}}. {{not_measured}} Run {{commit}}, {{netlists}}.

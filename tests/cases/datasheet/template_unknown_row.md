@@ -1,3 +1,0 @@
-# Test sheet
-
-Unknown: {{typ nosuchrow}}.
