@@ -3,10 +3,9 @@ purediff-ota chopped variant, overlap of the phase lines at four edges of chop
 .param vicm=0.9 vocm=1.35
 
 * CORE'S LINE CAPACITANCE
-* The wire capacitance of each phase line inside ota_core_chop, beside its switches' gates.
-* 40 fF is the estimate that the variant's schematic carries, to be replaced by the drawn
-* core's extracted value.
-.param c_straight_n=40f c_cross_n=40f c_straight_p=40f c_cross_p=40f
+* The wire capacitance of each phase line inside ota_core_chop, beside its switches' gates:
+* all that signoff extract of ota_core_chop puts on the line, on the layout of commit 4c22951.
+.param c_straight_n=34.3f c_cross_n=34.9f c_straight_p=33.6f c_cross_p=34.9f
 
 * SUPPLY AND STATIC PINS
 * en high through 10k, trim code 16.
@@ -34,7 +33,7 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 xref avdd 0 en da db pg ng rs iref itest bias_ref
 xregulator avdd 0 da db pg ng ref_amp
 xladder rs 0 trim4 trim3 trim2 trim1 trim0 trim_ladder
-xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen
+xbias avdd 0 en iref vbp vbpc vbnc vbn vbcm bias_gen
 xcore avdd 0 inp inn outp outn vbp vbpc vbnc vbn cmc straight_n cross_n straight_p cross_p
 + ota_core_chop
 xcmfb avdd 0 outp outn vocm cmc vbcm cmfb_amp

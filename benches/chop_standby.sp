@@ -42,7 +42,7 @@ save v(xdut.xmacro.straight_n) v(xdut.xmacro.cross_n) v(xdut.xmacro.straight_p) 
 run
 
 * HELD, THEN TOGGLING
-* The held window is the base macro's. Each edge of chop moves a few fC through the gates of
+* The held window ends before chop starts. Each edge of chop moves a few fC through the gates of
 * the clock's input devices to avdd and back at the next edge, so the toggling window holds
 * exactly ten periods from a falling edge, and the 10 ns step limit keeps those pulses resolved.
 meas tran idd_held_avg avg i(Vdd) from=20u to=30u
@@ -76,9 +76,9 @@ echo "outp_off = $&outp_off"
 echo "outn_off = $&outn_off"
 
 * SAME WINDOW WITH CHOP HELD
-* With en low the nodes that the bias lines leave floating drift for milliseconds after
-* power-up, and the current still falls by 0.6 nA between the halves of the toggling window
-* at tt. The clock's share is therefore read against a second run with chop held low
+* With en low the core's top nodes, between two off PMOS devices, discharge through leakage
+* for about a millisecond after power-up, so the current still falls between the halves of
+* the toggling window. The clock's share is therefore read against a second run with chop held low
 * throughout, over the same window.
 set idd_toggling = "$&idd_avg"
 alterparam chopping=0

@@ -14,7 +14,7 @@ xref avdd 0 en da db pg ng rs iref itest bias_ref
 xamp avdd 0 da db pg_amp ng ref_amp
 vrs rs rs_ladder 0
 xladder rs_ladder 0 trim4 0 0 0 0 trim_ladder
-xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen
+xbias avdd 0 en iref vbp vbpc vbnc vbn vbcm bias_gen
 xwire iref 0 cparasitic c=40f
 
 * TIAN PROBE

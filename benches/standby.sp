@@ -27,16 +27,20 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 xdut avdd 0 inp inn outp outn vocm en trim4 trim3 trim2 trim1 trim0 itest purediff_ota
 
 .options method=gear reltol=1e-4
-.tran 10n 30u 0 100n uic
+.tran 10n 1m 0 100n uic
 
 .control
 save i(Vdd) v(outp) v(outn) v(xdut.xmacro.iref)
 run
-* The supply is flat from 5 us, and the average is taken over the last 10 us.
-meas tran idd_avg avg i(Vdd) from=20u to=30u
-meas tran idd_late avg i(Vdd) from=25u to=30u
-meas tran outp_off find v(outp) at=30u
-meas tran outn_off find v(outn) at=30u
+* The current is read over the last 100 us of the first millisecond. With en low every PMOS
+* gate line sits at avdd from power-up, so nothing drifts towards conduction, but the core's
+* top nodes lie between two off PMOS devices and discharge through their leakage. The current
+* therefore falls for about a millisecond (at ff_hot 5.1 nA at 20 to 30 us, 4.0 nA at 1 ms
+* and 3.9 nA at 2 ms), and a reading at 30 us would be a quarter high.
+meas tran idd_avg avg i(Vdd) from=0.9m to=1m
+meas tran idd_late avg i(Vdd) from=0.95m to=1m
+meas tran outp_off find v(outp) at=1m
+meas tran outn_off find v(outn) at=1m
 let idd_off_na = -1e9 * idd_avg
 let drift_na = abs(idd_avg - idd_late)*1e9
 echo "outp_off = $&outp_off"

@@ -16,7 +16,7 @@ vtrim0 trim0 0 0
 xref avdd 0 en da db pg ng rs iref itest bias_ref
 xamp avdd 0 da db pg ng ref_amp
 xladder rs 0 trim4 trim3 trim2 trim1 trim0 trim_ladder
-xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen
+xbias avdd 0 en iref vbp vbpc vbnc vbn vbcm bias_gen
 xwire iref 0 cparasitic c=40f
 vitest itest 0 1.0
 

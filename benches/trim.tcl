@@ -40,7 +40,7 @@ proc circuit {code} {
         "xamp avdd 0 da db pg ng ref_amp\n" \
         "vrs rs rs_ladder 0\n" \
         "xladder rs_ladder 0 trim4 trim3 trim2 trim1 trim0 trim_ladder\n" \
-        "xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen\n" \
+        "xbias avdd 0 en iref vbp vbpc vbnc vbn vbcm bias_gen\n" \
         "xwire iref 0 cparasitic c=40f\n" \
         "vitest itest 0 1.0\n"]
 }

@@ -1,4 +1,4 @@
-.subckt bias_gen avdd avss iref vbp vbpc vbnc vbn vbcm
+.subckt bias_gen avdd avss en iref vbp vbpc vbnc vbn vbcm
 
 * REFERENCE DIODE
 XM1 nref iref avss avss sg13_hv_nmos w=6.9u l=4u ng=1     ; sink density at 10 uA
@@ -25,4 +25,12 @@ XM10 vbp vbpc pbp pbp sg13_hv_pmos w=80u l=1u ng=8        ; PMOS cascode density
 XM11 nbcm iref avss avss sg13_hv_nmos w=6.9u l=4u ng=1    ; 10 uA
 XM12 vbcm vbnc nbcm avss sg13_hv_nmos w=8u l=1u ng=1      ; holds XM11 at the sink Vds
 XM13 vbcm vbcm avdd avdd sg13_hv_pmos w=20u l=2u ng=1     ; half the CMFB tail
+
+* STANDBY PULL-UPS
+* With en low the reference stops and nothing else drives the lines, which the gate
+* capacitance of the core's sources would hold near their running level for milliseconds.
+* Each PMOS gate line is held at avdd instead, so every PMOS source of the macro is off.
+XM14 vbp en avdd avdd sg13_hv_pmos w=0.5u l=1u ng=1       ; small, vbp at avdd 0.4 us after en falls
+XM15 vbpc en avdd avdd sg13_hv_pmos w=0.5u l=1u ng=1      ; same unit, 0.1 us on vbpc
+XM16 vbcm en avdd avdd sg13_hv_pmos w=0.5u l=1u ng=1      ; same unit, 0.1 us on vbcm
 .ends bias_gen

@@ -14,7 +14,7 @@ xregulator avdd avss da db pg ng ref_amp
 xladder rs avss trim4 trim3 trim2 trim1 trim0 trim_ladder
 
 * AMPLIFIER
-xbias avdd avss iref vbp vbpc vbnc vbn vbcm bias_gen
+xbias avdd avss en iref vbp vbpc vbnc vbn vbcm bias_gen
 xcore avdd avss inp inn outp outn vbp vbpc vbnc vbn cmc_core straight_n cross_n straight_p cross_p
 + ota_core_chop
 xcmfb avdd avss outp outn vocm cmc_amp vbcm cmfb_amp

@@ -30,6 +30,11 @@ both.
 - The ntap ring on avdd holds XM13, XM4 and XM5 and the source line XM9 (four 8/2 um
   fingers). XM4 and XM5 are the same 2/2 um unit side by side, so vbnc is a copy of the vbpc
   current. Sources run straight down to the ring's bottom bar.
+- The standby pull-ups, one 0.5/1 um unit each, stand in a row above XM9, in the same ring
+  and under the same thick-oxide shape, with a gap left for XM9's gate line. From the left
+  they are XM16 (vbcm), XM14 (vbp) and XM15 (vbpc). Their sources run up in Metal1 under the
+  buses to the ring's top bar and their drains to their own buses. Their gates go down to a
+  Metal2 en line at y = 20 um, which crosses the cell to the en pin on the right.
 - The source cascode XM10 (eight 10/1 um fingers) has its own ntap ring on pbp, its body.
   The two wells are 2.6 um apart.
 - XR1 is one straight rppd, 0.5 x 100 um, with iref at its right head and vbn at its left
@@ -59,12 +64,14 @@ vbcm      top      Metal4   12.00, 31.57      0.8          vbcm bus (Metal2)
 vbp       top      Metal4   30.00, 32.07      0.8          vbp bus (Metal2)
 vbpc      top      Metal4   50.00, 32.57      0.8          vbpc bus (Metal2)
 vbnc      top      Metal4   70.00, 33.07      0.8          vbnc bus (Metal2)
+en        right    Metal4   109.32, 20.00     0.8          en line (Metal2) from the pull-ups
 iref      bottom   Metal4   100.00, 2.04      0.8          iref bus (Metal2) under the mirror
 avdd      left     Metal4   1.69, 15.00       3.2          left side of the avdd ring
 avss      right    Metal4   109.12, 15.00     3.2          right side of the avss ring
 ========= ======== ======== ================= ============ ==================================
 
-The width is measured along the edge. The top pins are 3.1 to 7.3 um long and iref 4.1 um.
+The width is measured along the edge. The top pins are 3.1 to 7.3 um long, iref 4.1 um and
+en 2.6 um. en lies 3.0 um above the avss pin.
 
 Checks
 ------
@@ -73,22 +80,22 @@ The clean-clone run of ``.ci/run`` on commit e958291 ended ``SIGNOFF PASS bias_g
 same checks, and the macro's configuration in the same run simulated the cell as extracted in
 every row. The figures below are from the runs made while the cell was drawn.
 
-``signoff run signoff/bias_gen.toml -j 2`` on commit c63a9e5 with uncommitted changes ended
-SIGNOFF PASS: DRC with zero errors, LVS with a unique match, and the cell's own row ugf from
-the ac deck with bias_gen extracted and the other leaves as schematics, 38.15 MHz at worst
-(ss_cold, vicm 1.2 V) over tt, ss_cold and ff_hot against the specification's 15 MHz.
-``$PYTHON_EXE benches/layout_rules.py bias_gen`` found no LU.b and no wide-metal spacing
-violation. Density and antenna rules were not run, since the kit's deck runs density only on
-finished tiles.
+``signoff run signoff/bias_gen.toml -j 2`` on commit c750f55 with uncommitted changes, with
+the standby pull-ups and the en pin drawn, ended SIGNOFF PASS: DRC with zero errors, LVS with
+a unique match, and the cell's own row ugf from the ac deck with bias_gen extracted and the
+other leaves as schematics, 38.37 MHz at worst (ss_cold, vicm 1.2 V) over tt, ss_cold and
+ff_hot against the specification's 15 MHz. ``$PYTHON_EXE benches/layout_rules.py bias_gen``
+found no LU.b and no wide-metal spacing violation on the same tree. Density and antenna rules
+were not run, since the kit's deck runs density only on finished tiles.
 
 Extraction
 ----------
 
-The extracted netlist holds 31 transistors (a finger each, with the two dummies) and XR1,
-with 56 wire capacitances, 161 fF in total. Each bias line carries under 37 fF inside the
-cell (iref 36.4, vbp 36.5, vbpc 33.5, vbnc 26.6, vbcm 18.7 and vbn 3.3 fF). As in cmfb_amp,
-Magic keeps the body of XR1 as a net of its own, with 13.5 fF to avss and 1e15 Ohm to ground,
-so the configuration sets ``rshunt=1e12`` like the models configuration.
+The extracted netlist holds 34 transistors (a finger each, with the two dummies) and XR1,
+with 172 fF of wire capacitance in total. Each bias line carries under 38 fF inside the cell
+(vbp 37.8, iref 36.5, vbpc 34.7, vbnc 27.1, vbcm 19.4 and vbn 3.3 fF), and en carries 9.2 fF.
+As in cmfb_amp, Magic keeps the body of XR1 as a net of its own, with 13.5 fF to avss and
+1e15 Ohm to ground, so the configuration sets ``rshunt=1e12`` like the models configuration.
 
 The noise deck found bias_gen's contributors by instance name, which the extracted netlist
 does not keep. It now reaches bias_gen through its five bias lines, as the note "Noise deck on
@@ -122,3 +129,8 @@ benches was met, noise_tt (a row of tt alone) at tt. The worst figures were a ga
 8.595 nV/rtHz of noise (ss_hot), 0.213 % in the gain-of-two stage (ff_hot), a cmfb_pm of
 59.62 deg (ff_cold) and a cm_settle of 6.78 % (ff_cold). cmfb_pm at ff_cold is 59.60 deg with
 the schematic bias_gen on the same tree, so it does not come from the layout.
+
+These runs predate the standby pull-ups. With the pull-ups drawn, the macro's ac testbench at
+tt (``signoff sim signoff/purediff_ota.toml ac --corner tt``, commit c750f55 with uncommitted
+changes) printed the same gain, UGF and phase margin to every digit as a copy of the tree
+without them.

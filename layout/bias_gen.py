@@ -22,6 +22,7 @@ PMOS_DIODE = (2, 2, 1)            # XM4 and XM5
 SOURCE_LINE = (32, 2, 4)          # XM9
 SOURCE_CASCODE = (80, 1, 8)       # XM10
 CMFB_DIODE = (20, 2, 1)           # XM13
+PULL_UP = (0.5, 1, 1)             # XM14, XM15 and XM16
 
 
 # FLOORPLAN
@@ -66,6 +67,18 @@ vbp_x.append(xm9.gate_to(y_vbp, 2))
 for k in xm9.even():
     xm9.strip_to(k, bar_top, contact=False)
 pbp_x += [xm9.strip_to(k, y_inner) for k in xm9.odd()]
+
+# STANDBY PULL-UPS
+# XM14 to XM16 stand in the free space above XM9, clear of its gate line. Their sources run
+# up to the ring's top bar under the buses, and en leaves on a Metal2 line below them.
+y_en, pull_up_y = 20.0, 21.5
+en_x = []
+for offset, bus, taps in ((0.16, y_vbcm, vbcm_x), (2.8, y_vbp, vbp_x), (6.76, y_vbpc, vbpc_x)):
+    switch = Mos("pmosHV", PULL_UP, xm9.left + offset, pull_up_y)
+    switch.gate_bar("bottom")
+    en_x.append(switch.gate_to(y_en))
+    switch.strip_to(0, nwell_y2 - 0.5, contact=False)
+    taps.append(switch.strip_to(1, bus))
 
 # SOURCE CASCODE IN ITS OWN WELL
 # The body of XM10 is its source (pbp), so it sits in an ntap ring on that node. The wells are
@@ -185,6 +198,11 @@ for name, bus, xs in (("vbcm", y_vbcm, vbcm_x), ("vbp", y_vbp, vbp_x), ("vbpc", 
 drop(vbn_x, head_y, y_vbnc + 1.2)
 stack(vbn_x, y_vbnc + 1.2, "Metal3")
 edge_pin("vbn", "top", vbn_x - 0.4, y_vbnc + 0.8, vbn_x + 0.4, ring_y2)
+
+en_pin = ring_x2 - 2.2
+span(y_en, en_x + [en_pin])
+stack(en_pin, y_en, "Metal2")
+edge_pin("en", "right", en_pin - 0.4, y_en - 0.4, ring_x2, y_en + 0.4)
 
 iref_pin = 100.0
 stack(iref_pin, y_iref, "Metal2")

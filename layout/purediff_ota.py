@@ -182,6 +182,13 @@ route((x_iref, y_iref), (x_iref, bias_y - 4.0), (bias.end("iref")[0], bias_y - 4
 x_rs, y_rs = reference.end("rs")
 route((x_rs, y_rs), (x_rs, row_y - 9.0), (ladder.end("rtop")[0], row_y - 9.0), ladder.end("rtop"))
 
+# ENABLE
+# en also holds bias_gen's lines at the rails in standby. It leaves the reference's edge pin
+# under the ladder and climbs beside the reference's ring to bias_gen's pin.
+X_EN = middle - 2.0
+x, y = bias.end("en")
+route((reference.end("en")[0], 1.0), (X_EN, 1.0), (X_EN, y), (x, y))
+
 # BIAS LINES UNDER THE CORE
 # Tracks of the channel between bias_gen and the core, from the bottom up.
 channel = [bias.top + 1.5 + 1.5 * k for k in range(7)]
@@ -244,9 +251,9 @@ if CHOPPED:
         route((x_core, y_core), (x_core, upper), (TRACK_PHASES[k], upper), (TRACK_PHASES[k], lower),
               (x_clock, lower), (x_clock, y_clock))
 
-    # en joins the reference's enable under the ladder, and chop leaves straight down.
+    # en joins the enable run under the ladder, and chop leaves straight down.
     x, y = clock.end("en")
-    route((x, y), (x, 1.0), (reference.end("en")[0], 1.0))
+    route((x, y), (x, 1.0), (X_EN, 1.0))
     edge_port("chop", *clock.end("chop"), "bottom")
 
 layout.write(sys.argv[1])

@@ -32,7 +32,7 @@ proc circuit {code} {
     }
     lappend lines "vsupply avdd 0 3.3" "renable avdd en 1k" "xref avdd 0 en da db pg ng rs iref itest bias_ref" \
         "xamp avdd 0 da db pg ng ref_amp" "xladder rs 0 trim4 trim3 trim2 trim1 trim0 trim_ladder" \
-        "xbias avdd 0 iref vbp vbpc vbnc vbn vbcm bias_gen" "vitest itest 0 1.0"
+        "xbias avdd 0 en iref vbp vbpc vbnc vbn vbcm bias_gen" "vitest itest 0 1.0"
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend lines "vtrim$bit trim$bit 0 [expr {(($code >> $bit) & 1) ? 3.3 : 0}]"
     }
