@@ -170,7 +170,7 @@ rm -rf build/records/chop_* $(CHOP_RECORD_SIM).*
 @$(call record,chop_stream,signoff sim $(CHOP_RECORD_CONFIG) stream --corner tt --at chopping=0$(comma)1 -j 2)
 @$(call record,chop_levels,$(PYTHON) scripts/records.py chop_levels build/records/chop_tones/tone_levels.inc --pairs $(CHOP_TONE_PAIRS) --bins $(CHOP_TONE_BINS) --amplitude 0.04)
 @$(call record,chop_tones,signoff sim $(CHOP_RECORD_CONFIG) tones --corner tt)
-@$(call record,chop_spectrum,$(PYTHON) scripts/records.py chop_spectrum $(CHOP_RECORD_STREAM)/tt_chopping_1.0/stream_samples.txt $(CHOP_RECORD_STREAM)/tt_chopping_0.0/stream_samples.txt --sizing $(CHOP_RECORD_SIZING)/sizing_spectra.txt --estimate $(CHOP_RECORD_ESTIMATE)/run.log --figures build/records/chop_spectrum/figures.txt --spectra build/records/chop_spectrum/spectra.txt)
+@$(call record,chop_spectrum,$(PYTHON) scripts/records.py chop_spectrum $(CHOP_RECORD_STREAM)/tt_chopping_1.0/stream_samples.txt $(CHOP_RECORD_STREAM)/tt_chopping_0.0/stream_samples.txt --sizing $(CHOP_RECORD_SIZING)/sizing_spectra.txt --estimate $(CHOP_RECORD_ESTIMATE)/command.log --figures build/records/chop_spectrum/figures.txt --spectra build/records/chop_spectrum/spectra.txt)
 @$(call record,chop_gain,$(PYTHON) scripts/records.py chop_gain $(CHOP_RECORD_TONES)/tone_samples.txt --bins $(CHOP_TONE_BINS) --table build/records/chop_gain/gain.csv --figures build/records/chop_gain/figures.txt)
 @$(call record,chop_plot,$(PLOT_PYTHON) scripts/records.py chop_plots build/records/chop_spectrum build/records/chop_gain $(CHOP_RECORD_SIZING)/sizing_spectra.txt doc/chop_stream_noise.png doc/chop_pair_gain.png --run "make $@ on commit $(RECORDS_COMMIT)")
 endef

@@ -43,7 +43,7 @@ foreach level 1 0
   * Cascodes, referred to the input by the total's own gain.
   let gain_squared = (onoise_spectrum/inoise_spectrum)^2
   let cascodes = 0*onoise_spectrum
-  foreach device xm8.nsg13_hv_nmos xm9.nsg13_hv_nmos xm10.nsg13_hv_pmos xm11.nsg13_hv_pmos
+  foreach device $cascode_devices
     let cascodes = cascodes + onoise_n.xdut.xmacro.xcore.$device^2/gain_squared
   end
   let cascode_1k[$&index] = cascodes[0]

@@ -11,7 +11,9 @@ Rchop chop_source chop 1k
 xdut avdd 0 inp inn outp outn vocm en trim4 trim3 trim2 trim1 trim0 itest chop purediff_ota_chop
 
 .options method=gear reltol=1e-4
-.tran 10n 58u 0 50n
+* The step is held to 20 ns. With 50 ns and every leaf extracted the run stopped at tt on a
+* time step too small at en, at the seventh edge of chop.
+.tran 10n 58u 0 20n
 
 .control
 save i(Vdd) v(outp) v(outn)

@@ -17,21 +17,21 @@ let group_vos[1] = vos_state[1]
 let group_vicm_err[0] = vecmax(vicm_err_state)
 
 * INPUT PAIR
-set error_devices = ( xm2.nsg13_hv_pmos )
+set error_devices = ( $pair_a_devices )
 .include chop_offset_read.inc
 let group_vos[2] = vos_state[0]
 let group_vos[3] = vos_state[1]
 let group_vicm_err[1] = vecmax(vicm_err_state)
 
 * SINKS OF ONE SIDE
-set error_devices = ( xm4.nsg13_hv_nmos xm5.nsg13_hv_nmos )
+set error_devices = ( $sink_a_devices )
 .include chop_offset_read.inc
 let group_vos[4] = vos_state[0]
 let group_vos[5] = vos_state[1]
 let group_vicm_err[2] = vecmax(vicm_err_state)
 
 * TOP SOURCE
-set error_devices = ( xm12.nsg13_hv_pmos )
+set error_devices = ( $top_a_devices )
 .include chop_offset_read.inc
 let group_vos[6] = vos_state[0]
 let group_vos[7] = vos_state[1]

@@ -237,10 +237,11 @@ worked concrete cases by hand (H1 to H5).
    * - H4
      - The variant's rows would claim the extracted core's limits on schematics.
      - medium
-     - The variant's amplifier rows are schematic figures until ota_core_chop and
-       chop_clock are drawn.
-     - The rows ``layout_ota_core_chop``, ``layout_chop_clock`` and
-       ``layout_purediff_ota_chop`` of ``signoff/pending``.
+     - The variant's amplifier rows were schematic figures until ota_core_chop and
+       chop_clock were drawn. Both are drawn now, and every row of the variant runs on the
+       extracted leaves.
+     - The layout keys of ``signoff/purediff_ota_chop.toml``, the two cells' own
+       configurations and ``signoff/purediff_ota_chop_macro.toml``.
    * - H5
      - An obstruction over the edge pins passes signoff's lef check, which tests size, pins
        on their nets' metal and that all metal is covered, and still leaves the chip's router
@@ -253,3 +254,77 @@ worked concrete cases by hand (H1 to H5).
        ``missing_ports``, ``blocked_pins``, ``inner_pins`` and ``supply_use`` of
        ``signoff/purediff_ota.toml``), with a planted abstract that obstructs every pin among
        the cases of ``tests/test_lef_access.py``.
+
+Review of the chopped variant and of the plan to draw it
+--------------------------------------------------------
+
+The landed variant was run from a clean clone and through extra cases in a scratch copy (a
+chop toggle during amplification, a missed toggle, chop from a weak driver, en cycled with
+chop running, the chopped stage at four crossings), and every case passed. The plan to draw
+it was read by one reviewer working concrete cases by hand (J1 and J2 on the landed work, K1
+to K3 on the plan).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - scripts/ held 2,177 lines against 393 lines of circuit in cells/, with 1,229 more
+       lines of tests. The filler had some sixty template functions and a document language
+       of its own, and the variant's record added three scripts of 624 lines.
+     - medium (aesthetics)
+     - scripts/ is 1,300 lines on c750f55 (2,261 before). The filler reads signoff's
+       values.csv as written and fills the three templates with a short set of fields, and
+       one script, ``scripts/records.py``, makes every record's tables and plots, the
+       variant's streamed record included. signoff's table.md is not used, since it gives
+       only the least, the worst and the greatest value of a row, and the datasheet gives the
+       typical value and the worst at each corner. The datasheet remade from the run of
+       e958291 is byte-identical, the crossings note holds the same 182 figures, and the
+       plots are pixel-identical on the same inputs.
+     - ``tests/test_fill_doc.py`` and ``tests/test_records.py`` in ``make unit`` (573 lines,
+       961 before), with known answers, unequal values in both orders, and garbled or
+       missing inputs that must stop the filler.
+   * - J2
+     - The held-state offset differs between netlists: 0.43 mV for the base macro with
+       ota_core extracted, 0.60 mV with its schematic, 0.77 mV for the variant, one sigma of
+       30 samples at tt.
+     - info
+     - None. Thirty samples give a sigma to about 13%, and the kit's mismatch model may
+       scale with how a device is split.
+     - The datasheet names the netlists of each run beside its figures.
+   * - K1
+     - The folding pole sits at about 4 x UGF with 0.68 pF on each folding node, and the
+       schematic already holds about 0.6 pF (76.2 deg worst phase margin). 0.5 pF more of
+       drawn chopper would take the margin to about 67 deg.
+     - medium
+     - ota_core_chop puts each CH2 switch against its cascode's source, so one cross wire a
+       side lands on a folding node. The extracted wiring on the folding nodes is 59.0 and
+       57.2 fF (57.0 and 54.7 fF on ota_core's), and the drawn core's crossed-state margin
+       is higher than the schematic's at tt, ss_cold and ff_hot. CH1's wiring keeps the
+       stage's noise gain at 4.07 to 4.14 against 4.5 ("Layout of ota_core_chop").
+     - Row ``pm`` of ``signoff/ota_core_chop.toml`` (crossed state, at least 73.2 deg), with
+       the summing nodes and the noise gain as its reported rows.
+   * - K2
+     - With en low and chop toggling at 1 MS/s, each edge charged 0.55 pF of phase lines
+       from avdd: 1.6 to 2.6 uA with the rest of the macro off.
+     - low
+     - chop_clock takes en and NANDs it with chop, so the lines rest in the crossed state
+       while en is low. The standby case then showed the bias lines floating with en low
+       in both macros (27.4 nA at ff_hot for the variant, rising over milliseconds), so
+       bias_gen now holds vbp, vbpc and vbcm at avdd while en is low.
+     - Row ``standby_current`` of ``signoff/purediff_ota_chop.toml`` at every corner, chop
+       toggling, at most 15 nA, and the base macro's reported row ``standby_current`` read at
+       1 ms.
+   * - K3
+     - The clock's own straps do not keep its edge charge out of the core: about 0.3 pC an
+       edge couples through CH1's gates and the pair into the tail.
+     - info
+     - None. Every edge falls in the stage's reset, and the variant's notes say so instead
+       of claiming isolation.
+     - Row ``function`` of ``signoff/purediff_ota_chop.toml`` and of
+       ``signoff/purediff_ota_chop_macro.toml``, with chop toggling in each reset.

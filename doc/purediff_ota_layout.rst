@@ -48,6 +48,9 @@ wide, supply straps 3 um.
   bias_ref's avss strap crosses it.
 - The outputs of the core join cmfb_amp's output pins in the channel above the core, outp from
   the middle channel and outn from the left.
+- en leaves the reference's edge pin on Metal3 just inside the bottom edge, under the ladder,
+  and climbs beside the reference's substrate ring to bias_gen's pin on its right side, where
+  it holds the PMOS bias lines at avdd in standby.
 
 Ports
 -----
@@ -111,7 +114,41 @@ the wiring level named as in the schematic (xmacro_iref and so on). The models c
 keeps simulating the leaves one by one from their own extractions, and the top's own share of
 each net between them is the wire load in ``cells/purediff_ota.spice``: the capacitance that
 the top's extraction puts on the net less what the leaves' extractions already put on the
-ports that it joins, written by ``scripts/wire_loads.py``. On cf575f0 the largest are outn
-(25.5 fF), vbcm (15.9 fF), vocm (15.4 fF), vbp and vbpc (13.6 fF each) and iref (12.5 fF),
-against the 40 to 80 fF that the floorplan's estimates had allowed. The reference's four
-nets between bias_ref and ref_amp carry 0.6 fF each.
+ports that it joins, written by ``scripts/wire_loads.py``. On 30117a4 the largest are en
+(29.8 fF, along the bottom edge and up to bias_gen), outn (25.5 fF), vbcm (15.9 fF), vocm
+(15.4 fF), vbp and vbpc (13.6 fF each) and iref (12.5 fF), against the 40 to 80 fF that the
+floorplan's estimates had allowed. The reference's four nets between bias_ref and ref_amp
+carry 0.6 fF each.
+
+The chopped variant's top
+-------------------------
+
+purediff_ota_chop is drawn by the same script, ``layout/purediff_ota.py`` with the option
+``--chopped``, which places ota_core_chop where ota_core stands and adds chop_clock. Every
+other placement and wire is the base macro's, and only the sizes that follow from the taller
+core and the four phase tracks differ. ``make layout`` builds
+``build/gds/purediff_ota_chop.gds``, its abstract ``build/lef/purediff_ota_chop.lef`` and its
+LVS netlist. The variant is 326.2 x 356.8 um (116,400 um2).
+
+.. image:: purediff_ota_chop_layout.png
+   :width: 480
+
+- ota_core_chop is 31.6 um taller than ota_core, and the channel under it holds four more
+  tracks, so the core, cmfb_amp and the top edge move up.
+- chop_clock sits under cmfb_amp, on the side of the core away from inp and inn, with its own
+  3 um straps to the middle avdd and avss trunks. Its drivers' currents therefore return to the
+  trunks without passing through the core's or the reference's supply pins. The charge that
+  each edge couples through the switches' gates still returns through the core (about 0.3 pC
+  an edge through CH1's gates and the pair), which is harmless because every edge falls in the
+  stage's reset.
+- The four phase lines leave the clock's top edge, climb the middle channel on four tracks of
+  their own, 2 um apart, west of the avdd trunk, and reach the core's bottom pins through the
+  channel under it. The middle channel is 8 um wider for them.
+- en joins the enable run under the ladder, and chop leaves the clock straight down to the
+  bottom edge at x = 224.0 um.
+
+The top's share of the phase lines is 22.2 fF (straight_n), 25.9 fF (cross_n), 25.8 fF
+(straight_p) and 22.9 fF (cross_p), on 30117a4, in ``cells/purediff_ota_chop.spice`` with the
+rest of the variant's wire loads, where the schematic had estimated 40 fF each.
+``signoff/purediff_ota_chop_macro.toml`` gives the variant's top its DRC, LVS, lef check and
+one row on the whole extracted variant, the chopped gain-of-two stage's error.

@@ -19,9 +19,17 @@ end
 echo "vicm_err_mv = $&vicm_err_mv"
 
 * PAIR TRANSCONDUCTANCE
-* The streamed record injects each group's noise as a current gm*vn/2 between the folding
+* The groups' device lists come from benches/chop_groups.tcl, which runs this deck. The
+* streamed record injects each group's noise as a current gm*vn/2 between the folding
 * nodes or the top nodes, so the pair's gm converts the input-referred spectra.
-let gm_pair_ms = (@n.xdut.xmacro.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xmacro.xcore.xm3.nsg13_hv_pmos[gm])/2*1000
+* The parameter's brackets come from a variable, because ngspice reads "$device[gm]" as an
+* index into the loop's list.
+set gm_parameter = "[gm]"
+let gm_sum = 0
+foreach device $pair_a_devices $pair_b_devices
+  let gm_sum = gm_sum + @n.xdut.xmacro.xcore.$device$gm_parameter
+end
+let gm_pair_ms = gm_sum/2*1000
 let folda_v = v(xdut.xmacro.xcore.folda)
 let topa_v = v(xdut.xmacro.xcore.topa)
 echo "gm_pair_ms = $&gm_pair_ms"
@@ -34,9 +42,21 @@ echo "topa_v = $&topa_v"
 noise v(outp,outn) vid dec 10 1 10meg 1
 setplot noise1
 let gain = onoise_spectrum/inoise_spectrum
-let pair = sqrt(onoise_n.xdut.xmacro.xcore.xm2.nsg13_hv_pmos^2 + onoise_n.xdut.xmacro.xcore.xm3.nsg13_hv_pmos^2)/gain
-let sinks = sqrt(onoise_n.xdut.xmacro.xcore.xm4.nsg13_hv_nmos^2 + onoise_n.xdut.xmacro.xcore.xm5.nsg13_hv_nmos^2 + onoise_n.xdut.xmacro.xcore.xm6.nsg13_hv_nmos^2 + onoise_n.xdut.xmacro.xcore.xm7.nsg13_hv_nmos^2)/gain
-let tops = sqrt(onoise_n.xdut.xmacro.xcore.xm12.nsg13_hv_pmos^2 + onoise_n.xdut.xmacro.xcore.xm13.nsg13_hv_pmos^2)/gain
+let pair = 0*onoise_spectrum
+foreach device $pair_a_devices $pair_b_devices
+  let pair = pair + onoise_n.xdut.xmacro.xcore.$device^2
+end
+let sinks = 0*onoise_spectrum
+foreach device $sink_a_devices $sink_b_devices
+  let sinks = sinks + onoise_n.xdut.xmacro.xcore.$device^2
+end
+let tops = 0*onoise_spectrum
+foreach device $top_a_devices $top_b_devices
+  let tops = tops + onoise_n.xdut.xmacro.xcore.$device^2
+end
+let pair = sqrt(pair)/gain
+let sinks = sqrt(sinks)/gain
+let tops = sqrt(tops)/gain
 wrdata sizing_spectra.txt inoise_spectrum pair sinks tops
 let points = length(frequency)
 let vn_1k_nv = inoise_spectrum[30]*1e9

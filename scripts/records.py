@@ -240,9 +240,9 @@ def pwl(name, times, values):
 # breakpoints a rounding error apart stopped the transient with a timestep of 1e-20 s.
 def chop_sources(options):
     frequencies, spectra = sizing(os.path.join(options.sizing, "sizing_spectra.txt"))
-    gm = printed(os.path.join(options.sizing, "run.log"), ["gm_pair_ms"])["gm_pair_ms"] * 1e-3
+    gm = printed(os.path.join(options.sizing, "command.log"), ["gm_pair_ms"])["gm_pair_ms"] * 1e-3
     if gm <= 0:
-        raise InputError(f"{options.sizing}/run.log: gm_pair_ms is not positive")
+        raise InputError(f"{options.sizing}/command.log: gm_pair_ms is not positive")
     fits = {name: flicker_fit(frequencies, spectra[name]) for name in GROUPS}
     generator = numpy.random.default_rng(options.seed)
     count = int(round((options.samples + 2) * SAMPLE_S / STEP_S))

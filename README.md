@@ -1,6 +1,6 @@
 # purediff-ota
 
-purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2, built from sg13_hv devices, rppd resistors and cap_cmim capacitors for a 2.7 to 3.6 V supply over -40 to 85 C. It drives the switched-capacitor ADC input and the programmable-gain stage of a mixed-signal microcontroller. The macro owns its bias. A beta-multiplier reference, whose branch drains are held equal by a small differential amplifier, sets every gm through one rppd resistor, and a 5-bit ladder trims that resistor in production. It is delivered as a hard macro, GDS and LEF, built by script from the kit's device cells, and every row is simulated on the netlists extracted from its layout. A chopped variant, `purediff_ota_chop`, adds three choppers to the core and a chop pin, for conversions in the flicker region.
+purediff-ota is a low-noise fully differential folded-cascode OTA for IHP SG13G2, built from sg13_hv devices, rppd resistors and cap_cmim capacitors for a 2.7 to 3.6 V supply over -40 to 85 C. It drives the switched-capacitor ADC input and the programmable-gain stage of a mixed-signal microcontroller. The macro owns its bias. A beta-multiplier reference, whose branch drains are held equal by a small differential amplifier, sets every gm through one rppd resistor, and a 5-bit ladder trims that resistor in production. It is delivered as a hard macro, GDS and LEF, built by script from the kit's device cells, and every row is simulated on the netlists extracted from its layout. A chopped variant, `purediff_ota_chop`, adds three choppers to the core and a chop pin, for conversions in the flicker region, and is delivered as a hard macro of its own in the same way.
 
 ```
               trim4..0  en                              vocm
@@ -107,7 +107,7 @@ The planted OTA fault draws the NMOS folding cascodes at the sinks' 4 um length.
 
 ### Layout
 
-purediff-ota is a hard macro of 318.2 x 319.2 um (101,560 um2). Each of its six leaves is drawn by a KLayout script of its own from the kit's PCells, with every wire drawn by the script, and the top, `layout/purediff_ota.py`, places the leaves' GDS and wires them on tracks written in the script. `make layout` builds the GDS of every cell and of the top, Magic's LEF abstract of the top (`build/lef/purediff_ota.lef`, with `lef write -hide`) and the top's LVS netlist, none of them committed. The note "Layout of the macro" gives the floorplan, the wiring and the pins, and one note a leaf gives its floorplan, matching and ports.
+purediff-ota is a hard macro of 318.2 x 319.2 um (101,560 um2), and the chopped variant one of 326.2 x 356.8 um (116,400 um2). Each leaf is drawn by a KLayout script of its own from the kit's PCells, with every wire drawn by the script. ota_core_chop's script reuses ota_core's and draws only what differs. The top, `layout/purediff_ota.py`, places the leaves' GDS and wires them on tracks written in the script, and with `--chopped` draws the variant's top from the same code, with ota_core_chop in place of ota_core and chop_clock under cmfb_amp. `make layout` builds the GDS of every cell and of both tops, Magic's LEF abstract of each top (`build/lef/purediff_ota.lef` and `build/lef/purediff_ota_chop.lef`, with `lef write -hide`) and their LVS netlists, none of them committed. The note "Layout of the macro" gives the floorplans, the wiring and the pins, and one note a leaf gives its floorplan, matching and ports.
 
 | Cell | Size (um) | Matching |
 |---|---|---|
@@ -117,11 +117,16 @@ purediff-ota is a hard macro of 318.2 x 319.2 um (101,560 um2). Each of its six 
 | ref_amp | 46.0 x 95.0 | pair as a common-centroid quad of half-width units |
 | trim_ladder | 223.4 x 27.3 | 31 equal Ru strips in one row with a dummy at each end, each bit's switch under its segment |
 | bias_gen | 110.7 x 35.3 | every copy of iref from one 6.9/4 um unit in one row with dummies |
+| ota_core_chop | 118.0 x 128.6 | ota_core's rows, CH1 in one row S1 S4 S3 S2, CH2 and CH3 mirrored against the cascodes' sources, the phase lines between the pair's units |
+| chop_clock | 83.3 x 50.5 | the four phase lines' runs of equal length, its own substrate ties and supply pins |
 | purediff_ota | 318.2 x 319.2 | the reference in the corner farthest from the outputs, inside its own substrate ring |
+| purediff_ota_chop | 326.2 x 356.8 | the base floorplan, the clock under cmfb_amp, away from inp and inn |
 
-Every leaf has its own configuration of kind analog (`signoff/CELL.toml`) with tt, ss_cold and ff_hot and one row on that block alone, and the top has `signoff/purediff_ota_macro.toml`, with the gain-of-two stage's error on the whole extracted macro and signoff's lef check. Each passes the kit's DRC with zero errors and LVS with a match. The project's own check of the abstract (`benches/lef_access.py`) finds every port with a pin on the boundary, no pin under an obstruction of its layer, and avdd and avss marked as power and ground. Two planted layout faults are caught by LVS: one crossed gate of the core's common-centroid pair, and the n4 tap of the ladder drawn two strips early. The plots are made by `make plots` from the built GDS.
+Every leaf has its own configuration of kind analog (`signoff/CELL.toml`) with tt, ss_cold and ff_hot and one row on that block alone. The tops have `signoff/purediff_ota_macro.toml` and `signoff/purediff_ota_chop_macro.toml`, each with the gain-of-two stage's error on the whole extracted macro (chopped, for the variant) and signoff's lef check. Each passes the kit's DRC with zero errors and LVS with a match. The project's own check of the abstracts (`benches/lef_access.py`) finds every port with a pin on the boundary, no pin under an obstruction of its layer, and avdd and avss marked as power and ground, in both. Three planted layout faults are caught by LVS: one crossed gate of the core's common-centroid pair, the n4 tap of the ladder drawn two strips early, and one CH1 switch of the chopped core with its gate on the other phase line. The plots are made by `make plots` from the built GDS.
 
-![purediff-ota layout](doc/purediff_ota_layout.png)
+| purediff_ota | purediff_ota_chop |
+|---|---|
+| ![purediff-ota layout](doc/purediff_ota_layout.png) | ![purediff-ota chopped variant layout](doc/purediff_ota_chop_layout.png) |
 
 | ota_core | cmfb_amp |
 |---|---|
@@ -176,10 +181,10 @@ The chopped variant:
 | Command | What it does |
 |---|---|
 | `make sim` | runs the macro as a switched-capacitor gain-of-two stage at the typical corner and prints its table |
-| `make layout` | builds the GDS of the six leaves and of the top under build/gds, the top's LEF abstract (build/lef/purediff_ota.lef, by Magic) and its LVS netlist (build/lvs) |
-| `make test` | runs the project's own tests (Tcl and Python), builds the layout, then `signoff run` on every configuration in `signoff/` (the six leaves, the chopped variant and the top, then the macro), and prints the open items in `signoff/pending` |
+| `make layout` | builds the GDS of the eight leaves and of both tops under build/gds, the tops' LEF abstracts (build/lef/purediff_ota.lef and purediff_ota_chop.lef, by Magic) and their LVS netlists (build/lvs) |
+| `make test` | runs the project's own tests (Tcl and Python), builds the layout, then `signoff run` on every configuration in `signoff/` (the eight leaves, the chopped variant and the two tops, then the macro), and prints the open items in `signoff/pending` |
 | `make model` | compiles the Verilog-A model into build/model/purediff_ota.osdi |
-| `make plots` | redraws the layout plots of the macro, ota_core and cmfb_amp in `doc/` from the built GDS |
+| `make plots` | redraws the layout plots of both tops, ota_core and cmfb_amp in `doc/` from the built GDS |
 | `make datasheet VALUES=... CHOP_VALUES=... COMMIT=...` | regenerates doc/datasheet.md from the template doc/datasheet.in.md and the spec/values.csv of one run of the macro and one of the chopped variant |
 | `make curves` | runs the datasheet's curve configuration and the trim-code sweep (outside CI) and redraws the datasheet's curves |
 | `make records` | makes the long records outside CI (trim over 500 mismatch samples, the model's linearity and noise spectrum, the chopped variant's streamed noise and pair-average gain) and regenerates "Records made outside CI" in `doc/` |

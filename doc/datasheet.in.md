@@ -34,7 +34,7 @@ The subcircuit is `purediff_ota` in `cells/purediff_ota.spice`, with its ports i
 | inp, inn | input | common mode 0.6 to 1.2 V | gates of the PMOS input pair, no DC current |
 | outp, outn | output | vocm ± 0.5 V each | differential output, 2 pF on each |
 | vocm | input | 1.35 V | output common-mode reference, a gate with no DC current |
-| en | input, static | avss or avdd | high runs the macro, low turns every current off |
+| en | input, static | avss or avdd | high runs the macro, low turns every current off and holds the PMOS bias lines at avdd |
 | trim4 to trim0 | input, static | avss or avdd | binary trim code of the reference resistor, trim4 the most significant |
 | itest | output | held at 0.5 to 1.5 V | sources a 1:1 copy of the reference current for the trim, and is left open in use |
 
@@ -143,7 +143,7 @@ itest open, outputs idle at vocm.
 | Supply current, en high | each corner's supply | {{min supply_current_corners}} | {{typ supply_current_corners}} | {{max supply_current_corners}} | {{unit supply_current_corners}} | {{limit supply_current_corners}} | extracted | supply_current_corners (supply) |
 | Supply current, en low | each corner's supply | {{min standby_current}} | {{typ standby_current}} | {{max standby_current}} | {{unit standby_current}} | {{limit standby_current}} | extracted | standby_current (standby) |
 
-The current with en low is the average over the last 10 us of a 30 us run that ramps the supply with en held low. It includes the current of the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options). At tt the deck of commit 6c1451f gave 4.36 nA through `signoff sim signoff/purediff_ota.toml standby --corner tt`, and 2.84 nA from `ngspice -b run.sp` in a copy of that run's folder with rshunt deleted from the deck's .option line. The figure is therefore an upper bound on the macro's own leakage, most of all at the cold corners.
+The current with en low is the average over 0.9 to 1 ms of a run that ramps the supply with en held low. bias_gen holds vbp, vbpc and vbcm at avdd while en is low, so every PMOS source of the macro is off, and the current still falls for about a millisecond as the core's top nodes discharge through leakage. It includes the current of the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options). At tt the deck of commit 6c1451f gave 4.36 nA through `signoff sim signoff/purediff_ota.toml standby --corner tt`, and 2.84 nA from `ngspice -b run.sp` in a copy of that run's folder with rshunt deleted from the deck's .option line. The figure is therefore an upper bound on the macro's own leakage, most of all at the cold corners.
 
 ### Reference, enable and trim
 
@@ -186,7 +186,24 @@ The ports are those of `purediff_ota`, in the same order, with chop added last.
 |---|---|---|---|
 | chop | input, clock | avss or avdd | chopper state: high is straight, low is crossed |
 
-chop_clock inside the macro makes two phase pairs from chop, one for the NMOS switches and one for the PMOS switches. Both pairs make before they break, so at every edge both states conduct for a short overlap and no node of the core is left open. The macro draws current from chop's edges only.
+chop_clock inside the macro makes two phase pairs from chop, one for the NMOS switches and one for the PMOS switches. Both pairs make before they break, so at every edge both states conduct for a short overlap and no node of the core is left open. With en high the macro draws current from chop's edges only. With en low the phase lines rest in the crossed state whatever chop does, so a controller that keeps toggling chop in standby draws no current from the macro.
+
+### Hard macro
+
+The variant is delivered as its own GDS and LEF (`make layout` writes `build/gds/purediff_ota_chop.gds` and `build/lef/purediff_ota_chop.lef`), drawn by the same top script as `purediff_ota` with ota_core_chop in place of ota_core and chop_clock under cmfb_amp. It is 326.2 x 356.8 um, CLASS BLOCK, on the same layers. Its pins are those of `purediff_ota` on the same edges, shifted where the taller core and the four phase tracks of the middle channel move them, with chop added.
+
+| Pin | Layer | Edge | Centre from the lower left corner (um) | Width (um) |
+|---|---|---|---|---|
+| avdd | TopMetal2 | top | strap across the full width | 4.5 |
+| avss | TopMetal2 | bottom | strap across the full width | 4.5 |
+| inp, inn | Metal4 | top | x = 115.0, 133.0 | 0.6 |
+| vocm | Metal4 | top | x = 194.0 | 0.6 |
+| outp, outn | Metal4 | top | x = 234.7, 308.5 | 0.6 |
+| en, itest | Metal4 | bottom | x = 27.0, 34.0 | 0.6 |
+| trim4, trim3, trim2, trim1, trim0 | Metal4 | bottom | x = 73.5, 117.7, 161.8, 205.9, 250.1 | 0.6 |
+| chop | Metal4 | bottom | x = 224.0 | 0.6 |
+
+![purediff-ota chopped variant layout](purediff_ota_chop_layout.png)
 
 ### Timing required of the controller
 
@@ -202,31 +219,32 @@ Each sample holds twice the input step plus the amplifier's offset times the sta
 
 ### Characteristics
 
-The figures below come from `signoff run signoff/purediff_ota_chop.toml` in the same `make test` run, on commit {{commit chop}}, at the same five corners. ota_core_chop and chop_clock are not drawn yet, so these are schematic figures of the core and the clock, with the leaves shared with the base macro extracted ({{netlists chop}}). The amplifier rows ran with chop held high and held low, and Min and Max cover both states. The offset and suppression figures are DC operating points in each static state, since a transient at the simulator's tolerance cannot resolve microvolts. The flicker-region figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+The figures below come from `signoff run signoff/purediff_ota_chop.toml` in the same `make test` run, on commit {{commit chop}}, at the same five corners, with every leaf of the variant extracted ({{netlists chop}}). The amplifier rows ran with chop held high and held low, and Min and Max cover both states. The offset and suppression figures are DC operating points in each static state, since a transient at the simulator's tolerance cannot resolve microvolts. The flicker-region figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
 |---|---|---|---|---|---|---|---|---|
-| Differential DC gain | open loop, each chop state | {{min chop:gain}} | {{typ chop:gain}} | {{max chop:gain}} | {{unit chop:gain}} | {{limit chop:gain}}, own row | schematic core | gain (ac) |
-| Unity-gain frequency | open loop, each chop state | {{min chop:ugf}} | {{typ chop:ugf}} | {{max chop:ugf}} | {{unit chop:ugf}} | {{limit chop:ugf}}, own row | schematic core | ugf (ac) |
-| Differential phase margin | open loop, each chop state | {{min chop:pm}} | {{typ chop:pm}} | {{max chop:pm}} | {{unit chop:pm}} | {{limit chop:pm}}, own row | schematic core | pm (ac) |
-| CMFB loop phase margin | each chop state | {{min chop:cmfb_pm}} | {{typ chop:cmfb_pm}} | {{max chop:cmfb_pm}} | {{unit chop:cmfb_pm}} | {{limit chop:cmfb_pm}}, own row | schematic core | cmfb_pm (cmfb) |
-| Input-referred noise | 100 kHz, each chop state | {{min chop:noise}} | {{typ chop:noise}} | {{max chop:noise}} | {{unit chop:noise}} | {{limit chop:noise}}, own row | schematic core | noise (noise) |
-| Input-referred noise, chop held | 1 kHz, worse state | {{min chop:noise_1k_static}} | {{typ chop:noise_1k_static}} | {{max chop:noise_1k_static}} | {{unit chop:noise_1k_static}} | reported | schematic core | noise_1k_static (chop_noise) |
-| Input-referred noise, chopped, estimate | 1 kHz, T = 1 us, pair average | {{min chop:noise_1k_chopped}} | {{typ chop:noise_1k_chopped}} | {{max chop:noise_1k_chopped}} | {{unit chop:noise_1k_chopped}} | reported | schematic core | noise_1k_chopped (chop_noise) |
-| Chopped noise at 1 kHz over the noise at 100 kHz | same estimate | {{min chop:flicker_region_noise}} | {{typ chop:flicker_region_noise}} | {{max chop:flicker_region_noise}} | {{unit chop:flicker_region_noise}} | {{limit chop:flicker_region_noise}}, own row | schematic core | flicker_region_noise (chop_noise) |
-| Input offset, chop held high, one sigma | 30 mismatch samples at tt | | {{typ chop:offset_straight}} | | {{unit chop:offset_straight}} | reported | schematic core | offset_straight (chop_offset) |
-| Input offset, chop held low, one sigma | same samples | | {{typ chop:offset_crossed}} | | {{unit chop:offset_crossed}} | reported | schematic core | offset_crossed (chop_offset) |
-| Residual offset, mean of the two states, one sigma | same samples | | {{typ chop:residual_offset}} | | {{unit chop:residual_offset}} | {{limit chop:residual_offset}}, own row | schematic core | residual_offset (chop_offset) |
-| Static suppression, input pair | 1 mV threshold shift on one device | {{min chop:suppression_pair}} | {{typ chop:suppression_pair}} | {{max chop:suppression_pair}} | {{unit chop:suppression_pair}} | {{limit chop:suppression_pair}}, own row | schematic core | suppression_pair (chop_suppression) |
-| Static suppression, NMOS sinks | 1 mV on both halves of one side | {{min chop:suppression_sink}} | {{typ chop:suppression_sink}} | {{max chop:suppression_sink}} | {{unit chop:suppression_sink}} | {{limit chop:suppression_sink}}, own row | schematic core | suppression_sink (chop_suppression) |
-| Static suppression, top sources | 1 mV on one device | {{min chop:suppression_top}} | {{typ chop:suppression_top}} | {{max chop:suppression_top}} | {{unit chop:suppression_top}} | {{limit chop:suppression_top}}, own row | schematic core | suppression_top (chop_suppression) |
-| Gain-of-two stage error, pair averaged | T = 1 us, ±0.5 V steps, worst pair | {{min chop:function}} | {{typ chop:function}} | {{max chop:function}} | {{unit chop:function}} | {{limit chop:function}}, own row | schematic core | function (chop_pga) |
-| Output left by the bench's reset, pair averaged | between reset opening and the step, largest pair | {{min chop:reset_charge}} | {{typ chop:reset_charge}} | {{max chop:reset_charge}} | {{unit chop:reset_charge}} | reported | schematic core | reset_charge (chop_pga) |
-| Overlap of the NMOS phase lines | both within 10% of avdd, smallest of the run | {{min chop:phase_overlap_n}} | {{typ chop:phase_overlap_n}} | {{max chop:phase_overlap_n}} | {{unit chop:phase_overlap_n}} | {{limit chop:phase_overlap_n}}, own row | schematic core | phase_overlap_n (chop_pga) |
-| Overlap of the PMOS phase lines | both within 10% of avss, smallest of the run | {{min chop:phase_overlap_p}} | {{typ chop:phase_overlap_p}} | {{max chop:phase_overlap_p}} | {{unit chop:phase_overlap_p}} | {{limit chop:phase_overlap_p}}, own row | schematic core | phase_overlap_p (chop_pga) |
-| Supply current | 3.3 V, tt, chop toggling at 1 MS/s | | {{typ chop:supply_current}} | | {{unit chop:supply_current}} | {{limit chop:supply_current}}, own row | schematic core | supply_current (supply) |
-| Supply current | each corner's supply, same | {{min chop:supply_current_corners}} | {{typ chop:supply_current_corners}} | {{max chop:supply_current_corners}} | {{unit chop:supply_current_corners}} | reported | schematic core | supply_current_corners (supply) |
-| Share of the chopper clock | toggling against held | {{min chop:clock_current}} | {{typ chop:clock_current}} | {{max chop:clock_current}} | {{unit chop:clock_current}} | reported | schematic core | clock_current (supply) |
+| Differential DC gain | open loop, each chop state | {{min chop:gain}} | {{typ chop:gain}} | {{max chop:gain}} | {{unit chop:gain}} | {{limit chop:gain}}, own row | extracted | gain (ac) |
+| Unity-gain frequency | open loop, each chop state | {{min chop:ugf}} | {{typ chop:ugf}} | {{max chop:ugf}} | {{unit chop:ugf}} | {{limit chop:ugf}}, own row | extracted | ugf (ac) |
+| Differential phase margin | open loop, each chop state | {{min chop:pm}} | {{typ chop:pm}} | {{max chop:pm}} | {{unit chop:pm}} | {{limit chop:pm}}, own row | extracted | pm (ac) |
+| CMFB loop phase margin | each chop state | {{min chop:cmfb_pm}} | {{typ chop:cmfb_pm}} | {{max chop:cmfb_pm}} | {{unit chop:cmfb_pm}} | {{limit chop:cmfb_pm}}, own row | extracted | cmfb_pm (cmfb) |
+| Input-referred noise | 100 kHz, each chop state | {{min chop:noise}} | {{typ chop:noise}} | {{max chop:noise}} | {{unit chop:noise}} | {{limit chop:noise}}, own row | extracted | noise (noise) |
+| Input-referred noise, chop held | 1 kHz, worse state | {{min chop:noise_1k_static}} | {{typ chop:noise_1k_static}} | {{max chop:noise_1k_static}} | {{unit chop:noise_1k_static}} | reported | extracted | noise_1k_static (chop_noise) |
+| Input-referred noise, chopped, estimate | 1 kHz, T = 1 us, pair average | {{min chop:noise_1k_chopped}} | {{typ chop:noise_1k_chopped}} | {{max chop:noise_1k_chopped}} | {{unit chop:noise_1k_chopped}} | reported | extracted | noise_1k_chopped (chop_noise) |
+| Chopped noise at 1 kHz over the noise at 100 kHz | same estimate | {{min chop:flicker_region_noise}} | {{typ chop:flicker_region_noise}} | {{max chop:flicker_region_noise}} | {{unit chop:flicker_region_noise}} | {{limit chop:flicker_region_noise}}, own row | extracted | flicker_region_noise (chop_noise) |
+| Input offset, chop held high, one sigma | 30 mismatch samples at tt | | {{typ chop:offset_straight}} | | {{unit chop:offset_straight}} | reported | extracted | offset_straight (chop_offset) |
+| Input offset, chop held low, one sigma | same samples | | {{typ chop:offset_crossed}} | | {{unit chop:offset_crossed}} | reported | extracted | offset_crossed (chop_offset) |
+| Residual offset, mean of the two states, one sigma | same samples | | {{typ chop:residual_offset}} | | {{unit chop:residual_offset}} | {{limit chop:residual_offset}}, own row | extracted | residual_offset (chop_offset) |
+| Static suppression, input pair | 1 mV threshold shift on one device | {{min chop:suppression_pair}} | {{typ chop:suppression_pair}} | {{max chop:suppression_pair}} | {{unit chop:suppression_pair}} | {{limit chop:suppression_pair}}, own row | extracted | suppression_pair (chop_suppression) |
+| Static suppression, NMOS sinks | 1 mV on both halves of one side | {{min chop:suppression_sink}} | {{typ chop:suppression_sink}} | {{max chop:suppression_sink}} | {{unit chop:suppression_sink}} | {{limit chop:suppression_sink}}, own row | extracted | suppression_sink (chop_suppression) |
+| Static suppression, top sources | 1 mV on one device | {{min chop:suppression_top}} | {{typ chop:suppression_top}} | {{max chop:suppression_top}} | {{unit chop:suppression_top}} | {{limit chop:suppression_top}}, own row | extracted | suppression_top (chop_suppression) |
+| Gain-of-two stage error, pair averaged | T = 1 us, ±0.5 V steps, worst pair | {{min chop:function}} | {{typ chop:function}} | {{max chop:function}} | {{unit chop:function}} | {{limit chop:function}}, own row | extracted | function (chop_pga) |
+| Output left by the bench's reset, pair averaged | between reset opening and the step, largest pair | {{min chop:reset_charge}} | {{typ chop:reset_charge}} | {{max chop:reset_charge}} | {{unit chop:reset_charge}} | reported | extracted | reset_charge (chop_pga) |
+| Overlap of the NMOS phase lines | both within 10% of avdd, smallest of the run | {{min chop:phase_overlap_n}} | {{typ chop:phase_overlap_n}} | {{max chop:phase_overlap_n}} | {{unit chop:phase_overlap_n}} | {{limit chop:phase_overlap_n}}, own row | extracted | phase_overlap_n (chop_pga) |
+| Overlap of the PMOS phase lines | both within 10% of avss, smallest of the run | {{min chop:phase_overlap_p}} | {{typ chop:phase_overlap_p}} | {{max chop:phase_overlap_p}} | {{unit chop:phase_overlap_p}} | {{limit chop:phase_overlap_p}}, own row | extracted | phase_overlap_p (chop_pga) |
+| Supply current | 3.3 V, tt, chop toggling at 1 MS/s | | {{typ chop:supply_current}} | | {{unit chop:supply_current}} | {{limit chop:supply_current}}, own row | extracted | supply_current (supply) |
+| Supply current | each corner's supply, same | {{min chop:supply_current_corners}} | {{typ chop:supply_current_corners}} | {{max chop:supply_current_corners}} | {{unit chop:supply_current_corners}} | reported | extracted | supply_current_corners (supply) |
+| Share of the chopper clock | toggling against held | {{min chop:clock_current}} | {{typ chop:clock_current}} | {{max chop:clock_current}} | {{unit chop:clock_current}} | reported | extracted | clock_current (supply) |
+| Supply current, en low, chop toggling | each corner's supply, 30 to 50 us after power-up | {{min chop:standby_current}} | {{typ chop:standby_current}} | {{max chop:standby_current}} | {{unit chop:standby_current}} | {{limit chop:standby_current}}, own row | extracted | standby_current (chop_standby) |
 
 The static suppression is the error that a 1 mV threshold shift of one group causes in each held state (half their difference), over the mean of the two. A residual under 1 nV is read as 1 nV, so a group that cancels exactly shows the deck's floor rather than a measured residual. The chopped noise estimate takes the flicker part of each held state's spectrum at 1 kHz, passes it as sin²(πfT) plus the worst group's squared residual, and adds the flicker of the four cascodes outside the choppers whole.
 
@@ -288,7 +306,7 @@ Layouts of the core and of the CMFB amplifier, from their GDS (`make plots`). Th
 - The chopped variant's streamed-noise plot is from the record on commit a748c6d, with the shared leaves on their schematics. Its rerun with the leaves drawn did not finish, and stands in `signoff/pending`.
 - Every extraction holds capacitance only, so the resistance of the wiring is not in any figure. The trim ladder's switch paths were read once with Magic's resistance extraction ("Layout of trim_ladder"). The macro's density and antenna rules were not run.
 - The offset and the output common-mode error were simulated with mismatch at tt only, 30 samples. PSRR ran 6 samples at every corner and the trim 10 samples at tt, ss_hot and ff_cold. Every other figure is without mismatch.
-- The chopped variant's core and clock are schematic netlists, and its offset ran with mismatch at tt only, 30 samples. Its suppression, noise and gain-of-two figures are without mismatch, and its noise in chopped use is an estimate from .noise in the two held states, not a periodic noise analysis.
+- The chopped variant's offset ran with mismatch at tt only, 30 samples. Its suppression, noise and gain-of-two figures are without mismatch, and its noise in chopped use is an estimate from .noise in the two held states, not a periodic noise analysis.
 - The static inputs were checked for their DC thresholds only, en and trim4. trim3 to trim0 drive identical switches and were not swept, and no figure covers slow or noisy edges on any of them.
 - The supply current with en high was read from an idle transient with the inputs at 0.9 V, not while the stage switches.
 - Nothing here was measured on silicon.
