@@ -4,7 +4,9 @@ Reference start-up from two supply ramps and an enable edge, whole macro
 .param vdd=3.3 vicm=0.9 vocm=1.35
 
 * SUPPLIES AND ENABLE
-* The two power-up cases tie en to their own supply, as the always-on register does.
+* The two power-up cases tie en to their own supply, as the always-on register does. Each en
+* carries 100 fF of the chip's wire from that register. Without it the slow ramp stopped at
+* ss_cold on a time step too small at en_slow, once bias_gen's pull-ups hung on en.
 vfast avdd_fast 0 pwl(0 0 10u {vdd})
 vslow avdd_slow 0 pwl(0 0 1m {vdd})
 vfull avdd_enable 0 {vdd}
@@ -12,6 +14,9 @@ venable en_source 0 pwl(0 0 5u 0 5.01u {vdd})
 renable en_source en_enable 1k
 rfast avdd_fast en_fast 1k
 rslow avdd_slow en_slow 1k
+xwire_fast en_fast 0 cparasitic c=100f
+xwire_slow en_slow 0 cparasitic c=100f
+xwire_enable en_enable 0 cparasitic c=100f
 
 * SHARED PINS
 vocm vocm 0 {vocm}

@@ -76,8 +76,10 @@ Checks
 ff_hot with vicm 0.6 and 1.2 V. The deck wires the variant with every other leaf as its
 schematic, holds en high and the inputs at vicm, and toggles chop four times after power-up.
 Each phase line carries the core's own line capacitance as one parameter
-(``c_straight_n``, ``c_cross_n``, ``c_straight_p``, ``c_cross_p``), now the 40 fF estimate of
-the variant's schematic, since the drawn core's extraction is not known yet. The row holds the
+(``c_straight_n``, ``c_cross_n``, ``c_straight_p``, ``c_cross_p``): 34.3, 34.9, 33.6 and
+34.9 fF, the wiring that ``signoff extract`` of ota_core_chop gives each line on the layout of
+4c22951. The figures below were made with the 40 fF estimate of the variant's schematic, before
+that extraction. The row holds the
 time that both NMOS lines are within 10% of avdd at an edge to at least 1 ns, as the variant's
 phase_overlap_n row does.
 
@@ -85,7 +87,8 @@ phase_overlap_n row does.
 SIGNOFF PASS: DRC with zero errors, LVS with a match, and the row at 4.92 ns at worst (tt,
 vicm 0.6 V). ``$PYTHON_EXE benches/layout_rules.py chop_clock`` found no LU.b and no
 wide-metal spacing violation. Density and antenna rules were not run, since the kit's deck
-runs density only on finished tiles.
+runs density only on finished tiles. In the clean-clone ``.ci/run`` of e30876d, with the
+extracted line capacitance, the row read 4.93 to 5.67 ns (4.93 ns worst at tt, vicm 0.6 V).
 
 ================ ================== ================== ====================
 Corner, vicm     NMOS overlap (ns)  PMOS overlap (ns)  Last line settled (ns)

@@ -56,8 +56,7 @@ The chopped variant's two new blocks were run at the same crossings in the same 
 crossings``, with ``signoff run crossings/purediff_ota_chop_crossings.toml -j 2 --out
 build/crossings_chop``, and {{drawn chop}} extracted from their layouts: ac in both held
 states of chop for ota_core_chop, chop_suppression for the choppers' topology, and chop_pga
-for chop_clock and the variant at work. ota_core_chop and chop_clock are schematic netlists.
-The rows and limits are the variant's own, as in its sign-off configuration. The run ended
+for chop_clock and the variant at work. The rows and limits are the variant's own, as in its sign-off configuration. The run ended
 with SIGNOFF {{verdict chop}}.
 
 {{worst_table chop}}

@@ -305,8 +305,9 @@ to K3 on the plan).
      - ota_core_chop puts each CH2 switch against its cascode's source, so one cross wire a
        side lands on a folding node. The extracted wiring on the folding nodes is 59.0 and
        57.2 fF (57.0 and 54.7 fF on ota_core's), and the drawn core's crossed-state margin
-       is higher than the schematic's at tt, ss_cold and ff_hot. CH1's wiring keeps the
-       stage's noise gain at 4.07 to 4.14 against 4.5 ("Layout of ota_core_chop").
+       is higher than the schematic's at tt, ss_cold and ff_hot (77.4 deg worst against
+       76.3 deg). With CH1 drawn the stage's noise gain is 4.05 to 4.13 against 4.5, in the
+       clean-clone run of e30876d ("Layout of ota_core_chop").
      - Row ``pm`` of ``signoff/ota_core_chop.toml`` (crossed state, at least 73.2 deg), with
        the summing nodes and the noise gain as its reported rows.
    * - K2
@@ -318,8 +319,8 @@ to K3 on the plan).
        in both macros (27.4 nA at ff_hot for the variant, rising over milliseconds), so
        bias_gen now holds vbp, vbpc and vbcm at avdd while en is low.
      - Row ``standby_current`` of ``signoff/purediff_ota_chop.toml`` at every corner, chop
-       toggling, at most 15 nA, and the base macro's reported row ``standby_current`` read at
-       1 ms.
+       toggling, at most 15 nA (2.17 to 6.17 nA in the clean-clone run of e30876d), and the
+       base macro's reported row ``standby_current`` read at 1 ms.
    * - K3
      - The clock's own straps do not keep its edge charge out of the core: about 0.3 pC an
        edge couples through CH1's gates and the pair into the tail.

@@ -139,6 +139,10 @@ schematics there. Density and antenna rules were not run. ``$PYTHON_EXE
 benches/layout_rules.py ota_core_chop`` found no LU.b violation (farthest N+ 17.075 um from
 a tie) and no wide-metal spacing violation.
 
+In the clean-clone ``.ci/run`` of e30876d, with the variant's wire loads taken from its top's
+extraction, the same configuration ended SIGNOFF PASS with 77.36 deg worst (ff_hot, vicm
+1.2 V), summing nodes of 1.047 to 1.125 pF and noise gains of 4.05 to 4.13.
+
 The planted fault ``tests/faults/ch1_gate_on_wrong_phase.patch`` wires S1's gate to the
 cross_n track. In the same run LVS failed on it, finding port straight_n on one NMOS gate
 fewer and port cross_n on one more than the schematic gives them. The run ended ``SIGNOFF

@@ -14,7 +14,8 @@ Cause
 -----
 
 Not found. en is held at avdd through 10 kOhm and now also drives chop_clock's NAND and
-bias_gen's pull-ups, and the drawn clock couples about 1 fF from chop to en. Three changes
+bias_gen's pull-ups, and the drawn clock couples about 1 fF from chop to en. The base macro's
+start-up deck stopped at en in the same way (note "Start-up deck on a time step at en_slow"). Three changes
 each let the run finish at tt with the same current (0.5522 mA, clock share 2.33 to 2.37 uA):
 en through 1 kOhm, chop edges of 3 ns instead of 2 ns, and a largest time step of 20 ns
 instead of 50 ns (scratch decks through ``signoff sim`` on 97a216e with uncommitted changes).

@@ -72,26 +72,36 @@ Each deck that biases the input pair also prints the pair's gate common mode, an
 
 `purediff_ota_chop` is the macro with three choppers in its core and a chop pin, for conversions in the flicker region. It keeps the reference, the trim, bias_gen and cmfb_amp, and replaces ota_core with `ota_core_chop`. CH1 crosses the inputs onto the pair's gates, CH2 crosses the folding currents into the NMOS cascodes and CH3 crosses the top sources into the PMOS cascodes, so the offset and flicker of the pair, the sinks and the top sources change sign with chop. `chop_clock` gives the NMOS and the PMOS switches their own phase pairs, and both make before they break. In the gain-of-two stage chop toggles once a sample, while the stage is in reset, and the ADC's controller averages each pair of consecutive samples. The variant needs a sample interval T of at most 1 us, and its band for 1% gain error is f up to 0.045/T (45 kHz at 1 MS/s). The note "Chopped variant" in `doc/` gives the design, and the datasheet its pins, timing and figures.
 
-`signoff/purediff_ota_chop.toml` holds the variant's own rows at the same five corners. None of them is a row of the specification's locked file, which keeps judging `purediff_ota`. ota_core_chop and chop_clock are not drawn yet, so their figures are schematic ones, with the five leaves shared with the base macro extracted, and `signoff/pending` holds their layouts. The figures below come from the same run as the table above (`.ci/run` in a clean clone of e958291), which ended `SIGNOFF PASS purediff_ota_chop` with its planted fault caught. "held" means chop held high (straight) or low (crossed), and crossed is the worse state wherever the two differ.
+`signoff/purediff_ota_chop.toml` holds the variant's own rows at the same five corners. None of them is a row of the specification's locked file, which keeps judging `purediff_ota`. Every leaf of the variant is drawn, ota_core_chop and chop_clock included, and every deck simulates their extracted netlists with the variant's top's own extracted capacitance on each net between them. The figures below come from the same run as the table above (`.ci/run` in a clean clone of e30876d), which ended `SIGNOFF PASS purediff_ota_chop` with its planted fault caught. The column "Schematic core" gives the figure of the clean-clone run of e958291, when ota_core_chop and chop_clock were schematics with estimated phase-line loads. "held" means chop held high (straight) or low (crossed).
 
-| Row (own) | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Differential DC gain, chop held | at least 60 dB | 68.5 dB | ff_hot, crossed, vicm 0.6 V | met, schematic core |
-| Unity-gain frequency, chop held | at least 15 MHz | 35.2 MHz | ss_hot, crossed, vicm 1.2 V | met, schematic core |
-| Differential phase margin, chop held | at least 60 deg | 76.2 deg | ff_cold, crossed, vicm 1.2 V | met, schematic core |
-| CMFB loop phase margin, chop held | at least 45 deg | 59.0 deg | ff_cold, crossed, vicm 1.2 V | met, schematic core |
-| Input-referred noise at 100 kHz, chop held | at most 12 nV/rtHz | 9.07 nV/rtHz | ss_hot, crossed, vicm 1.2 V | met, schematic core |
-| Noise at 100 kHz, typical (stretch) | at most 8 nV/rtHz | 7.54 nV/rtHz | tt | met, schematic core |
-| Gain-of-two stage at 1 MS/s, chop toggling, worst pair average | at most 1% | 0.287% | ff_hot, vicm 0.6 V | met, schematic core |
-| Residual offset, mean of the two held states, one sigma of 30 samples | at most 20 uV | 5.64 uV | tt | met, schematic core |
-| Offset in one held state, one sigma of the same samples | reported | 1.04 mV | tt, crossed | schematic core |
-| Static suppression of a 1 mV error at the pair, the sinks, the top sources | at least 40 dB | 120.1, 100.5, 105.8 dB | ff_hot, ss_hot, ff_hot | met, schematic core |
-| Estimated chopped noise at 1 kHz over the noise at 100 kHz | at most 10% | 0.52% | ss_cold | met, schematic core |
-| Overlap of the NMOS and of the PMOS phase lines at a chop edge | at least 1 ns | 2.97, 3.03 ns | ff_cold | met, schematic core |
-| Phase lines settled after a chop edge | at most 50 ns | 9.5 ns | ss_hot | met, schematic core |
-| Supply current at 3.3 V, chop toggling at 1 MS/s | at most 1.1 mA | 0.552 mA | tt | met, schematic core |
+| Row (own) | Limit | Worst | Where | Schematic core | Status |
+|---|---|---|---|---|---|
+| Differential DC gain, chop held | at least 60 dB | 68.5 dB | ff_hot, crossed, vicm 0.6 V | 68.5 dB | met |
+| Unity-gain frequency, chop held | at least 15 MHz | 35.4 MHz | ss_hot, straight, vicm 1.2 V | 35.2 MHz | met |
+| Differential phase margin, chop held | at least 60 deg | 77.2 deg | ff_cold, crossed, vicm 1.2 V | 76.2 deg | met |
+| CMFB loop phase margin, chop held | at least 45 deg | 59.0 deg | ff_cold, straight, vicm 1.2 V | 59.0 deg | met |
+| Input-referred noise at 100 kHz, chop held | at most 12 nV/rtHz | 8.94 nV/rtHz | ss_hot, crossed, vicm 1.2 V | 9.07 nV/rtHz | met |
+| Noise at 100 kHz, typical (stretch) | at most 8 nV/rtHz | 7.42 nV/rtHz | tt | 7.54 nV/rtHz | met |
+| Gain-of-two stage at 1 MS/s, chop toggling, worst pair average | at most 1% | 0.220% | ff_hot, vicm 0.6 V | 0.287% | met |
+| Gain-of-two stage, whole variant extracted flat (own row, tt, ss_cold, ff_hot) | at most 1% | 0.220% | ff_hot, vicm 0.6 V | | met |
+| Residual offset, mean of the two held states, one sigma of 30 samples | at most 20 uV | 7.35 uV | tt | 5.64 uV | met |
+| Offset in one held state, one sigma of the same samples | reported | 0.53 mV | tt | 1.04 mV | reported |
+| Static suppression of a 1 mV error at the pair, the sinks, the top sources | at least 40 dB | 103.7, 96.7, 89.2 dB | ff_hot | 120.1, 100.5, 105.8 dB | met |
+| Estimated chopped noise at 1 kHz over the noise at 100 kHz | at most 10% | 0.54% | ss_cold | 0.52% | met |
+| Overlap of the NMOS and of the PMOS phase lines at a chop edge | at least 1 ns | 3.43, 3.55 ns | ff_cold | 2.97, 3.03 ns | met |
+| Phase lines settled after a chop edge | at most 50 ns | 11.9 ns | ss_hot | 9.5 ns | met |
+| Supply current at 3.3 V, chop toggling at 1 MS/s | at most 1.1 mA | 0.552 mA | tt | 0.552 mA | met |
+| Supply current with en low, chop toggling at 1 MS/s | at most 15 nA | 6.17 nA | ff_hot | | met |
+| Crossed-state phase margin, ota_core_chop extracted alone (own row, tt, ss_cold, ff_hot) | at least 73.2 deg | 77.4 deg | ff_hot, vicm 1.2 V | 76.3 deg | met |
+| NMOS phase overlap, chop_clock extracted alone (own row, tt, ss_cold, ff_hot) | at least 1 ns | 4.93 ns | tt, vicm 0.6 V | | met |
 
-With the shared leaves extracted, the amplifier rows of the variant moved by under 0.2%. The held-state offset rose from 0.78 to 1.04 mV and the residual fell from 8.11 to 5.64 uV: the mismatch samples are other samples once the leaves' devices are a finger each, as for the base macro. The sinks' static suppression at ss_hot reads 100.5 dB, a residual of about 9 nV for the 1 mV error, where it sat at the deck's 1 nV floor (about 117 dB) before. It is 60 dB over its limit. We did not look further into either.
+Drawing ota_core_chop and chop_clock moved these figures:
+
+- The phase margin rose by about 1 deg and the gain-of-two stage's error fell from 0.287 to 0.220%. The kit's schematic devices carry `pre_layout=1`, an overlap allowance for wiring that is larger than the drawn core's own wiring, so the drawn summing nodes hold about 0.2 pF less than the schematic's (noise gain 4.05 to 4.13 against 4.26 to 4.35, "Layout of ota_core_chop").
+- The phase lines now carry the drawn clock's wiring and the top's extracted share (22 to 26 fF a line) where the schematic had 40 fF, and the overlaps grew by about 0.5 ns and the settling by 2.5 ns, all far from their limits.
+- The static suppression's worst fell to 103.7, 96.7 and 89.2 dB, all at ff_hot (residuals of 6.6, 10.4 and 6.8 nV for static errors of 1012, 709 and 195 uV), from 120.1, 100.5 and 105.8 dB on the schematic core. At tt it reads as on the schematic (120.1, 117.0 and 106.0 dB). Every group stays 49 dB or more over its limit, and we did not look further into the cause.
+- The held-state offset fell from 1.04 to 0.53 mV and the residual rose from 5.64 to 7.35 uV. As for the base macro, the extracted netlist has a device a finger, so the 30 mismatch samples are other samples.
+- The new standby case reads 2.17 to 6.17 nA with chop toggling (bias_gen now holds the PMOS bias lines at avdd with en low). Before chop_clock was gated by en, the same case drew 2.09 uA at tt.
 
 The residual offset and the static suppression are DC operating points in each held state, since a transient at the simulator's tolerance cannot resolve microvolts. The chopped noise at 1 kHz is an estimate from .noise in the two held states (ngspice has no periodic noise analysis): the flicker part passes the pair average as sin²(πfT), plus the worst group's static residual, and the cascodes' flicker, outside the choppers, passes whole. At tt it gives 7.58 nV/rtHz at 1 kHz against 54.2 nV/rtHz with chop held. `make records` streams the chopped stage for 2048 samples at tt with seeded flicker noise injected inside the choppers. On a748c6d, with the shared leaves on their schematics, chopping took that noise from 87.2 to 3.82 nV/rtHz at 1 kHz, referred to the stage's input (its white floor there is 19.8 nV/rtHz). With the leaves drawn the two streamed runs take longer: on dbb4b3a both stopped at their 45-minute limit, and a second try with 120 minutes was stopped after 75 minutes with the chopped run unfinished, so that record stays open in `signoff/pending`. The tone record did run on dbb4b3a, and the pair averages' gain followed |cos(πfT)| within 0.21% up to 70 kHz ("Records made outside CI").
 
