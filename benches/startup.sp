@@ -5,8 +5,9 @@ Reference start-up from two supply ramps and an enable edge, whole macro
 
 * SUPPLIES AND ENABLE
 * The two power-up cases tie en to their own supply, as the always-on register does. Each en
-* carries 100 fF of the chip's wire from that register. Without it the slow ramp stopped at
-* ss_cold on a time step too small at en_slow, once bias_gen's pull-ups hung on en.
+* carries 100 fF of the chip's wire from that register. Without it, and with the transient's
+* step at 200 ns, the slow ramp stopped at ss_cold on a time step too small at en_slow once
+* bias_gen's pull-ups hung on en (note "Start-up deck on a time step at en_slow").
 vfast avdd_fast 0 pwl(0 0 10u {vdd})
 vslow avdd_slow 0 pwl(0 0 1m {vdd})
 vfull avdd_enable 0 {vdd}
@@ -106,7 +107,7 @@ xrep_copy_enable rep_sense_enable rep_pg_enable avdd_enable avdd_enable sg13_hv_
 .save @n.xrep_ref_enable.nsg13_hv_nmos[ids] @n.xrep_inject_enable.nsg13_hv_pmos[ids] i(vsw_enable) @n.xrep_copy_enable.nsg13_hv_pmos[ids]
 
 .control
-tran 20n 1.05m 0 200n uic
+tran 20n 1.05m 0 100n uic
 
 * REFERENCE AND INJECTOR CURRENTS
 let iref_fast = 4*@n.xrep_ref_fast.nsg13_hv_nmos[ids]

@@ -26,5 +26,10 @@ Fix
 Each en node of the deck carries 100 fF of wire to ground, standing for the chip's route from
 the always-on register, which the deck left out before. The slow ramp then ran at ss_cold with
 the figures of the clean-clone run of e958291 (settled after 6.05 us, injector share 2.2e-8 %).
-A largest time step of 100 ns instead of 200 ns was tried beside it and had not finished when
-the first variant had; it was stopped.
+
+That was not enough for the planted injector fault: in the clean-clone run of c769d1e its run
+at ss_cold stopped in the same way at 0.71 ms, so startup_release had no value there and the
+fault was not counted as caught. In a scratch copy with the fault applied, three decks each
+ran at ss_cold and read the same injector share of 6.98%: the largest time step at 100 ns
+instead of 200 ns, 1 pF on each en instead of 100 fF, and both. The deck now keeps the 100 fF
+and takes the 100 ns step, the change that leaves the bench's circuit as it is.

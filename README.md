@@ -144,7 +144,13 @@ Every leaf has its own configuration of kind analog (`signoff/CELL.toml`) with t
 
 ### Crossings
 
-Each block's shortest testbench was run once outside CI at six crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, slow transistors with fast passives and the reverse, sf and fs) with `make crossings` on commit 0ba3222, with every leaf extracted, and the chopped variant's ac (both held states), chop_suppression and chop_pga with it. Every row of the macro and of the variant was met at every crossing. "Crossing runs" in `doc/` holds the tables, generated from that run. Against the run on c6ed841, with the reference, the ladder and bias_gen on their schematics, the reference loop's margin fell by 2.1 to 2.4 deg and its settling grew by 0.6 to 1.7 us, and the amplifier's figures moved by under 1%. The injector's settled share, now read on a replica of its enable switch, includes the switch's leakage (2.2e-8 % at ss_cold, where the old reading gave 3e-12 %).
+Each block's shortest testbench was run once outside CI at six crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, slow transistors with fast passives and the reverse, sf and fs) with `make crossings`, with every leaf extracted, and the chopped variant's ac (both held states), chop_suppression and chop_pga with it. On commit e30876d, the first with the variant drawn, both runs ended SIGNOFF FAIL, and "Crossing runs" in `doc/` holds their tables as generated:
+
+- The start-up deck stopped at ss_cold on a time step at en_slow, as it did in the clean-clone run of that commit. c769d1e mends it at the sign-off corners (note "Start-up deck on a time step at en_slow"), and the crossings were not run again after it.
+- With ota_core_chop and chop_clock extracted, two ac runs of the variant at fs (crossed at vicm 1.2 V, straight at 0.6 V) and its chop_suppression at sf found no DC operating point. Every run at the five sign-off corners converged.
+- Because signoff writes no value of a row when any of its runs gave none, the tables show those rows empty at every crossing ("values_csv_failed_row" in `signoff/pending`). Of the rows with values, every one was met: the base macro's gain, UGF, both margins, function, reference loop margin and trim, and the variant's chopped gain-of-two stage (0.278% worst, at ss_bcs) and its phase lines (5.55 ns of overlap or more).
+
+The two open crossing items stand in `signoff/pending`. The crossing run of 0ba3222, before the variant was drawn, met every row of both at every crossing.
 
 ### Run times
 
@@ -219,9 +225,9 @@ CI runs `.ci/run`, which installs Tcl, make and patch, checks that the EDA Pytho
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE file per block, `purediff_ota.spice`, which wires them and holds the top's extracted wire loads between blocks (written by `scripts/wire_loads.py`), and `purediff_ota_chop.spice`, the chopped variant's top with `ota_core_chop` and `chop_clock` |
-| `layout/` | one KLayout script per drawn cell and one for the top, `drawing.py` with the kit's set-up and the drawing primitives that they share, and `abstract.tcl`, Magic's LEF recipe |
-| `benches/` | ngspice decks, the trim and model command benches, the own layout-rule measurement and the check of the LEF abstract |
+| `cells/` | one hand-written SPICE file per block, `purediff_ota.spice`, which wires them and holds the top's extracted wire loads between blocks (written by `scripts/wire_loads.py`), and `purediff_ota_chop.spice`, the chopped variant's top with `ota_core_chop` and `chop_clock` and its own extracted wire loads |
+| `layout/` | one KLayout script per drawn cell and one for both tops, `drawing.py` with the kit's set-up and the drawing primitives that they share, and `abstract.tcl`, Magic's LEF recipe |
+| `benches/` | ngspice decks, the trim and model command benches, `chop_groups.tcl`, which hands the variant's suppression and noise decks the core's device groups found by connection, the own layout-rule measurement and the check of the LEF abstract |
 | `model/` | the Verilog-A model and its fitting code (Tcl) |
 | `trim/` | the production trim procedure (Tcl), with its tester entry `tclsh trim/purediff_trim.tcl READING` |
 | `signoff/` | the sign-off configurations, the locked limits of the specification and the open items |
