@@ -31,7 +31,7 @@ The chopped variant keeps every block above except the core, and adds the phase 
 
 ## Results
 
-Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. All six leaves are drawn, and every deck simulates the netlists extracted from their layouts (capacitance only), wired as in the top's schematic with the top's own extracted capacitance on each net between them. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "configured", which names the netlists that the configuration gives. The figures were made by `.ci/run` in a clean clone of commit e958291, which ended `SIGNOFF PASS purediff_ota` with both planted circuit faults caught, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. The column "Two leaves drawn" gives the figure of the clean-clone run of 386a485, when only ota_core and cmfb_amp ran extracted and the reference, the ladder and bias_gen were schematics with estimated wire loads. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row of the macro and of the chopped variant from the run of e958291, with its curves.
+Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. All six leaves are drawn, and every deck simulates the netlists extracted from their layouts (capacitance only), wired as in the top's schematic with the top's own extracted capacitance on each net between them. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "configured", which names the netlists that the configuration gives. The figures were made by `.ci/run` in a clean clone of commit c769d1e, where every row of the macro was met, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. That run did not sign the macro off, because the planted injector fault's run stopped at ss_cold on a time step (note "Start-up deck on a time step at en_slow"); af030eb mends the deck, and "Run times" gives its clean-clone run. The column "Two leaves drawn" gives the figure of the clean-clone run of 386a485, when only ota_core and cmfb_amp ran extracted and the reference, the ladder and bias_gen were schematics with estimated wire loads. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row of the macro and of the chopped variant from the run of e958291, with its curves.
 
 | Row | Limit | Worst | Where | Two leaves drawn | Status |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below is the worst over the five corners of the specification (tt, 
 | CMFB loop phase margin | at least 45 deg | 59.4 deg | ff_cold, vicm 1.2 V | 59.6 deg | met |
 | Input-referred noise at 100 kHz | at most 12 nV/rtHz | 8.60 nV/rtHz | ss_hot, vicm 0.6 V | 8.60 nV/rtHz | met |
 | Noise at 100 kHz, typical (stretch) | at most 8 nV/rtHz | 7.31 nV/rtHz | tt | 7.31 nV/rtHz | met |
-| Differential PSRR at 100 kHz (stretch, 6 mismatch samples a corner) | at least 50 dB | 95.0 dB | ss_hot, sample 2 | 97.0 dB | met |
+| Differential PSRR at 100 kHz (stretch, 6 mismatch samples a corner) | at least 50 dB | 97.0 dB | ss_hot, sample 6 | 97.0 dB | met |
 | Gain-of-two stage error, typical | at most 0.5% | 0.172% | tt | 0.173% | met |
 | Gain-of-two stage error | at most 1% | 0.212% | ff_hot, vicm 0.6 V | 0.213% | met |
 | Gain-of-two stage error, whole macro extracted flat (own row, tt, ss_cold, ff_hot) | at most 1% | 0.212% | ff_hot, vicm 0.6 V | | met |
@@ -53,8 +53,9 @@ Every figure below is the worst over the five corners of the specification (tt, 
 | Model against transistors, UGF | at most 10% | 0.002% | ff_cold | 0.002% | met, model |
 | Model phase margin (own row) | at least 60 deg | 79.9 deg | ff_cold | 79.9 deg | met, model |
 | Untrimmed input offset, one sigma of 30 samples | reported | 0.52 mV | tt | 0.43 mV | reported |
+| Supply current with en low, 0.9 to 1 ms after power-up | reported | 4.06 nA | ff_hot | | reported |
 | Output common-mode settling 1 us after a 1 uA step (own row) | at most 10% | 6.78% | ff_cold, vicm 0.6 V | 6.78% | met |
-| Output common mode against vocm, one sigma of 30 samples (own row) | reported | 10.5 mV | tt | 13.4 mV | reported |
+| Output common mode against vocm, one sigma of 30 samples (own row) | reported | 13.9 mV | tt | 13.4 mV | reported |
 | LU.b and wide-metal spacing, own measurement on the six leaves and the top (own rows) | no violation | 0 | | 0 (two cells) | met, layout |
 | Pin access of the LEF, own check (own rows) | no fault | 0 | | | met, layout |
 
@@ -62,7 +63,8 @@ Drawing the reference, the ladder and bias_gen moved few figures, and none near 
 
 - The reference settles later, 6.38 against 5.59 us at ss_hot, and its loop's margin fell from 64.2 to 61.9 deg at ff_hot. Between the two runs the reference gained its extracted capacitances, and its schematic two drawn details (the zero resistor bent in 14 legs, ref_amp's pair in two fingers). We did not separate the two effects.
 - The trim's worst error rose from 1.12 to 1.24%, and the UGF, the phase margins and the stage's error moved by under 1%.
-- The two mismatch statistics moved more (offset 0.43 to 0.52 mV, output common mode 13.4 to 10.5 mV, PSRR 97.0 to 95.0 dB). The kit draws mismatch for each device of the netlist, and an extracted netlist has a device for each finger in a different order, so the 30 samples are other samples. Thirty samples give about 13% on a sigma.
+- The two mismatch statistics moved more (offset 0.43 to 0.52 mV, output common mode 13.4 to 10.5 mV, PSRR 97.0 to 95.0 dB, in the clean-clone run of e958291). The kit draws mismatch for each device of the netlist, and an extracted netlist has a device for each finger in a different order, so the 30 samples are other samples. Thirty samples give about 13% on a sigma.
+- bias_gen's three standby pull-ups, added with the chopped variant's standby case, moved them again on c769d1e (output common mode 13.9 mV, PSRR 97.0 dB, offset 0.52 mV), for the same reason. The standby current is now read 0.9 to 1 ms after power-up and settled (1.66 to 4.06 nA), where it read 2.4 to 13.2 nA at 20 to 30 us and still rose over milliseconds. Every other row is within 0.21% of the run of e958291 (the stage's error at its best corner).
 
 The gain-of-two stage is the macro at work. It powers up from 0 V with its own reference and CMFB at trim code 16, then takes steps of +0.5 V and -0.5 V differential through 2 pF sampling capacitors into 1 pF feedback capacitors, so each output reaches both ends of 1.35 V +- 0.5 V. The error is read 500 ns after each step against twice the step. At tt (vicm 0.9 V) each output reached 0.844 and 1.855 V, and the error was 0.203%, 0.172% and 0.171% at 200 ns, 500 ns and 1 us (`make sim` in the clean-clone run of e958291).
 
@@ -103,7 +105,7 @@ Drawing ota_core_chop and chop_clock moved these figures:
 - The held-state offset fell from 1.04 to 0.53 mV and the residual rose from 5.64 to 7.35 uV. As for the base macro, the extracted netlist has a device a finger, so the 30 mismatch samples are other samples.
 - The new standby case reads 2.17 to 6.17 nA with chop toggling (bias_gen now holds the PMOS bias lines at avdd with en low). Before chop_clock was gated by en, the same case drew 2.09 uA at tt.
 
-The residual offset and the static suppression are DC operating points in each held state, since a transient at the simulator's tolerance cannot resolve microvolts. The chopped noise at 1 kHz is an estimate from .noise in the two held states (ngspice has no periodic noise analysis): the flicker part passes the pair average as sin²(πfT), plus the worst group's static residual, and the cascodes' flicker, outside the choppers, passes whole. At tt it gives 7.58 nV/rtHz at 1 kHz against 54.2 nV/rtHz with chop held. `make records` streams the chopped stage for 2048 samples at tt with seeded flicker noise injected inside the choppers. On a748c6d, with the shared leaves on their schematics, chopping took that noise from 87.2 to 3.82 nV/rtHz at 1 kHz, referred to the stage's input (its white floor there is 19.8 nV/rtHz). With the leaves drawn the two streamed runs take longer: on dbb4b3a both stopped at their 45-minute limit, and a second try with 120 minutes was stopped after 75 minutes with the chopped run unfinished, so that record stays open in `signoff/pending`. The tone record did run on dbb4b3a, and the pair averages' gain followed |cos(πfT)| within 0.21% up to 70 kHz ("Records made outside CI").
+The residual offset and the static suppression are DC operating points in each held state, since a transient at the simulator's tolerance cannot resolve microvolts. The chopped noise at 1 kHz is an estimate from .noise in the two held states (ngspice has no periodic noise analysis): the flicker part passes the pair average as sin²(πfT), plus the worst group's static residual, and the cascodes' flicker, outside the choppers, passes whole. At tt it gives 7.58 nV/rtHz at 1 kHz against 54.2 nV/rtHz with chop held. `make records` streams the chopped stage for 2048 samples at tt with seeded flicker noise injected inside the choppers. On a748c6d, with the shared leaves on their schematics, chopping took that noise from 87.2 to 3.82 nV/rtHz at 1 kHz, referred to the stage's input (its white floor there is 19.8 nV/rtHz). With the leaves drawn the streamed runs take longer: on dbb4b3a both stopped at their 45-minute limit, and on e30876d, with every leaf of the variant drawn and a limit of 120 minutes, the held run finished and the chopped run stopped at the limit, so that record stays open in `signoff/pending`. The tone record ran on e30876d, and the pair averages' gain followed |cos(πfT)| within 0.169% up to 70 kHz ("Records made outside CI"). Its plot was not redrawn, because the plot step draws both records and the streamed one left no samples.
 
 The planted fault of the variant crosses one pair of CH2's wires, so that CH2 no longer crosses and the crossed state's gain is inverted. It is caught by row pm, whose margin reads -102 deg in that state. The variant was also run once at the six crossings with `make crossings` (ac in both held states, chop_suppression and chop_pga), and every row was met ("Crossing runs").
 
@@ -113,7 +115,7 @@ The Verilog-A model, `model/purediff_ota.va`, is compiled by OpenVAF and read by
 
 The planted OTA fault draws the NMOS folding cascodes at the sinks' 4 um length. In the `make test` run on ac78aef the fitted second pole fell from about 300 MHz to 71 to 81 MHz. In the clean-clone run of e958291, with every leaf drawn, model_pm failed at ff_cold (56.5 deg) and ff_hot (58.4 deg), so the fault was caught. The other planted circuit fault straps the start-up injector's gate to the ng track beside sense, in the layout and the schematic, and startup_release read 3.9 to 22.1% against 0.1% at the five corners in a scratch run ("Injector fault stopped on a time step at ss_cold").
 
-`make records` makes the long records outside CI, and writes "Records made outside CI" in `doc/` from what they left. On commit dbb4b3a, with every leaf drawn, the production trim over 100 mismatch samples at each of tt, ss, ff, sf and fs (27 C) gave a worst error of 1.47% with no refused reading (1.56% on ef9fcd7 with the reference on its schematics). The gain-of-two stage's DC transfer over +-0.5 V on the model left a residual below 1 uV, and the model's noise spectrum lies within 0.2% of the transistors' from 1 kHz to 1 MHz and 7.4% below them at 1 Hz.
+`make records` makes the long records outside CI, and writes "Records made outside CI" in `doc/` from what they left. On commit 97a216e, with every leaf drawn and bias_gen's standby pull-ups in, the production trim over 100 mismatch samples at each of tt, ss, ff, sf and fs (27 C) gave a worst error of 1.47% with no refused reading, as on dbb4b3a (1.56% on ef9fcd7 with the reference on its schematics). The gain-of-two stage's DC transfer over +-0.5 V on the model left a residual below 1 uV, and the model's noise spectrum lies within 0.2% of the transistors' from 1 kHz to 1 MHz and 7.4% below them at 1 Hz.
 
 ### Layout
 

@@ -303,7 +303,8 @@ Layouts of the core and of the CMFB amplifier, from their GDS (`make plots`). Th
 
 - {{not_measured}}
 - The noise spectrum plot comes from a separate run and is not drawn by `make curves`.
-- The chopped variant's streamed-noise plot is from the record on commit a748c6d, with the shared leaves on their schematics. Its rerun with the leaves drawn did not finish, and stands in `signoff/pending`.
+- The chopped variant's streamed-noise plot is from the record on commit a748c6d, with the shared leaves on their schematics. Its reruns with the leaves drawn did not finish (the chopped run stopped at its 120-minute limit on e30876d), and it stands in `signoff/pending`.
+- At the crossings of the specification's ranges (outside CI, on e30876d), two of the variant's open-loop runs at fs and its static suppression at sf found no DC operating point with its core drawn. Every run at the five corners of this sheet converged. This stands in `signoff/pending`.
 - Every extraction holds capacitance only, so the resistance of the wiring is not in any figure. The trim ladder's switch paths were read once with Magic's resistance extraction ("Layout of trim_ladder"). The macro's density and antenna rules were not run.
 - The offset and the output common-mode error were simulated with mismatch at tt only, 30 samples. PSRR ran 6 samples at every corner and the trim 10 samples at tt, ss_hot and ff_cold. Every other figure is without mismatch.
 - The chopped variant's offset ran with mismatch at tt only, 30 samples. Its suppression, noise and gain-of-two figures are without mismatch, and its noise in chopped use is an estimate from .noise in the two held states, not a periodic noise analysis.
