@@ -31,7 +31,7 @@ The chopped variant keeps every block above except the core, and adds the phase 
 
 ## Results
 
-Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. All six leaves are drawn, and every deck simulates the netlists extracted from their layouts (capacitance only), wired as in the top's schematic with the top's own extracted capacitance on each net between them. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "configured", which names the netlists that the configuration gives. The figures were made by `.ci/run` in a clean clone of commit c769d1e, where every row of the macro was met, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. That run did not sign the macro off, because the planted injector fault's run stopped at ss_cold on a time step (note "Start-up deck on a time step at en_slow"); af030eb mends the deck, and "Run times" gives its clean-clone run. The column "Two leaves drawn" gives the figure of the clean-clone run of 386a485, when only ota_core and cmfb_amp ran extracted and the reference, the ladder and bias_gen were schematics with estimated wire loads. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row of the macro and of the chopped variant from the run of e958291, with its curves.
+Every figure below is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold and ff_hot, with input common modes of 0.6 and 1.2 V where a row asks for them), with 2 pF on each output. All six leaves are drawn, and every deck simulates the netlists extracted from their layouts (capacitance only), wired as in the top's schematic with the top's own extracted capacitance on each net between them. The two model rows compare the Verilog-A model with the transistors at each corner. signoff labels these figures "configured", which names the netlists that the configuration gives. The figures were made by `.ci/run` in a clean clone of commit c769d1e, where every row of the macro was met, and `build/signoff/purediff_ota/spec/table.md` holds the same table after such a run. That run did not sign the macro off, because the planted injector fault's run stopped at ss_cold on a time step (note "Start-up deck on a time step at en_slow"). af030eb mends the start-up deck, and its clean-clone run ended `SIGNOFF PASS` in every configuration with every planted fault caught; the datasheet is filled from that run. The column "Two leaves drawn" gives the figure of the clean-clone run of 386a485, when only ota_core and cmfb_amp ran extracted and the reference, the ladder and bias_gen were schematics with estimated wire loads. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives minimum, typical and maximum of every row of the macro and of the chopped variant from the run of e958291, with its curves.
 
 | Row | Limit | Worst | Where | Two leaves drawn | Status |
 |---|---|---|---|---|---|
@@ -156,43 +156,46 @@ The two open crossing items stand in `signoff/pending`. The crossing run of 0ba3
 
 ### Run times
 
-The whole of `.ci/run` took 1,743 s (29 minutes) of wall time on 8 cores in a clean clone of commit e958291, with an empty HOME, while `make records` ran its streamed record of the chopped variant on two more cores of the same machine. It ran `make sim` (the gain-of-two stage at tt, with the layout it needs), the Tcl and Python tests, the layout scripts, the LEF and the model's compilation, the six leaves' configurations (DRC, LVS, extraction, one row each and the two layout faults), the chopped variant's 122 bench runs (494 s) with the rerun of its fault (38 s), the top's configuration with the whole macro extracted (50 s for its row), and the macro's 192 bench runs (593 s) with the reruns of its two planted circuit faults (392 s). The clean-clone run of 4484b28, which adds only documents, the streamed record's time limit and a test's file handling to e958291, gave the same tables in 2,011 s beside the same record. The clean-clone run of 386a485, with two leaves drawn and an idle machine, took 362 s. Every deck now carries the extracted capacitance of all six leaves, which makes the startup testbench's 1.05 ms transient of three macros the longest run, and the noise testbench runs one more .ac and .noise for each of bias_gen's five lines. The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` (the macro) and `tclsh scripts/deck_times.tcl purediff_ota_chop` (the variant) after a whole run.
+The whole of `.ci/run` took 2,497 s (42 minutes) of wall time on 8 cores in a clean clone of commit af030eb, with an empty HOME, while `make chop_records` ran the chopped variant's records on two more cores of the same machine, and it ended SIGNOFF PASS in every configuration, with every planted fault caught. It ran `make sim` (the gain-of-two stage at tt, with the layout it needs), the Tcl and Python tests, the layout scripts, both LEFs and the model's compilation, the eight leaves' configurations (DRC, LVS, extraction, one row each and the three layout faults), the chopped variant's 137 bench runs with the rerun of its fault, the two tops' configurations with each macro extracted whole, and the macro's 192 bench runs with the reruns of its two planted circuit faults. The run of c769d1e took 2,570 s. The clean-clone run of e958291, before the variant was drawn, took 1,743 s: every deck of the variant now carries its two drawn leaves, the variant has the standby case, and the base macro's standby deck now runs to 1 ms. The startup testbench's 1.05 ms transient of three macros is the longest run. The time of one run of each bench at tt, on a loaded core, is printed by `tclsh scripts/deck_times.tcl` (the macro) and `tclsh scripts/deck_times.tcl purediff_ota_chop` (the variant) after a whole run.
 
 The macro:
 
 | Bench | Runs | One run at tt (s) |
 |---|---|---|
 | abstract | 5 | 0.0 |
-| ac | 10 | 12.3 |
-| cmfb | 10 | 17.7 |
-| cmstep | 10 | 20.4 |
-| model | 5 | 107.6 |
-| noise | 11 | 50.4 |
-| offset | 35 | 4.1 |
-| pga | 11 | 39.7 |
-| psrr | 35 | 12.2 |
-| refloop | 5 | 6.2 |
-| rules | 5 | 11.9 |
-| standby | 5 | 2.9 |
-| startup | 5 | 243.6 |
-| supply | 5 | 12.6 |
-| threshold | 5 | 19.7 |
-| trim | 30 | 12.2 |
+| ac | 10 | 8.8 |
+| cmfb | 10 | 14.4 |
+| cmstep | 10 | 27.3 |
+| model | 5 | 104.0 |
+| noise | 11 | 59.0 |
+| offset | 35 | 5.0 |
+| pga | 11 | 33.8 |
+| psrr | 35 | 13.3 |
+| refloop | 5 | 5.2 |
+| rules | 5 | 11.2 |
+| standby | 5 | 52.6 |
+| startup | 5 | 354.9 |
+| supply | 5 | 9.7 |
+| threshold | 5 | 22.2 |
+| trim | 30 | 11.3 |
 | all | 192 | |
 
 The chopped variant:
 
 | Bench | Runs | One run at tt (s) |
 |---|---|---|
-| ac | 20 | 10.0 |
-| chop_noise | 5 | 93.5 |
-| chop_offset | 35 | 15.5 |
-| chop_pga | 10 | 60.1 |
-| chop_suppression | 5 | 61.4 |
-| cmfb | 20 | 14.0 |
-| noise | 22 | 93.1 |
-| supply | 5 | 31.6 |
-| all | 122 | |
+| abstract | 5 | 0.1 |
+| ac | 20 | 15.7 |
+| chop_noise | 5 | 93.6 |
+| chop_offset | 35 | 15.9 |
+| chop_pga | 10 | 76.4 |
+| chop_standby | 5 | 89.6 |
+| chop_suppression | 5 | 62.2 |
+| cmfb | 20 | 23.2 |
+| noise | 22 | 71.3 |
+| rules | 5 | 8.4 |
+| supply | 5 | 48.3 |
+| all | 137 | |
 
 ## Use
 
