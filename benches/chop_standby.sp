@@ -76,10 +76,10 @@ echo "outp_off = $&outp_off"
 echo "outn_off = $&outn_off"
 
 * SAME WINDOW WITH CHOP HELD
-* With en low the core's top nodes, between two off PMOS devices, discharge through leakage
-* for about a millisecond after power-up, so the current still falls between the halves of
-* the toggling window. The clock's share is therefore read against a second run with chop held low
-* throughout, over the same window.
+* The current is read before it settles and still moves between the halves of the toggling
+* window, so the clock's share is read against a second run with chop held low throughout,
+* over the same window. With en low bias_gen's iref line floats: the sign-off options' shunts
+* hold it near avss, and without them it floats up and XM3 conducts from vbpc's pull-up.
 set idd_toggling = "$&idd_avg"
 alterparam chopping=0
 reset

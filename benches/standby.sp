@@ -32,11 +32,9 @@ xdut avdd 0 inp inn outp outn vocm en trim4 trim3 trim2 trim1 trim0 itest puredi
 .control
 save i(Vdd) v(outp) v(outn) v(xdut.xmacro.iref)
 run
-* The current is read over the last 100 us of the first millisecond. With en low every PMOS
-* gate line sits at avdd from power-up, so nothing drifts towards conduction, but the core's
-* top nodes lie between two off PMOS devices and discharge through their leakage. The current
-* therefore falls for about a millisecond (at ff_hot 5.1 nA at 20 to 30 us, 4.0 nA at 1 ms
-* and 3.9 nA at 2 ms), and a reading at 30 us would be a quarter high.
+* The current is read over the last 100 us of the first millisecond, before it settles. With
+* en low bias_gen's iref line floats: the sign-off options' shunts hold it near avss, and
+* without them it floats up and XM3 conducts from vbpc's pull-up.
 meas tran idd_avg avg i(Vdd) from=0.9m to=1m
 meas tran idd_late avg i(Vdd) from=0.95m to=1m
 meas tran outp_off find v(outp) at=1m

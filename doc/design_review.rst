@@ -329,3 +329,9 @@ to K3 on the plan).
        of claiming isolation.
      - Row ``function`` of ``signoff/purediff_ota_chop.toml`` and of
        ``signoff/purediff_ota_chop_macro.toml``, with chop toggling in each reset.
+   * - K4
+     - With en low bias_gen's iref line floats. Without the simulator's shunts XM3 draws
+       426 nA from vbpc's pull-up at ss_hot.
+     - medium
+     - None yet. The datasheet says so.
+     - Open, in ``signoff/pending``.

@@ -49,8 +49,9 @@ bias_gen now has an en input. With en low, one small PMOS from avdd holds each o
 and vbcm at avdd (XM14 to XM16, 0.5/1 um each), so every PMOS current source in both macros,
 bias_gen's own diodes included, has its gate at a rail from power-up. With en high they are
 off. vbn and vbnc were left floating: in a scratch run with both tied to avss the base
-macro's current at ff_hot followed the same curve within 0.5 nA, because every path from
-avdd already crosses an off PMOS.
+macro's current at ff_hot followed the same curve within 0.5 nA. That current is read before
+it settles, and with the simulator's shunts. bias_gen's iref line floats with en low, and
+without the shunts it floats up and lets XM3 conduct from vbpc's pull-up.
 
 The standby testbenches were run before and after the change with ``signoff sim
 signoff/purediff_ota.toml standby`` and ``signoff sim signoff/purediff_ota_chop.toml
@@ -68,7 +69,8 @@ ff_cold    3.57           2.91           4.12           3.11
 ff_hot     13.16          5.08           23.43          6.13
 ========== ============== ============== ============== ==============
 
-The variant's standby row (at most 15 nA) is now met at every corner.
+The variant's standby row (at most 15 nA) is now met at every corner with the simulator's
+shunts.
 
 Scratch copies of both decks at ff_hot, on the netlists of the runs after, were run to 2 ms
 with ngspice alone, the variant's with chop held low. The three lines stay within 0.1 mV of

@@ -46,14 +46,14 @@ Every figure below is the worst over the five corners of the specification (tt, 
 | Gain-of-two stage error | at most 1% | 0.212% | ff_hot, vicm 0.6 V | 0.213% | met |
 | Gain-of-two stage error, whole macro extracted flat (own row, tt, ss_cold, ff_hot) | at most 1% | 0.212% | ff_hot, vicm 0.6 V | | met |
 | Supply current at 3.3 V | at most 1.1 mA | 0.550 mA | tt | 0.550 mA | met |
-| Reference settling after power-up or enable | at most 20 us | 6.38 us | ss_hot | 5.59 us | met |
+| Reference settling after power-up, or the first rise of en after it | at most 20 us | 6.38 us | ss_hot | 5.59 us | met |
 | Injector current once settled | at most 0.1% | 2.2e-6 % | ff_hot | 2.2e-6 % | met |
 | Reference loop phase margin | at least 45 deg | 61.9 deg | ff_hot | 64.2 deg | met |
 | Reference current after trim (10 mismatch samples at tt, ss_hot and ff_cold, 27 C) | at most 3% | 1.24% | ss_hot, sample 9 | 1.12% | met |
 | Model against transistors, UGF | at most 10% | 0.002% | ff_cold | 0.002% | met, model |
 | Model phase margin (own row) | at least 60 deg | 79.9 deg | ff_cold | 79.9 deg | met, model |
 | Untrimmed input offset, one sigma of 30 samples | reported | 0.52 mV | tt | 0.43 mV | reported |
-| Supply current with en low, 0.9 to 1 ms after power-up | reported | 4.06 nA | ff_hot | | reported |
+| Supply current with en low, 0.9 to 1 ms after power-up, with the simulator's shunts, not settled | reported | 4.06 nA | ff_hot | | reported |
 | Output common-mode settling 1 us after a 1 uA step (own row) | at most 10% | 6.78% | ff_cold, vicm 0.6 V | 6.78% | met |
 | Output common mode against vocm, one sigma of 30 samples (own row) | reported | 13.9 mV | tt | 13.4 mV | reported |
 | LU.b and wide-metal spacing, own measurement on the six leaves and the top (own rows) | no violation | 0 | | 0 (two cells) | met, layout |
@@ -64,7 +64,7 @@ Drawing the reference, the ladder and bias_gen moved few figures, and none near 
 - The reference settles later, 6.38 against 5.59 us at ss_hot, and its loop's margin fell from 64.2 to 61.9 deg at ff_hot. Between the two runs the reference gained its extracted capacitances, and its schematic two drawn details (the zero resistor bent in 14 legs, ref_amp's pair in two fingers). We did not separate the two effects.
 - The trim's worst error rose from 1.12 to 1.24%, and the UGF, the phase margins and the stage's error moved by under 1%.
 - The two mismatch statistics moved more (offset 0.43 to 0.52 mV, output common mode 13.4 to 10.5 mV, PSRR 97.0 to 95.0 dB, in the clean-clone run of e958291). The kit draws mismatch for each device of the netlist, and an extracted netlist has a device for each finger in a different order, so the 30 samples are other samples. Thirty samples give about 13% on a sigma.
-- bias_gen's three standby pull-ups, added with the chopped variant's standby case, moved them again on c769d1e (output common mode 13.9 mV, PSRR 97.0 dB, offset 0.52 mV), for the same reason. The standby current is now read 0.9 to 1 ms after power-up and settled (1.66 to 4.06 nA), where it read 2.4 to 13.2 nA at 20 to 30 us and still rose over milliseconds. Every other row is within 0.21% of the run of e958291 (the stage's error at its best corner).
+- bias_gen's three standby pull-ups, added with the chopped variant's standby case, moved them again on c769d1e (output common mode 13.9 mV, PSRR 97.0 dB, offset 0.52 mV), for the same reason. The standby current is now read 0.9 to 1 ms after power-up (1.66 to 4.06 nA), where it read 2.4 to 13.2 nA at 20 to 30 us and still rose over milliseconds. Every other row is within 0.21% of the run of e958291 (the stage's error at its best corner).
 
 The gain-of-two stage is the macro at work. It powers up from 0 V with its own reference and CMFB at trim code 16, then takes steps of +0.5 V and -0.5 V differential through 2 pF sampling capacitors into 1 pF feedback capacitors, so each output reaches both ends of 1.35 V +- 0.5 V. The error is read 500 ns after each step against twice the step. At tt (vicm 0.9 V) each output reached 0.844 and 1.855 V, and the error was 0.203%, 0.172% and 0.171% at 200 ns, 500 ns and 1 us (`make sim` in the clean-clone run of e958291).
 
@@ -93,7 +93,7 @@ Each deck that biases the input pair also prints the pair's gate common mode, an
 | Overlap of the NMOS and of the PMOS phase lines at a chop edge | at least 1 ns | 3.43, 3.55 ns | ff_cold | 2.97, 3.03 ns | met |
 | Phase lines settled after a chop edge | at most 50 ns | 11.9 ns | ss_hot | 9.5 ns | met |
 | Supply current at 3.3 V, chop toggling at 1 MS/s | at most 1.1 mA | 0.552 mA | tt | 0.552 mA | met |
-| Supply current with en low, chop toggling at 1 MS/s | at most 15 nA | 6.17 nA | ff_hot | | met |
+| Supply current with en low, chop toggling at 1 MS/s, with the simulator's shunts | at most 15 nA | 6.17 nA | ff_hot | | met with the simulator's shunts, failing at ss_hot without them |
 | Crossed-state phase margin, ota_core_chop extracted alone (own row, tt, ss_cold, ff_hot) | at least 73.2 deg | 77.4 deg | ff_hot, vicm 1.2 V | 76.3 deg | met |
 | NMOS phase overlap, chop_clock extracted alone (own row, tt, ss_cold, ff_hot) | at least 1 ns | 4.93 ns | tt, vicm 0.6 V | | met |
 

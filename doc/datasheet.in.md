@@ -34,7 +34,7 @@ The subcircuit is `purediff_ota` in `cells/purediff_ota.spice`, with its ports i
 | inp, inn | input | common mode 0.6 to 1.2 V | gates of the PMOS input pair, no DC current |
 | outp, outn | output | vocm ± 0.5 V each | differential output, 2 pF on each |
 | vocm | input | 1.35 V | output common-mode reference, a gate with no DC current |
-| en | input, static | avss or avdd | high runs the macro, low turns every current off and holds the PMOS bias lines at avdd |
+| en | input, static | avss or avdd | high runs the macro, low stops the reference and holds the PMOS bias lines at avdd |
 | trim4 to trim0 | input, static | avss or avdd | binary trim code of the reference resistor, trim4 the most significant |
 | itest | output | held at 0.5 to 1.5 V | sources a 1:1 copy of the reference current for the trim, and is left open in use |
 
@@ -141,15 +141,15 @@ itest open, outputs idle at vocm.
 |---|---|---|---|---|---|---|---|---|
 | Supply current, en high | 3.3 V, tt | | {{typ supply_current}} | | {{unit supply_current}} | {{limit supply_current}} | extracted | supply_current (supply) |
 | Supply current, en high | each corner's supply | {{min supply_current_corners}} | {{typ supply_current_corners}} | {{max supply_current_corners}} | {{unit supply_current_corners}} | {{limit supply_current_corners}} | extracted | supply_current_corners (supply) |
-| Supply current, en low | each corner's supply | {{min standby_current}} | {{typ standby_current}} | {{max standby_current}} | {{unit standby_current}} | {{limit standby_current}} | extracted | standby_current (standby) |
+| Supply current, en low | each corner's supply, 0.9 to 1 ms after power-up, with the simulator's shunts, not settled | {{min standby_current}} | {{typ standby_current}} | {{max standby_current}} | {{unit standby_current}} | {{limit standby_current}} | extracted | standby_current (standby) |
 
-The current with en low is the average over 0.9 to 1 ms of a run that ramps the supply with en held low. bias_gen holds vbp, vbpc and vbcm at avdd while en is low, so every PMOS source of the macro is off, and the current still falls for about a millisecond as the core's top nodes discharge through leakage. It includes the current of the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options). At tt the deck of commit 6c1451f gave 4.36 nA through `signoff sim signoff/purediff_ota.toml standby --corner tt`, and 2.84 nA from `ngspice -b run.sp` in a copy of that run's folder with rshunt deleted from the deck's .option line. The figure is therefore an upper bound on the macro's own leakage, most of all at the cold corners.
+The current with en low is the average over 0.9 to 1 ms of a run that ramps the supply with en held low. bias_gen holds vbp, vbpc and vbcm at avdd while en is low, so every PMOS source of the macro is off. The reading is not settled, and it depends on the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options), which hold bias_gen's iref line near avss. Without them that line floats up with en low and XM3 conducts from the pull-up on vbpc, so the settled standby current is well above this row at the hot corners, and this row is no bound on it. The reading includes the shunts' own current.
 
 ### Reference, enable and trim
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
 |---|---|---|---|---|---|---|---|---|
-| Reference settling to 1% | after a supply ramp of 10 us or 1 ms, or an en edge | {{min startup_time}} | {{typ startup_time}} | {{max startup_time}} | {{unit startup_time}} | {{limit startup_time}} | extracted | startup_time (startup) |
+| Reference settling to 1% | after a supply ramp of 10 us or 1 ms, or the first rise of en after power-up | {{min startup_time}} | {{typ startup_time}} | {{max startup_time}} | {{unit startup_time}} | {{limit startup_time}} | extracted | startup_time (startup) |
 | Start-up injector current once settled | share of the reference current | {{min startup_release}} | {{typ startup_release}} | {{max startup_release}} | {{unit startup_release}} | {{limit startup_release}} | extracted | startup_release (startup) |
 | Reference loop phase margin | | {{min ref_loop_pm}} | {{typ ref_loop_pm}} | {{max ref_loop_pm}} | {{unit ref_loop_pm}} | {{limit ref_loop_pm}} | extracted reference | ref_loop_pm (refloop) |
 | en switching threshold | DC, reference current halfway between off and on, higher of the two sweep directions | {{min en_threshold}} | {{typ en_threshold}} | {{max en_threshold}} | {{unit en_threshold}} | {{limit en_threshold}} | extracted reference | en_threshold (threshold) |
@@ -159,7 +159,9 @@ The current with en low is the average over 0.9 to 1 ms of a run that ramps the 
 | Code chosen by the trim | same | {{min trim_code}} | {{typ trim_code}} | {{max trim_code}} | | {{limit trim_code}} | extracted reference | trim_code (trim) |
 | Reference current after trim, error against 10 uA | same samples, worst of 2.7, 3.3 and 3.6 V | {{min trim}} | {{typ trim}} | {{max trim}} | {{unit trim}} | {{limit trim}} | extracted reference | trim (trim) |
 
-The en threshold follows avdd, because a single inverter on avdd sees the pin. With en below it the reference is off, and every current of the macro with it. The trim4 threshold is where its switch, whose gate the pin drives directly, becomes conductive enough to short its segment. The other trim pins drive identical switches.
+After en has been low with the supply up, the reference settles more slowly than this row.
+
+The en threshold follows avdd, because a single inverter on avdd sees the pin. With en below it the reference is off. The trim4 threshold is where its switch, whose gate the pin drives directly, becomes conductive enough to short its segment. The other trim pins drive identical switches.
 
 ### Verilog-A model
 
@@ -244,7 +246,7 @@ The figures below come from `signoff run signoff/purediff_ota_chop.toml` in the 
 | Supply current | 3.3 V, tt, chop toggling at 1 MS/s | | {{typ chop:supply_current}} | | {{unit chop:supply_current}} | {{limit chop:supply_current}}, own row | extracted | supply_current (supply) |
 | Supply current | each corner's supply, same | {{min chop:supply_current_corners}} | {{typ chop:supply_current_corners}} | {{max chop:supply_current_corners}} | {{unit chop:supply_current_corners}} | reported | extracted | supply_current_corners (supply) |
 | Share of the chopper clock | toggling against held | {{min chop:clock_current}} | {{typ chop:clock_current}} | {{max chop:clock_current}} | {{unit chop:clock_current}} | reported | extracted | clock_current (supply) |
-| Supply current, en low, chop toggling | each corner's supply, 30 to 50 us after power-up | {{min chop:standby_current}} | {{typ chop:standby_current}} | {{max chop:standby_current}} | {{unit chop:standby_current}} | {{limit chop:standby_current}}, own row | extracted | standby_current (chop_standby) |
+| Supply current, en low, chop toggling | each corner's supply, 30 to 50 us after power-up, with the simulator's shunts | {{min chop:standby_current}} | {{typ chop:standby_current}} | {{max chop:standby_current}} | {{unit chop:standby_current}} | {{limit chop:standby_current}}, own row; met with the simulator's shunts, failing at ss_hot without them | extracted | standby_current (chop_standby) |
 
 The static suppression is the error that a 1 mV threshold shift of one group causes in each held state (half their difference), over the mean of the two. A residual under 1 nV is read as 1 nV, so a group that cancels exactly shows the deck's floor rather than a measured residual. The chopped noise estimate takes the flicker part of each held state's spectrum at 1 kHz, passes it as sin²(πfT) plus the worst group's squared residual, and adds the flicker of the four cascodes outside the choppers whole.
 

@@ -36,7 +36,7 @@ The subcircuit is `purediff_ota` in `cells/purediff_ota.spice`, with its ports i
 | inp, inn | input | common mode 0.6 to 1.2 V | gates of the PMOS input pair, no DC current |
 | outp, outn | output | vocm ± 0.5 V each | differential output, 2 pF on each |
 | vocm | input | 1.35 V | output common-mode reference, a gate with no DC current |
-| en | input, static | avss or avdd | high runs the macro, low turns every current off and holds the PMOS bias lines at avdd |
+| en | input, static | avss or avdd | high runs the macro, low stops the reference and holds the PMOS bias lines at avdd |
 | trim4 to trim0 | input, static | avss or avdd | binary trim code of the reference resistor, trim4 the most significant |
 | itest | output | held at 0.5 to 1.5 V | sources a 1:1 copy of the reference current for the trim, and is left open in use |
 
@@ -143,15 +143,15 @@ itest open, outputs idle at vocm.
 |---|---|---|---|---|---|---|---|---|
 | Supply current, en high | 3.3 V, tt | | 0.550 | | mA | at most 1.1 mA | extracted | supply_current (supply) |
 | Supply current, en high | each corner's supply | 0.414 | 0.550 | 0.746 | mA | reported | extracted | supply_current_corners (supply) |
-| Supply current, en low | each corner's supply | 1.66 | 2.08 | 4.06 | nA | reported | extracted | standby_current (standby) |
+| Supply current, en low | each corner's supply, 0.9 to 1 ms after power-up, with the simulator's shunts, not settled | 1.66 | 2.08 | 4.06 | nA | reported | extracted | standby_current (standby) |
 
-The current with en low is the average over 0.9 to 1 ms of a run that ramps the supply with en held low. bias_gen holds vbp, vbpc and vbcm at avdd while en is low, so every PMOS source of the macro is off, and the current still falls for about a millisecond as the core's top nodes discharge through leakage. It includes the current of the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options). At tt the deck of commit 6c1451f gave 4.36 nA through `signoff sim signoff/purediff_ota.toml standby --corner tt`, and 2.84 nA from `ngspice -b run.sp` in a copy of that run's folder with rshunt deleted from the deck's .option line. The figure is therefore an upper bound on the macro's own leakage, most of all at the cold corners.
+The current with en low is the average over 0.9 to 1 ms of a run that ramps the supply with en held low. bias_gen holds vbp, vbpc and vbcm at avdd while en is low, so every PMOS source of the macro is off. The reading is not settled, and it depends on the simulator's shunt resistors (rshunt of 1e12 Ohm from every node to ground, set by the sign-off options), which hold bias_gen's iref line near avss. Without them that line floats up with en low and XM3 conducts from the pull-up on vbpc, so the settled standby current is well above this row at the hot corners, and this row is no bound on it. The reading includes the shunts' own current.
 
 ### Reference, enable and trim
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Row (testbench) |
 |---|---|---|---|---|---|---|---|---|
-| Reference settling to 1% | after a supply ramp of 10 us or 1 ms, or an en edge | 3.21 | 3.57 | 6.38 | us | at most 20 us | extracted | startup_time (startup) |
+| Reference settling to 1% | after a supply ramp of 10 us or 1 ms, or the first rise of en after power-up | 3.21 | 3.57 | 6.38 | us | at most 20 us | extracted | startup_time (startup) |
 | Start-up injector current once settled | share of the reference current | 2.21e-8 | 3.75e-8 | 2.21e-6 | % | at most 0.1 % | extracted | startup_release (startup) |
 | Reference loop phase margin | | 61.9 | 67.4 | 73.4 | deg | at least 45 deg | extracted reference | ref_loop_pm (refloop) |
 | en switching threshold | DC, reference current halfway between off and on, higher of the two sweep directions | 1.33 | 1.64 | 1.81 | V | reported | extracted reference | en_threshold (threshold) |
@@ -161,7 +161,9 @@ The current with en low is the average over 0.9 to 1 ms of a run that ramps the 
 | Code chosen by the trim | same | 8 | 17.9 | 26 | | reported | extracted reference | trim_code (trim) |
 | Reference current after trim, error against 10 uA | same samples, worst of 2.7, 3.3 and 3.6 V | 0.00500 | 0.478 | 1.24 | % | at most 3 % | extracted reference | trim (trim) |
 
-The en threshold follows avdd, because a single inverter on avdd sees the pin. With en below it the reference is off, and every current of the macro with it. The trim4 threshold is where its switch, whose gate the pin drives directly, becomes conductive enough to short its segment. The other trim pins drive identical switches.
+After en has been low with the supply up, the reference settles more slowly than this row.
+
+The en threshold follows avdd, because a single inverter on avdd sees the pin. With en below it the reference is off. The trim4 threshold is where its switch, whose gate the pin drives directly, becomes conductive enough to short its segment. The other trim pins drive identical switches.
 
 ### Verilog-A model
 
@@ -246,7 +248,7 @@ The figures below come from `signoff run signoff/purediff_ota_chop.toml` in the 
 | Supply current | 3.3 V, tt, chop toggling at 1 MS/s | | 0.552 | | mA | at most 1.1 mA, own row | extracted | supply_current (supply) |
 | Supply current | each corner's supply, same | 0.416 | 0.552 | 0.749 | mA | reported | extracted | supply_current_corners (supply) |
 | Share of the chopper clock | toggling against held | 1.68 | 2.33 | 2.78 | uA | reported | extracted | clock_current (supply) |
-| Supply current, en low, chop toggling | each corner's supply, 30 to 50 us after power-up | 2.17 | 2.91 | 6.17 | nA | at most 15 nA, own row | extracted | standby_current (chop_standby) |
+| Supply current, en low, chop toggling | each corner's supply, 30 to 50 us after power-up, with the simulator's shunts | 2.17 | 2.91 | 6.17 | nA | at most 15 nA, own row; met with the simulator's shunts, failing at ss_hot without them | extracted | standby_current (chop_standby) |
 
 The static suppression is the error that a 1 mV threshold shift of one group causes in each held state (half their difference), over the mean of the two. A residual under 1 nV is read as 1 nV, so a group that cancels exactly shows the deck's floor rather than a measured residual. The chopped noise estimate takes the flicker part of each held state's spectrum at 1 kHz, passes it as sin²(πfT) plus the worst group's squared residual, and adds the flicker of the four cascodes outside the choppers whole.
 
